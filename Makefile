@@ -1,0 +1,56 @@
+PYTHON_BASE ?= python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+JOBS ?= 2
+CELLS := ib_nand6_1 ib_aoi222_1 ib_oai222_1
+CELL ?=
+
+.PHONY: all library venv rules gds check lef absence test signoff clean
+
+all: library
+
+venv: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+# RULE TABLE
+rules: venv
+	$(PYTHON) tools/make_rules.py --output build/rules/sg13g2_rules.json
+	cmp build/rules/sg13g2_rules.json rules/sg13g2_rules.json || \
+		{ echo "rules/sg13g2_rules.json differs from the kit's values: run make update-rules"; exit 1; }
+
+update-rules: venv
+	$(PYTHON) tools/make_rules.py --output rules/sg13g2_rules.json
+
+# LAYOUT
+gds: venv
+	@test -n "$(CELL)" || { echo "make gds CELL=NAME"; exit 2; }
+	$(PYTHON) -m ibgen $(CELL) --jobs 1 --lef build/lef
+
+library: rules absence
+	$(PYTHON) -m ibgen $(CELLS) --jobs $(JOBS) --lef build/lef
+	$(MAKE) check
+
+check: venv
+	@status=0; for cell in $(CELLS); do \
+		$(PYTHON) -m ibcheck --rules rules/sg13g2_rules.json --cdl cells/$$cell.cdl build/gds/$$cell.gds || status=1; \
+	done; exit $$status
+
+lef:
+	cp build/lef/*.lef lef/
+
+absence: venv
+	$(PYTHON) tools/absence.py $(addprefix cells/,$(addsuffix .toml,$(CELLS)))
+
+# TESTS AND SIGN-OFF
+test: venv
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run signoff/ibcells.toml
+
+clean:
+	rm -rf build

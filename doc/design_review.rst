@@ -1,0 +1,84 @@
+Design review
+=============
+
+The design review of the architecture plan found ten failing cases, and each fix is now in the plan. The table below keeps, for each case, the fix and the test or run that covers it. Most of the library is not built yet. Where the covering part is missing, the table names the row of the pending list that stays open until it is built. Rows 11 to 13 are three cases from a second review, for parts not built yet. That review gave no severity, so we rated these three by the harm of a miss.
+
+Thesis below means "A 16X16 Basic-Cell High Speed Silicon Germanium Field Programmable Gate Array".
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 32 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Our Liberty passed as ADDITIONAL_LIBS never reaches Yosys or OpenROAD on the ihp-sg13g2 platform, so a block with ib_ao2222_2 stops or is flattened into kit gates.
+     - high
+     - Our Liberty goes in ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS, and the block flow fails when the synthesised netlist lacks any of our row cells.
+     - Not built yet. The rows ``ibcells:routed``, ``open:block:x2_input_path`` and ``open:block:demonstrator`` stay open until it is.
+   * - 2
+     - A configuration with only the fast and 150 C corners is refused, so those two Liberty files would never be simulated again.
+     - high
+     - The qualification configuration names all four corners and includes its locked limits.
+     - ``signoff validate`` was run on both configurations and passes. The run by ``make corners`` is not built yet, under ``open:liberty:fast_1p32V_m40C`` and ``open:liberty:slow_1p08V_150C``.
+   * - 3
+     - Characterisation takes 27 to 42 min on two cores at 6,860 grid runs and about 1,650 side-state runs per corner, against a budget of 15 to 20 min.
+     - high
+     - Both edges go in one transient with a window sized from each point, and the grid (7 x 7, 5 x 5 or 4 x 4 of the kit's indices) is chosen from a measured two-core CI time under 45 min.
+     - Not built yet. The rows ``open:budget:ci_minutes``, ``open:liberty:typ_1p20V_27C`` and ``open:liberty:slow_1p08V_125C`` stay open until it is.
+   * - 4
+     - The CI total left out the second routed block, the fault copies and the side-state search of ``signoff``, up to 95 min in the worst case.
+     - high
+     - Every stage and fault copy is budgeted and measured. A fault rebuilds only its one cell, and CI runs one whole ``signoff run`` on a configuration that grows in the order of the specification.
+     - Not built yet. The row ``open:budget:ci_minutes`` stays open until it is.
+   * - 5
+     - A first routed block of ib_ao2222_2 alone leaves the other three central cells untried in OpenROAD and in routed DRC and LVS.
+     - medium
+     - The first routed block is the X2 input path of the demonstrator, in which all four central cells have a real role.
+     - Not built yet. The rows ``ibcells:routed`` and ``open:block:x2_input_path`` stay open until it is.
+   * - 6
+     - A deleted spacing constraint that binds can tie the old optimum, since width moves in whole sites, and the fault then changes nothing.
+     - medium
+     - A test demands a strictly lower proven optimum without the constraint. One fault entry builds that cell's layout for drc, and a second runs the checker, which must name the rule.
+     - Not built yet. The rows ``open:generator``, ``open:fault:spacing_deleted_drc`` and ``open:fault:spacing_deleted_checker`` stay open until it is.
+   * - 7
+     - Committed fast and 150 C Liberty files go stale after a layout change, and naming them as rebuilt views would fail every landing.
+     - medium
+     - ``make corners`` writes them under build/, which is not committed, and a datasheet figure taken from them names that run.
+     - Git ignores build/. The run by ``make corners`` is not built yet, under ``open:liberty:fast_1p32V_m40C`` and ``open:liberty:slow_1p08V_150C``.
+   * - 8
+     - One stage against two stages cannot be compared for the wide NAND and NOR, because two inverting stages give the complement.
+     - medium
+     - One stage is compared against three (nand4, nor2 and inverter for NAND8, nor4, nand2 and inverter for NOR8), with both areas and delays in the datasheet.
+     - Not built yet. The rows ``open:datasheets``, ``open:cell:ib_nand8_2``, ``open:cell:ib_nor6_1`` and ``open:cell:ib_nor8_2`` stay open until it is.
+   * - 9
+     - The abutment check judges at most 500 junctions in a normal run, and ten single-height cells with three kit cells in four flips make 640.
+     - low
+     - The plan states that a normal run covers at most 500 junctions and a release run every pair.
+     - The release run, ``signoff run --release``, which can pass only once the pending list is empty.
+   * - 10
+     - A 0.16 um Metal1 wire on the y = 3.36 um track ends 0.12 um from the VDD rail, where M1.b needs 0.18 um.
+     - low
+     - The template document lists the usable y tracks, j = 1 to 6.
+     - The checker and the drc check of every cell. Not built yet, under ``open:generator`` and the ``open:cell`` rows.
+   * - 11
+     - A write enable of ib_cfgbit_1 that closes near a shifting edge of the configuration clock can store a bit in motion, and no view of the cell times that pair.
+     - high
+     - Setup and hold of the write enable's closing edge against the configuration clock's shifting edge go in the cell's Liberty and Verilog model, and the demonstrator constrains them.
+     - Not built yet. The row ``open:cfgbit:write_enable_timing`` stays open until it is.
+   * - 12
+     - Arcs taken only in the slowest sensitising side state make hold analysis optimistic, because a faster side state gives a shorter delay.
+     - medium
+     - Characterisation also sweeps the fastest sensitising side state and writes conditional arcs, so that hold analysis uses the lesser delay.
+     - Not built yet. The row ``open:characterisation:fastest_side_state`` stays open until it is.
+   * - 13
+     - A test of the functions of Table 2.2 alone leaves select codes and enables of Tables 4.5 to 4.9 of the thesis untried, and a pattern that cannot tell two sources apart hides a wrong select.
+     - medium
+     - The reference model extends to Tables 4.5 to 4.9, and the test tries every select code of each multiplexer and both states of each enable, with patterns that tell every source apart.
+     - Not built yet. The row ``open:demonstrator:table_coverage`` stays open until it is.

@@ -1,0 +1,74 @@
+Row template
+============
+
+Every single-height cell is drawn on one template, so that it abuts the kit's sg13g2_stdcell cells and the generator can encode the rules on a fixed grid. The frame numbers were read off the kit's sg13g2_inv_1 and sg13g2_nand2_1 layouts. The device and wiring numbers are derived from the rule table in ibgen/template.py, which raises an error if a derived band breaks a rule.
+
+Frame
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Item
+     - Value
+     - Reason
+   * - Site
+     - 0.48 x 3.78 um, CoreSite
+     - The kit's site, so our cells share its rows.
+   * - Rails
+     - Metal1, 0.44 um wide, centred on the cell edge (y = -0.22 to 0.22 and 3.56 to 4.00)
+     - As in the kit's cells, so the rails join at abutment.
+   * - Substrate tie
+     - Activ y = -0.15 to 0.15 across the cell, pSD y = -0.18 to 0.18 and 0.07 um past each side, Cont 0.16 um at x = 0.24 + 0.48 i
+     - As in the kit's cells. Every cell draws its ties, so no tap cell is needed.
+   * - Well tie
+     - Activ y = 3.63 to 3.93 across the cell in NWell and outside pSD, Cont as above at y = 3.78
+     - As in the kit's cells.
+   * - NWell
+     - y = 1.75 to 4.17, 0.24 um past each side
+     - As in the kit's cells.
+   * - pSD over PMOS
+     - y = 1.76 to 3.60, 0.07 um past each side
+     - As in the kit's cells.
+   * - Edge margins
+     - Activ 0.105 um, GatPoly 0.09 um, Metal1 0.09 um from the left and right sides
+     - Half of Act.b, Gat.b and M1.b, so two of our cells abut cleanly. The kit keeps at least 0.105 um on these layers.
+
+Devices
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Item
+     - Value
+     - Reason
+   * - Column pitch
+     - 0.255 um, gates and diffusion contacts alternating, first diffusion column at x = 0.255 um
+     - Cnt.a / 2 + Cnt.f + Gat.a / 2 between a gate and its contact, and Act.b / 2 + Cnt.c + Cnt.a / 2 from the side.
+   * - NMOS band
+     - Activ from y = 0.48 um, at most 0.74 um wide per finger
+     - pSD.j from the substrate tie's pSD at the bottom. At the top, Cnt.e from the gate contacts of the lower pad row.
+   * - PMOS band
+     - Activ from y = 2.14 um, at most 1.24 um wide per finger
+     - Cnt.e from the gate contacts of the upper pad row at the bottom. At the top, Gat.c and Gat.d from the well tie.
+   * - Diffusion contacts
+     - rows y = 0.68 and 1.02 um (NMOS) and 2.40, 2.88 and 3.22 um (PMOS), where Cnt.c allows
+     - Cnt.b between contacts of one column. Only the rows that the finger's width encloses are offered.
+   * - Gate pads
+     - rows y = 1.44 and 1.92 um, GatPoly 0.30 um square, moved by up to 0.085 um to either side of the gate
+     - Cnt.d around the contact. The shift lets a Metal1 wire pass the neighbouring diffusion column at M1.b.
+   * - Diffusion break
+     - one free gate slot
+     - Two Activ islands whose facing terminals differ stay Act.b apart.
+
+Metal1
+------
+
+Wires are 0.16 um wide across the cell and 0.26 um high along it, and every grid node is 0.16 x 0.26 um, which gives M1.c1 over each contact. Vertical wires run only on diffusion columns. Horizontal wires run on the contact and pad rows between neighbouring diffusion columns, and short stubs join a gate pad to the diffusion columns on either side.
+
+The platform's Metal1 tracks lie at x = 0.48 i and y = 0.48 j from the cell origin (make_tracks Metal1, pitch 0.48, offset 0). Rows j = 3 to 6 (y = 1.44 to 2.88 um) carry horizontal wires. The row y = 3.36 um is not used, because a wire there ends 0.12 um from the VDD rail where M1.b needs 0.18 um, and y = 0.96 um falls between the NMOS contact rows.
+
+A signal pin is the Metal1 of its net. It must hold a Via1 landing centred on a track point, which is 0.29 um of horizontal wire along the row (V1.a with V1.c1 at each end) and 0.26 um across it. The specification asks for two track points per pin. Our pins hold one, because two did not fit in the cells of the first set, and signoff/pending keeps the row open.

@@ -1,0 +1,3 @@
+from ibcheck.cli import check, main
+
+__all__ = ["check", "main"]

@@ -1,0 +1,5 @@
+import sys
+
+from ibcheck.cli import main
+
+sys.exit(main())

@@ -1,0 +1,64 @@
+import argparse
+import multiprocessing
+import sys
+import time
+from pathlib import Path
+
+from . import cdl, cell, fold, generate, layout, lef, place, route, rules, template
+
+
+def build(job):
+    name, arguments = job
+    started = time.process_time()
+    messages = []
+    try:
+        table = rules.load(arguments.rules)
+        frame = template.build(table)
+        description = cell.load(name, arguments.cells)
+        limits = generate.Limits(placement=arguments.placement_limit, routing=arguments.routing_limit)
+        placement, routing = generate.generate(description, frame, table, limits, seed=arguments.seed,
+                                               log=messages.append)
+        shapes = layout.draw(description, placement, routing, frame, table)
+        Path(arguments.gds).mkdir(parents=True, exist_ok=True)
+        layout.write_gds(shapes, Path(arguments.gds) / f"{name}.gds")
+        if arguments.lef:
+            Path(arguments.lef).mkdir(parents=True, exist_ok=True)
+            lef.write(shapes, description, Path(arguments.lef) / f"{name}.lef")
+    except (rules.RuleTableError, cdl.CdlError, cell.CellError, fold.FoldError, place.PlacementError,
+            route.RoutingError, generate.GenerationError, ValueError) as error:
+        return name, False, messages + [f"{name}: {error}"]
+    seconds = time.process_time() - started
+    messages.append(f"{name}: {placement.sites} sites, wire cost {routing.cost}, {seconds:.0f} s")
+    return name, True, messages
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="ibgen", description="Generate cell layouts and abstracts.")
+    parser.add_argument("names", nargs="+", metavar="CELL")
+    parser.add_argument("--cells", default="cells", help="folder of the CDL and cell descriptions")
+    parser.add_argument("--rules", default="rules/sg13g2_rules.json")
+    parser.add_argument("--gds", default="build/gds")
+    parser.add_argument("--lef", default="lef", help="folder for the LEF; empty for none")
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--placement-limit", type=float, default=20.0)
+    parser.add_argument("--routing-limit", type=float, default=300.0)
+    arguments = parser.parse_args(argv)
+
+    jobs = [(name, arguments) for name in arguments.names]
+    with multiprocessing.Pool(max(1, min(arguments.jobs, len(jobs)))) as pool:
+        results = pool.map(build, jobs, chunksize=1)
+    failed = []
+    for name, passed, messages in results:
+        for message in messages:
+            print(message)
+        if not passed:
+            failed.append(name)
+    if failed:
+        print(f"ibgen: {len(failed)} of {len(results)} cells failed: {' '.join(failed)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,463 @@
+import math
+from dataclasses import dataclass, field
+
+from ortools.sat.python import cp_model
+
+SUPPLIES = ("VDD", "VSS")
+
+
+class RoutingError(Exception):
+    pass
+
+
+@dataclass
+class Resource:
+    name: str
+    kind: str
+    rect: tuple
+    ends: tuple = ()
+    nets: tuple = None
+    cost: int = 0
+    row: int = None
+    fixed: str = None
+
+
+@dataclass
+class Pad:
+    slot: int
+    row: int
+    jog: int
+    net: str
+    node: Resource
+    poly: list
+
+
+@dataclass
+class Grid:
+    width: int
+    resources: list = field(default_factory=list)
+    by_name: dict = field(default_factory=dict)
+    contacts: dict = field(default_factory=dict)
+    pads: list = field(default_factory=list)
+    activ: list = field(default_factory=list)
+    fixed_poly: list = field(default_factory=list)
+
+    def add(self, resource):
+        self.resources.append(resource)
+        self.by_name[resource.name] = resource
+        return resource
+
+
+@dataclass
+class Routing:
+    grid: Grid
+    used: dict
+    contacts: list
+    pads: list
+    pins: dict
+    cost: int
+
+
+def rect_gap(a, b):
+    dx = max(b[0] - a[2], a[0] - b[2])
+    dy = max(b[1] - a[3], a[1] - b[3])
+    return dx, dy
+
+
+def distance(a, b):
+    dx, dy = rect_gap(a, b)
+    if dx <= 0 and dy <= 0:
+        return 0.0
+    return math.hypot(max(dx, 0), max(dy, 0))
+
+
+def touches(a, b):
+    dx, dy = rect_gap(a, b)
+    return dx <= 0 and dy <= 0
+
+
+def gap_box(a, b):
+    dx, dy = rect_gap(a, b)
+    if dx > 0:
+        left, right = (a, b) if a[2] <= b[0] else (b, a)
+        x1, x2 = left[2], right[0]
+    else:
+        x1, x2 = max(a[0], b[0]), min(a[2], b[2])
+    if dy > 0:
+        low, high = (a, b) if a[3] <= b[1] else (b, a)
+        y1, y2 = low[3], high[1]
+    else:
+        y1, y2 = max(a[1], b[1]), min(a[3], b[3])
+    return (x1, y1, x2, y2)
+
+
+def contains(outer, inner):
+    return outer[0] <= inner[0] and outer[1] <= inner[1] and outer[2] >= inner[2] and outer[3] >= inner[3]
+
+
+# GRID
+def diffusion_x(template, column):
+    return template.first_column + 2 * template.column_pitch * column
+
+
+def gate_x(template, slot):
+    return diffusion_x(template, slot) + template.column_pitch
+
+
+def build_grid(cell, placement, template, rules):
+    width = placement.sites * template.site_width
+    grid = Grid(width)
+    half_wire = template.wire // 2
+    half_node = template.node_height // 2
+    margin = template.edge_margins["Metal1"]
+    rows = sorted(set(template.nmos_rows + template.pad_rows + template.pmos_rows))
+    columns = [d for d in range(0, 4 * placement.sites)
+               if diffusion_x(template, d) + half_wire <= width - margin]
+
+    def node_rect(x, y):
+        return (x - half_wire, y - half_node, x + half_wire, y + half_node)
+
+    # NODES AND VERTICAL EDGES
+    for d in columns:
+        x = diffusion_x(template, d)
+        for row in rows:
+            grid.add(Resource(f"n{d}_{row}", "node", node_rect(x, row), row=row))
+        for low, high in zip(rows, rows[1:]):
+            grid.add(Resource(f"v{d}_{low}", "vedge", (x - half_wire, low, x + half_wire, high),
+                              ends=(f"n{d}_{low}", f"n{d}_{high}"), cost=high - low))
+        grid.add(Resource(f"s{d}", "vedge", (x - half_wire, 0, x + half_wire, rows[0]),
+                          ends=("VSS_rail", f"n{d}_{rows[0]}"), nets=("VSS",), cost=rows[0]))
+        grid.add(Resource(f"d{d}", "vedge", (x - half_wire, rows[-1], x + half_wire, template.row_height),
+                          ends=(f"n{d}_{rows[-1]}", "VDD_rail"), nets=("VDD",),
+                          cost=template.row_height - rows[-1]))
+
+    # RAILS
+    grid.add(Resource("VSS_rail", "rail", (0, -template.rail_half, width, template.rail_half), fixed="VSS"))
+    grid.add(Resource("VDD_rail", "rail", (0, template.row_height - template.rail_half, width,
+                                            template.row_height + template.rail_half), fixed="VDD"))
+
+    # HORIZONTAL EDGES
+    for row in rows:
+        for d in columns[:-1]:
+            if d + 1 not in columns:
+                continue
+            x1, x2 = diffusion_x(template, d), diffusion_x(template, d + 1)
+            grid.add(Resource(f"h{d}_{row}", "hedge", (x1 - half_wire, row - half_node, x2 + half_wire, row + half_node),
+                              ends=(f"n{d}_{row}", f"n{d + 1}_{row}"), cost=x2 - x1, row=row))
+
+    # ACTIV AND FIXED POLY
+    gates = placement.gates()
+    bottoms = {"nmos": template.nmos_bottom, "pmos": template.pmos_bottom}
+    tops = {}
+    for slot, fingers in gates.items():
+        x = gate_x(template, slot)
+        for kind, finger in fingers.items():
+            bottom = bottoms[kind]
+            top = bottom + finger.width
+            tops[(kind, slot)] = top
+            grid.activ.append((kind, (diffusion_x(template, slot) - 150, bottom,
+                                      diffusion_x(template, slot + 1) + 150, top)))
+            if kind == "nmos":
+                grid.fixed_poly.append((slot, (x - 65, bottom - rules.nm("Gat.c"), x + 65, top)))
+            else:
+                grid.fixed_poly.append((slot, (x - 65, bottom, x + 65, top + rules.nm("Gat.c"))))
+
+    # DIFFUSION CONTACTS
+    contact_half = rules.nm("Cnt.a") // 2
+    enclosure = rules.nm("Cnt.c")
+    for kind, band_rows in (("nmos", template.nmos_rows), ("pmos", template.pmos_rows)):
+        for d, net in placement.diffusion(kind).items():
+            top = max(tops.get((kind, slot), 0) for slot in (d - 1, d))
+            options = [row for row in band_rows
+                       if row - contact_half - enclosure >= bottoms[kind] and row + contact_half + enclosure <= top]
+            if not options:
+                raise RoutingError(f"{kind} diffusion column {d} is too narrow for a contact")
+            grid.contacts[(kind, d)] = (net, options)
+
+    # GATE PADS
+    pad_half = template.pad_poly // 2
+    for slot, fingers in sorted(gates.items()):
+        x = gate_x(template, slot)
+        nets = {finger.gate for finger in fingers.values()}
+        net = nets.pop()
+        for row in template.pad_rows:
+            for jog in template.jogs:
+                node = grid.add(Resource(f"p{slot}_{row}_{jog}", "pad", node_rect(x + jog, row), nets=(net,), row=row))
+                low = min(row, tops[("nmos", slot)]) if "nmos" in fingers else row
+                high = max(row, bottoms["pmos"]) if "pmos" in fingers else row
+                poly = [(x + jog - pad_half, row - pad_half, x + jog + pad_half, row + pad_half),
+                        (x - 65, low, x + 65, high)]
+                grid.pads.append(Pad(slot, row, jog, net, node, poly))
+                for d in (slot, slot + 1):
+                    if d not in columns:
+                        continue
+                    xd = diffusion_x(template, d)
+                    grid.add(Resource(f"t{slot}_{row}_{jog}_{d}", "hedge",
+                                      (min(xd, x + jog) - half_wire, row - half_node, max(xd, x + jog) + half_wire, row + half_node),
+                                      ends=(node.name, f"n{d}_{row}"), nets=(net,), cost=abs(xd - x - jog), row=row))
+    return grid
+
+
+# SOLVER
+def solve(cell, placement, template, rules, limit, seed=1, skip_rules=()):
+    grid = build_grid(cell, placement, template, rules)
+    model = cp_model.CpModel()
+    resources = grid.resources
+
+    # NETS
+    groups = {}
+    for slot, fingers in placement.gates().items():
+        net = next(iter(fingers.values())).gate
+        groups.setdefault(net, []).append(("gate", slot))
+    for (kind, d), (net, _) in grid.contacts.items():
+        groups.setdefault(net, []).append(("diffusion", kind, d))
+    ports = [pin for pin in cell.pins if pin not in SUPPLIES]
+    routed = sorted(net for net, members in groups.items()
+                    if len(members) > 1 or net in ports or net in SUPPLIES)
+    for port in ports:
+        if port not in groups:
+            raise RoutingError(f"port {port} reaches no device")
+
+    # NET WINDOWS
+    # A net may use columns within two diffusion columns of its own terminals; this keeps the
+    # model small without cutting off any detour the cell has room for.
+    window = {}
+    for net in routed:
+        columns = []
+        for member in groups.get(net, []):
+            columns += [member[1], member[1] + 1] if member[0] == "gate" else [member[2]]
+        window[net] = (min(columns) - 2, max(columns) + 2) if columns and net not in SUPPLIES else None
+
+    def inside(resource, net):
+        if window[net] is None or resource.kind == "rail":
+            return True
+        low, high = window[net]
+        x1, x2 = resource.rect[0], resource.rect[2]
+        return diffusion_x(template, low) - template.column_pitch <= x1 and x2 <= diffusion_x(template, high) + template.column_pitch
+
+    usage = {}
+    for resource in resources:
+        if resource.fixed:
+            continue
+        allowed = resource.nets if resource.nets else routed
+        for net in allowed:
+            if net in routed and inside(resource, net):
+                usage[(resource.name, net)] = model.NewBoolVar(f"u_{resource.name}_{net}")
+
+    def use(name, net):
+        resource = grid.by_name[name]
+        if resource.fixed:
+            return 1 if resource.fixed == net else 0
+        return usage.get((name, net), 0)
+
+    used = {}
+    for resource in resources:
+        if resource.fixed:
+            used[resource.name] = 1
+            continue
+        terms = [usage[(resource.name, net)] for net in routed if (resource.name, net) in usage]
+        if terms:
+            total = model.NewBoolVar(f"used_{resource.name}")
+            model.Add(total == sum(terms))
+            used[resource.name] = total
+        else:
+            used[resource.name] = 0
+
+    # EDGES NEED THEIR ENDS
+    for resource in resources:
+        for net in routed:
+            variable = usage.get((resource.name, net))
+            if variable is None or not resource.ends:
+                continue
+            for end in resource.ends:
+                model.AddImplication(variable, use(end, net)) if not isinstance(use(end, net), int) \
+                    else (model.Add(variable == 0) if use(end, net) == 0 else None)
+
+    # CONTACTS
+    contact_vars = {}
+    for (kind, d), (net, options) in grid.contacts.items():
+        if net not in routed:
+            continue
+        literals = []
+        for row in options:
+            literal = model.NewBoolVar(f"c_{kind}_{d}_{row}")
+            model.AddImplication(literal, usage[(f"n{d}_{row}", net)])
+            contact_vars[(kind, d, row)] = (literal, net)
+            literals.append(literal)
+        model.AddBoolOr(literals)
+
+    # ONE PAD A GATE
+    pad_vars = {}
+    for pad in grid.pads:
+        pad_vars.setdefault(pad.slot, []).append(pad)
+    for slot, pads in pad_vars.items():
+        model.AddExactlyOne([usage[(pad.node.name, pad.net)] for pad in pads])
+
+    # POLY SPACING Gat.b
+    if "Gat.b" not in skip_rules:
+        space = rules.nm("Gat.b")
+        for index, first in enumerate(grid.pads):
+            for second in grid.pads[index + 1:]:
+                if first.slot == second.slot:
+                    continue
+                if any(distance(a, b) < space for a in first.poly for b in second.poly):
+                    model.AddBoolOr([usage[(first.node.name, first.net)].Not(),
+                                     usage[(second.node.name, second.net)].Not()])
+            for slot, rect in grid.fixed_poly:
+                if slot != first.slot and any(distance(a, rect) < space for a in first.poly):
+                    model.Add(usage[(first.node.name, first.net)] == 0)
+
+    # METAL1 SPACING M1.b
+    if "M1.b" not in skip_rules:
+        space = rules.nm("M1.b")
+        for index, first in enumerate(resources):
+            for second in resources[index + 1:]:
+                if first.fixed and second.fixed:
+                    continue
+                if second.name in first.ends or first.name in second.ends:
+                    continue
+                if distance(first.rect, second.rect) >= space:
+                    continue
+                if touches(first.rect, second.rect):
+                    for net in routed:
+                        own = use(first.name, net)
+                        if isinstance(own, int) and own == 0:
+                            continue
+                        other = used[second.name] - use(second.name, net)
+                        model.Add(own + other <= 1)
+                    continue
+                box = gap_box(first.rect, second.rect)
+                bridges = [r for r in resources if r is not first and r is not second
+                           and contains(r.rect, box) and touches(r.rect, first.rect) and touches(r.rect, second.rect)]
+                model.Add(used[first.name] + used[second.name] <= 1 + sum(used[r.name] for r in bridges))
+
+    # CONNECTIVITY
+    arcs = []
+    for resource in resources:
+        if resource.ends:
+            a, b = resource.ends
+            arcs.append((resource.name, a, b))
+            arcs.append((resource.name, b, a))
+    node_names = [r.name for r in resources if not r.ends]
+    capacity = len(node_names)
+    for net in routed:
+        flows = {}
+        for edge, tail, head in arcs:
+            variable = usage.get((edge, net))
+            if variable is None:
+                continue
+            flow = model.NewIntVar(0, capacity, "")
+            model.Add(flow <= capacity * variable)
+            flows[(edge, tail, head)] = flow
+        if net in SUPPLIES:
+            roots = {f"{net}_rail": 1}
+        else:
+            first = groups[net][0]
+            if first[0] == "gate":
+                names = [pad.node.name for pad in grid.pads if pad.slot == first[1]]
+            else:
+                names = [f"n{first[2]}_{row}" for row in grid.contacts[(first[1], first[2])][1]]
+            roots = {}
+            for name in names:
+                roots[name] = model.NewBoolVar("")
+                model.AddImplication(roots[name], usage[(name, net)])
+            model.AddExactlyOne(roots.values())
+        for name in node_names:
+            demand = use(name, net)
+            if isinstance(demand, int) and demand == 0 and name not in roots:
+                continue
+            inflow = sum(f for (e, t, h), f in flows.items() if h == name)
+            outflow = sum(f for (e, t, h), f in flows.items() if t == name)
+            if name in roots:
+                source = model.NewIntVar(0, capacity, "")
+                model.Add(source <= capacity * roots[name]) if not isinstance(roots[name], int) else None
+                model.Add(inflow - outflow + source == demand - roots[name])
+            else:
+                model.Add(inflow - outflow == demand)
+
+    # MINIMUM AREA M1.d
+    if "M1.d" not in skip_rules:
+        area = rules.area_nm2("M1.d")
+        node_area = template.wire * template.node_height
+        for net in routed:
+            if net in SUPPLIES:
+                continue
+            terms = []
+            for resource in resources:
+                variable = usage.get((resource.name, net))
+                if variable is None:
+                    continue
+                x1, y1, x2, y2 = resource.rect
+                if resource.ends:
+                    extra = (x2 - x1) * (y2 - y1) - 2 * node_area
+                    terms.append(max(extra, 0) * variable)
+                else:
+                    terms.append(node_area * variable)
+            model.Add(sum(terms) >= area)
+
+    # PINS
+    # A pin covers two track points, and on one of them a Via1 lands: the via needs V1.c1 past
+    # it along the wire, and the wire's union on that row must cover the whole landing.
+    pin_points = {}
+    landing = rules.nm("V1.a") // 2 + rules.nm("V1.c1")
+    points = [(template.track_pitch * i, row) for row in template.track_rows
+              for i in range(1, placement.sites)]
+    for net in (ports if "pins" not in skip_rules else []):
+        covered = []
+        landed = []
+        for x, y in points:
+            holders = [usage[(r.name, net)] for r in resources if (r.name, net) in usage
+                       and r.rect[0] <= x <= r.rect[2] and r.rect[1] <= y <= r.rect[3]]
+            if not holders:
+                continue
+            cover = model.NewBoolVar("")
+            model.AddBoolOr(holders).OnlyEnforceIf(cover)
+            covered.append(((x, y), cover))
+
+            low, high = x - landing, x + landing
+            candidates = [r for r in resources if r.kind == "hedge" and r.row == y and (r.name, net) in usage
+                          and r.rect[0] < high and r.rect[2] > low]
+            cuts = sorted({low, high} | {edge for r in candidates for edge in (r.rect[0], r.rect[2]) if low < edge < high})
+            pieces = []
+            for left, right in zip(cuts, cuts[1:]):
+                covering = [usage[(r.name, net)] for r in candidates if r.rect[0] <= left and r.rect[2] >= right]
+                if not covering:
+                    pieces = None
+                    break
+                pieces.append(covering)
+            if not pieces:
+                continue
+            land = model.NewBoolVar("")
+            for covering in pieces:
+                model.AddBoolOr(covering).OnlyEnforceIf(land)
+            model.AddImplication(land, cover)
+            landed.append(((x, y), land))
+        if len(covered) < template.pin_points or not landed:
+            raise RoutingError(f"port {net} cannot reach {template.pin_points} track points with a Via1 landing")
+        model.Add(sum(literal for _, literal in covered) >= template.pin_points)
+        model.AddBoolOr([literal for _, literal in landed])
+        pin_points[net] = (covered, landed)
+
+    # COST
+    wire = sum(r.cost * usage[(r.name, net)] for r in resources for net in routed if (r.name, net) in usage and r.cost)
+    contact_bonus = sum(literal for literal, _ in contact_vars.values())
+    model.Minimize(wire - 200 * contact_bonus)
+
+    solver = cp_model.CpSolver()
+    solver.parameters.num_workers = 1
+    solver.parameters.random_seed = seed
+    solver.parameters.max_deterministic_time = limit
+    status = solver.Solve(model)
+    if status == cp_model.INFEASIBLE:
+        raise RoutingError("routing is infeasible")
+    if status != cp_model.OPTIMAL:
+        state = "a routing" if status == cp_model.FEASIBLE else "no routing"
+        raise RoutingError(f"routing reached its limit of {limit} deterministic seconds with {state} and no proven optimum")
+
+    used_nets = {name: net for (name, net), variable in usage.items() if solver.Value(variable)}
+    contacts = [(kind, d, row, net) for (kind, d, row), (literal, net) in contact_vars.items() if solver.Value(literal)]
+    pads = [pad for pad in grid.pads if solver.Value(usage[(pad.node.name, pad.net)])]
+    pins = {net: ([point for point, literal in covered if solver.Value(literal)],
+                  [point for point, literal in landed if solver.Value(literal)])
+            for net, (covered, landed) in pin_points.items()}
+    return Routing(grid, used_nets, contacts, pads, pins, int(solver.ObjectiveValue()))

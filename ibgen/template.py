@@ -1,0 +1,120 @@
+from dataclasses import dataclass
+
+
+@dataclass(frozen=True)
+class Template:
+    site_width: int
+    row_height: int
+    rail_half: int
+    tie_half: int
+    tie_select_half: int
+    tie_contact_offset: int
+    select_overhang: int
+    nwell_bottom: int
+    nwell_overhang: int
+    pmos_select_bottom: int
+    pmos_select_top: int
+    column_pitch: int
+    first_column: int
+    wire: int
+    node_height: int
+    pad_poly: int
+    jogs: tuple
+    nmos_bottom: int
+    nmos_top_limit: int
+    pmos_bottom: int
+    pmos_top_limit: int
+    nmos_rows: tuple
+    pad_rows: tuple
+    pmos_rows: tuple
+    track_rows: tuple
+    track_pitch: int
+    pin_points: int
+    edge_margins: dict
+
+
+def build(rules):
+    contact = rules.nm("Cnt.a")
+    gate = rules.nm("Gat.a")
+
+    # KIT FRAME
+    # Read off the kit's sg13g2_inv_1 and sg13g2_nand2_1 so that our rails, ties, wells and
+    # implants merge with theirs at abutment.
+    site_width = 480
+    row_height = 3780
+    rail_half = 220
+    tie_half = 150
+    tie_select_half = 180
+    tie_contact_offset = 240
+    select_overhang = 70
+    nwell_bottom = 1750
+    nwell_overhang = 240
+    pmos_select_bottom = 1760
+    pmos_select_top = 3600
+    well_tie_bottom = row_height - tie_half
+
+    # COLUMNS
+    # Cnt.f sets the contacted gate pitch; half of Act.b keeps Activ clear of any neighbour.
+    column_pitch = contact // 2 + rules.nm("Cnt.f") + gate // 2
+    first_column = rules.nm("Act.b") // 2 + rules.nm("Cnt.c") + contact // 2
+
+    # METAL1
+    wire = rules.nm("M1.a")
+    node_height = contact + 2 * rules.nm("M1.c1")
+    pad_poly = contact + 2 * rules.nm("Cnt.d")
+    jogs = (-85, 0, 85)
+
+    # BANDS
+    pad_rows = (1440, 1920)
+    nmos_bottom = max(tie_half + rules.nm("Gat.d") + rules.nm("Gat.c"), tie_select_half + rules.nm("pSD.j"))
+    nmos_top_limit = pad_rows[0] - contact // 2 - rules.nm("Cnt.e")
+    pmos_bottom = pad_rows[1] + contact // 2 + rules.nm("Cnt.e")
+    pmos_top_limit = well_tie_bottom - rules.nm("Gat.d") - rules.nm("Gat.c")
+
+    checks = {
+        "NW.d": nwell_bottom - nmos_top_limit >= rules.nm("NW.d"),
+        "NW.c": pmos_bottom - nwell_bottom >= rules.nm("NW.c"),
+        "pSD.c": pmos_bottom - pmos_select_bottom >= rules.nm("pSD.c")
+        and pmos_select_top - pmos_top_limit >= rules.nm("pSD.c"),
+        "pSD.i": pmos_bottom - pmos_select_bottom >= rules.nm("pSD.i"),
+        "pSD.j": pmos_select_bottom - nmos_top_limit >= rules.nm("pSD.j"),
+        "pSD.d": nmos_bottom - tie_select_half >= rules.nm("pSD.d"),
+    }
+    broken = [name for name, holds in checks.items() if not holds]
+    if broken:
+        raise ValueError(f"template breaks {', '.join(broken)}")
+
+    return Template(
+        site_width=site_width,
+        row_height=row_height,
+        rail_half=rail_half,
+        tie_half=tie_half,
+        tie_select_half=tie_select_half,
+        tie_contact_offset=tie_contact_offset,
+        select_overhang=select_overhang,
+        nwell_bottom=nwell_bottom,
+        nwell_overhang=nwell_overhang,
+        pmos_select_bottom=pmos_select_bottom,
+        pmos_select_top=pmos_select_top,
+        column_pitch=column_pitch,
+        first_column=first_column,
+        wire=wire,
+        node_height=node_height,
+        pad_poly=pad_poly,
+        jogs=jogs,
+        nmos_bottom=nmos_bottom,
+        nmos_top_limit=nmos_top_limit,
+        pmos_bottom=pmos_bottom,
+        pmos_top_limit=pmos_top_limit,
+        nmos_rows=(680, 1020),
+        pad_rows=pad_rows,
+        pmos_rows=(2400, 2880, 3220),
+        track_rows=(1440, 1920, 2400, 2880),
+        track_pitch=480,
+        pin_points=1,
+        edge_margins={
+            "Activ": rules.nm("Act.b") // 2,
+            "GatPoly": rules.nm("Gat.b") // 2,
+            "Metal1": rules.nm("M1.b") // 2,
+        },
+    )

@@ -1,0 +1,4 @@
+library (garbled_brace) {
+  cell (kit_inv) {
+    pin (A) { direction : "input"; }
+    pin (Y) { direction : "output"; function : "!A"; }

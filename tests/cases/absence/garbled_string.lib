@@ -1,0 +1,5 @@
+library (garbled_string) {
+  cell (kit_inv) {
+    pin (A) { direction : "input; }
+  }
+}

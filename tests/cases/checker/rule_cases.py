@@ -1,0 +1,128 @@
+def activ_width(value):
+    return [("Activ", 0, 0, value, 1.0)]
+
+
+def activ_space(value):
+    return [("Activ", 0, 0, 0.3, 1.0), ("Activ", 0.3 + value, 0, 0.6 + value, 1.0)]
+
+
+def poly_width(value):
+    return [("GatPoly", 0, 0, value, 1.0)]
+
+
+def poly_space(value):
+    return [("GatPoly", 0, 0, 0.2, 1.0), ("GatPoly", 0.2 + value, 0, 0.4 + value, 1.0)]
+
+
+def poly_end_cap(value):
+    return [("Activ", 0, 0, 1.0, 0.5), ("GatPoly", 0.4, -value, 0.53, 0.68)]
+
+
+def poly_to_activ(value):
+    return [("GatPoly", 0, 0, 0.2, 1.0), ("Activ", 0.2 + value, 0, 0.7 + value, 1.0)]
+
+
+def poly_area(value):
+    return [("GatPoly", 0, 0, 0.3, value)]
+
+
+def contact_on_activ(size):
+    return [("Activ", -0.1, -0.1, size + 0.1, size + 0.1), ("Cont", 0, 0, size, size),
+            ("Metal1", -0.1, -0.1, size + 0.1, size + 0.1)]
+
+
+def contact_space(value):
+    return [("Activ", -0.1, -0.1, 0.42 + value, 0.26), ("Cont", 0, 0, 0.16, 0.16),
+            ("Cont", 0.16 + value, 0, 0.32 + value, 0.16), ("Metal1", -0.07, -0.07, 0.39 + value, 0.23)]
+
+
+def activ_enclosure(value):
+    return [("Activ", -value, -0.1, 0.26, 0.26), ("Cont", 0, 0, 0.16, 0.16), ("Metal1", -0.07, -0.07, 0.23, 0.23)]
+
+
+def poly_enclosure(value):
+    return [("GatPoly", -value, -0.1, 0.26, 0.26), ("Cont", 0, 0, 0.16, 0.16), ("Metal1", -0.07, -0.07, 0.23, 0.23)]
+
+
+def poly_contact_to_activ(value):
+    # The poly runs on into the Activ as a gate, so only the Cont to Activ space is short
+    bottom = 0.5 + value
+    return [("Activ", 0, 0, 1.0, 0.5), ("GatPoly", 0.4, -0.18, 0.7, bottom + 0.23),
+            ("Cont", 0.47, bottom, 0.63, bottom + 0.16), ("Metal1", 0.42, bottom - 0.1, 0.68, bottom + 0.26)]
+
+
+def activ_contact_to_poly(value):
+    left = 0.26 + value
+    return [("Activ", 0, 0, 1.0, 0.5), ("Cont", 0.1, 0.17, 0.26, 0.33), ("Metal1", 0.05, 0.07, 0.31, 0.43),
+            ("GatPoly", left, -0.18, left + 0.13, 0.68)]
+
+
+def metal_width(value):
+    return [("Metal1", 0, 0, value, 1.0)]
+
+
+def metal_space(value):
+    return [("Metal1", 0, 0, 0.3, 1.0), ("Metal1", 0.3 + value, 0, 0.6 + value, 1.0)]
+
+
+def metal_end_cap(value):
+    # A Metal1 line as wide as the Cont, running left and ending past it on the right
+    return [("Activ", -0.1, -0.1, 0.26, 0.26), ("Cont", 0, 0, 0.16, 0.16), ("Metal1", -0.5, 0, 0.16 + value, 0.16)]
+
+
+def metal_area(value):
+    return [("Metal1", 0, 0, 0.3, value)]
+
+
+def well_enclosure(value):
+    return [("Activ", 0, 0, 0.5, 0.5), ("pSD", -0.18, -0.18, 0.68, 0.68), ("NWell", -value, -0.4, 0.9, 0.9)]
+
+
+def well_to_n_activ(value):
+    return [("NWell", 0, 0, 1.0, 1.0), ("Activ", 1.0 + value, 0, 1.5 + value, 0.5)]
+
+
+def implant_enclosure(value):
+    return [("NWell", -0.5, -0.5, 1.0, 1.0), ("Activ", 0, 0, 0.5, 0.5), ("pSD", -value, -0.2, 0.7, 0.7)]
+
+
+def implant_to_n_activ(value):
+    return [("pSD", 0, 0, 1.0, 1.0), ("Activ", 1.0 + value, 0, 1.5 + value, 0.5)]
+
+
+def implant_around_p_gate(value):
+    return [("NWell", -0.5, -0.8, 1.5, 1.3), ("Activ", 0, 0, 1.0, 0.5), ("GatPoly", 0.4, -0.18, 0.53, 0.68),
+            ("pSD", -0.18, -value, 1.18, 0.5 + value)]
+
+
+def implant_to_n_gate(value):
+    return [("Activ", 0, 0, 1.0, 0.5), ("GatPoly", 0.4, -0.18, 0.53, 0.68), ("pSD", -0.2, 0.5 + value, 1.2, 1.5)]
+
+
+# At "limit" a layout passes every checked rule; each "past" value fails only its rule
+# and reports the measured value given beside it (um, or um2 for areas)
+CASES = {
+    "Act.a": {"draw": activ_width, "limit": 0.15, "past": {0.145: 0.145}},
+    "Act.b": {"draw": activ_space, "limit": 0.21, "past": {0.205: 0.205}},
+    "Gat.a": {"draw": poly_width, "limit": 0.13, "past": {0.125: 0.125}},
+    "Gat.b": {"draw": poly_space, "limit": 0.18, "past": {0.175: 0.175}},
+    "Gat.c": {"draw": poly_end_cap, "limit": 0.18, "past": {0.175: 0.175}},
+    "Gat.d": {"draw": poly_to_activ, "limit": 0.07, "past": {0.065: 0.065}},
+    "Gat.e": {"draw": poly_area, "limit": 0.3, "past": {0.295: 0.0885}},
+    "Cnt.a": {"draw": contact_on_activ, "limit": 0.16, "past": {0.155: 0.155, 0.165: 0.165}},
+    "Cnt.b": {"draw": contact_space, "limit": 0.18, "past": {0.175: 0.175}},
+    "Cnt.c": {"draw": activ_enclosure, "limit": 0.07, "past": {0.065: 0.065}},
+    "Cnt.d": {"draw": poly_enclosure, "limit": 0.07, "past": {0.065: 0.065}},
+    "Cnt.e": {"draw": poly_contact_to_activ, "limit": 0.14, "past": {0.135: 0.135}},
+    "Cnt.f": {"draw": activ_contact_to_poly, "limit": 0.11, "past": {0.105: 0.105}},
+    "M1.a": {"draw": metal_width, "limit": 0.16, "past": {0.155: 0.155}},
+    "M1.b": {"draw": metal_space, "limit": 0.18, "past": {0.175: 0.175}},
+    "M1.c1": {"draw": metal_end_cap, "limit": 0.05, "past": {0.045: 0.045}},
+    "M1.d": {"draw": metal_area, "limit": 0.3, "past": {0.295: 0.0885}},
+    "NW.c": {"draw": well_enclosure, "limit": 0.31, "past": {0.305: 0.305}},
+    "NW.d": {"draw": well_to_n_activ, "limit": 0.31, "past": {0.305: 0.305}},
+    "pSD.c": {"draw": implant_enclosure, "limit": 0.18, "past": {0.175: 0.175}},
+    "pSD.d": {"draw": implant_to_n_activ, "limit": 0.18, "past": {0.175: 0.175}},
+    "pSD.i": {"draw": implant_around_p_gate, "limit": 0.3, "past": {0.295: 0.295}},
+    "pSD.j": {"draw": implant_to_n_gate, "limit": 0.3, "past": {0.295: 0.295}},
+}

@@ -1,0 +1,104 @@
+import argparse
+import json
+import os
+import sys
+from pathlib import Path
+
+DECK_JSON = "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+
+# RULES THE ENCODING USES
+RULES = {
+    "Act.a": ("Act_a", "Min. Activ width"),
+    "Act.b": ("Act_b", "Min. Activ space or notch"),
+    "Gat.a": ("Gat_a", "Min. GatPoly width"),
+    "Gat.b": ("Gat_b", "Min. GatPoly space or notch"),
+    "Gat.c": ("Gat_c", "Min. GatPoly extension over Activ (end cap)"),
+    "Gat.d": ("Gat_d", "Min. GatPoly space to Activ"),
+    "Gat.e": ("Gat_e", "Min. GatPoly area (um2)"),
+    "Cnt.a": ("Cnt_a", "Min. and max. Cont width"),
+    "Cnt.b": ("Cnt_b", "Min. Cont space"),
+    "Cnt.c": ("Cnt_c", "Min. Activ enclosure of Cont"),
+    "Cnt.d": ("Cnt_d", "Min. GatPoly enclosure of Cont"),
+    "Cnt.e": ("Cnt_e", "Min. Cont on GatPoly space to Activ"),
+    "Cnt.f": ("Cnt_f", "Min. Cont on Activ space to GatPoly"),
+    "M1.a": ("M1_a", "Min. Metal1 width"),
+    "M1.b": ("M1_b", "Min. Metal1 space or notch"),
+    "M1.c1": ("M1_c1", "Min. Metal1 endcap enclosure of Cont"),
+    "M1.d": ("M1_d", "Min. Metal1 area (um2)"),
+    "V1.a": ("V1_a", "Min. and max. Via1 width"),
+    "V1.c": ("V1_c", "Min. Metal1 enclosure of Via1"),
+    "V1.c1": ("V1_c1", "Min. Metal1 endcap enclosure of Via1"),
+    "NW.c": ("NW_c", "Min. NWell enclosure of P+Activ"),
+    "NW.d": ("NW_d", "Min. NWell space to N+Activ"),
+    "NW.e": ("NW_e", "Min. NWell enclosure of NWell tie in N+Activ"),
+    "pSD.c": ("pSD_c", "Min. pSD enclosure of P+Activ in NWell"),
+    "pSD.d": ("pSD_d", "Min. pSD space to unrelated N+Activ in PWell"),
+    "pSD.i": ("pSD_i", "Min. pSD enclosure of PFET gate"),
+    "pSD.j": ("pSD_j", "Min. pSD space to NFET gate"),
+}
+
+
+class RuleError(Exception):
+    pass
+
+
+def read_deck(path):
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise RuleError(f"rule values not found: {path}")
+    try:
+        values = json.loads(text)["drc_rules"]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise RuleError(f"{path}: not a DRC value file ({error})")
+    return values
+
+
+def build_table(values, source):
+    rules = {}
+    for name, (key, what) in RULES.items():
+        if key not in values:
+            raise RuleError(f"{source}: rule {name} ({key}) is missing")
+        value = values[key]
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or value < 0:
+            raise RuleError(f"{source}: rule {name} ({key}) has no usable value: {value!r}")
+        rules[name] = {"value": value, "unit": "um2" if "area" in what else "um", "what": what}
+    grid = values.get("grid")
+    if not isinstance(grid, (int, float)) or grid <= 0:
+        raise RuleError(f"{source}: the manufacturing grid is missing")
+    return {
+        "generated_by": "tools/make_rules.py; do not edit",
+        "source": DECK_JSON,
+        "grid_um": grid,
+        "rules": rules,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the rule table from the kit's DRC values.")
+    parser.add_argument("--deck", help="the kit's DRC value file (default: under $PDK_ROOT)")
+    parser.add_argument("--kit", default="ihp-sg13g2")
+    parser.add_argument("--output", default="rules/sg13g2_rules.json")
+    args = parser.parse_args(argv)
+    if args.kit != "ihp-sg13g2":
+        print(f"make_rules: no rule values for kit {args.kit}", file=sys.stderr)
+        return 2
+    deck = args.deck
+    if deck is None:
+        root = os.environ.get("PDK_ROOT")
+        if not root:
+            print("make_rules: PDK_ROOT is not set", file=sys.stderr)
+            return 2
+        deck = os.path.join(root, DECK_JSON)
+    try:
+        table = build_table(read_deck(deck), deck)
+    except RuleError as error:
+        print(f"make_rules: {error}", file=sys.stderr)
+        return 1
+    Path(args.output).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.output).write_text(json.dumps(table, indent=1, sort_keys=True) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
