@@ -1,11 +1,11 @@
 .SUBCKT ib_aoi222_1 A1 A2 B1 B2 C1 C2 Y VDD VSS
 *.PININFO A1:I A2:I B1:I B2:I C1:I C2:I Y:O VDD:B VSS:B
-MP0 p1 A1 VDD VDD sg13_lv_pmos m=1 w=1.24u l=0.13u ng=1
-MP1 p1 A2 VDD VDD sg13_lv_pmos m=1 w=1.24u l=0.13u ng=1
-MP2 p2 B1 p1 VDD sg13_lv_pmos m=1 w=1.24u l=0.13u ng=1
-MP3 p2 B2 p1 VDD sg13_lv_pmos m=1 w=1.24u l=0.13u ng=1
-MP4 Y C1 p2 VDD sg13_lv_pmos m=1 w=1.24u l=0.13u ng=1
-MP5 Y C2 p2 VDD sg13_lv_pmos m=1 w=1.24u l=0.13u ng=1
+MP0 p1 A1 VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+MP1 p1 A2 VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+MP2 p2 B1 p1 VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+MP3 p2 B2 p1 VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+MP4 Y C1 p2 VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+MP5 Y C2 p2 VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
 MN0 Y A1 na VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
 MN1 na A2 VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
 MN2 Y B1 nb VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1

@@ -28,6 +28,7 @@ CHECKED = {
     "M1.d": "um2",
     "NW.c": "um",
     "NW.d": "um",
+    "NW.e": "um",
     "pSD.c": "um",
     "pSD.d": "um",
     "pSD.i": "um",
@@ -38,6 +39,7 @@ EUCLIDEAN = db.Region.Euclidian
 # The kit's rule deck measures these enclosures by projection: a euclidean enclosure check also pairs
 # the corner of an Activ with a nearby poly that does not cover it at all
 PROJECTION = db.Region.Projection
+OVERLAPPING_EDGES_ONLY = db.ZeroDistanceMode.IncludeZeroDistanceWhenOverlapping
 
 
 def number_text(value, digits=4):
@@ -207,6 +209,14 @@ def check_geometry(cell_layout, rules):
     measure.edge_pairs("NW.d", nwell.separation_check(n_activ.not_overlapping(nwell), measure.limit("NW.d"),
                                                       metrics=EUCLIDEAN))
     measure.overhang("NW.d", n_activ.overlapping(nwell), nwell)
+
+    # NW.e: well tie enclosure
+    # As in the kit's deck, the N+ Activ is cut to the well and measured by projection at any edge angle, and an
+    # edge lying on the well edge counts as zero enclosure, so a tie that crosses the well edge also fails here
+    well_tie = n_activ & nwell
+    measure.edge_pairs("NW.e", well_tie.enclosed_check(nwell, measure.limit("NW.e"), metrics=PROJECTION,
+                                                       ignore_angle=180,
+                                                       zero_distance_mode=OVERLAPPING_EDGES_ONLY))
 
     # PSD
     activ_in_well = activ.overlapping(nwell).overlapping(psd)

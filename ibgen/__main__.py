@@ -17,7 +17,7 @@ def build(job):
         description = cell.load(name, arguments.cells)
         limits = generate.Limits(placement=arguments.placement_limit, routing=arguments.routing_limit)
         placement, routing = generate.generate(description, frame, table, limits, seed=arguments.seed,
-                                               log=messages.append)
+                                               log=lambda text: (messages.append(text), print(text, file=sys.stderr, flush=True)))
         shapes = layout.draw(description, placement, routing, frame, table)
         Path(arguments.gds).mkdir(parents=True, exist_ok=True)
         layout.write_gds(shapes, Path(arguments.gds) / f"{name}.gds")

@@ -54,8 +54,11 @@ def parse_device(line, where):
     for key in ("w", "l"):
         if key not in parameters:
             raise CdlError(f"{where}: device {name} has no {key}")
-    multiplier = int(parameters.get("m", "1"))
-    fingers = int(parameters.get("ng", "1"))
+    try:
+        multiplier = int(parameters.get("m", "1"))
+        fingers = int(parameters.get("ng", "1"))
+    except ValueError:
+        raise CdlError(f"{where}: device {name} has an unreadable m or ng")
     if multiplier != 1 or fingers != 1:
         raise CdlError(f"{where}: device {name} must have m=1 and ng=1; write each device once with its total width")
     return Device(name, MODELS[model.lower()], drain, gate, source, bulk,

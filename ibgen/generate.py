@@ -12,7 +12,7 @@ class Limits:
     placement: float = 20.0
     routing: float = 200.0
     attempts: int = 12
-    widening: int = 3
+    widening: int = 2
 
 
 def generate(cell, template, rules, limits, seed=1, log=print):

@@ -44,7 +44,7 @@ def draw(cell, placement, routing, template, rules):
     shapes.add("Metal1", (0, -template.rail_half, width, template.rail_half), "VSS")
     shapes.add("Metal1", (0, height - template.rail_half, width, height + template.rail_half), "VDD")
     shapes.add("NWell", (-template.nwell_overhang, template.nwell_bottom, width + template.nwell_overhang,
-                         height + template.nwell_overhang))
+                         template.nwell_top))
     shapes.add("pSD", (-template.select_overhang, template.pmos_select_bottom, width + template.select_overhang,
                        template.pmos_select_top))
 
@@ -84,8 +84,7 @@ def draw(cell, placement, routing, template, rules):
     # LABELS
     ports = [pin for pin in cell.pins if pin not in SUPPLIES]
     for net in ports:
-        covered, landed = routing.pins[net]
-        shapes.labels.append((net, landed[0]))
+        shapes.labels.append((net, routing.pins[net][0]))
     shapes.labels.append(("VSS", (width // 2, 0)))
     shapes.labels.append(("VDD", (width // 2, height)))
     for net in ports + list(SUPPLIES):

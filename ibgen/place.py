@@ -72,7 +72,7 @@ def solve(fingers, template, limit, seed=1, sites_fixed=None, forbid=()):
     used = model.NewIntVar(1, bound, "slots")
     model.AddMaxEquality(used, [slot[f] + 1 for f in fingers])
     sites = model.NewIntVar(1, 4 * bound, "sites")
-    model.Add(sites * template.site_width >= template.column_pitch * (2 * used + 2))
+    model.Add(sites * template.site_width >= 2 * template.first_column + 2 * template.column_pitch * used)
     if sites_fixed:
         model.Add(sites == sites_fixed)
 

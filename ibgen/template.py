@@ -11,6 +11,7 @@ class Template:
     tie_contact_offset: int
     select_overhang: int
     nwell_bottom: int
+    nwell_top: int
     nwell_overhang: int
     pmos_select_bottom: int
     pmos_select_top: int
@@ -48,6 +49,7 @@ def build(rules):
     tie_contact_offset = 240
     select_overhang = 70
     nwell_bottom = 1750
+    nwell_top = 4170
     nwell_overhang = 240
     pmos_select_bottom = 1760
     pmos_select_top = 3600
@@ -56,7 +58,8 @@ def build(rules):
     # COLUMNS
     # Cnt.f sets the contacted gate pitch; half of Act.b keeps Activ clear of any neighbour.
     column_pitch = contact // 2 + rules.nm("Cnt.f") + gate // 2
-    first_column = rules.nm("Act.b") // 2 + rules.nm("Cnt.c") + contact // 2
+    activ_margin = max(rules.nm("Act.b") // 2, rules.nm("pSD.c") - select_overhang)
+    first_column = activ_margin + rules.nm("Cnt.c") + contact // 2
 
     # METAL1
     wire = rules.nm("M1.a")
@@ -69,7 +72,7 @@ def build(rules):
     nmos_bottom = max(tie_half + rules.nm("Gat.d") + rules.nm("Gat.c"), tie_select_half + rules.nm("pSD.j"))
     nmos_top_limit = pad_rows[0] - contact // 2 - rules.nm("Cnt.e")
     pmos_bottom = pad_rows[1] + contact // 2 + rules.nm("Cnt.e")
-    pmos_top_limit = well_tie_bottom - rules.nm("Gat.d") - rules.nm("Gat.c")
+    pmos_top_limit = min(well_tie_bottom - rules.nm("Gat.d") - rules.nm("Gat.c"), pmos_select_top - rules.nm("pSD.i"))
 
     checks = {
         "NW.d": nwell_bottom - nmos_top_limit >= rules.nm("NW.d"),
@@ -93,6 +96,7 @@ def build(rules):
         tie_contact_offset=tie_contact_offset,
         select_overhang=select_overhang,
         nwell_bottom=nwell_bottom,
+        nwell_top=nwell_top,
         nwell_overhang=nwell_overhang,
         pmos_select_bottom=pmos_select_bottom,
         pmos_select_top=pmos_select_top,
@@ -106,14 +110,14 @@ def build(rules):
         nmos_top_limit=nmos_top_limit,
         pmos_bottom=pmos_bottom,
         pmos_top_limit=pmos_top_limit,
-        nmos_rows=(680, 1020),
+        nmos_rows=(640, 980),
         pad_rows=pad_rows,
         pmos_rows=(2400, 2880, 3220),
-        track_rows=(1440, 1920, 2400, 2880),
+        track_rows=(960, 1440, 1920, 2400, 2880),
         track_pitch=480,
         pin_points=1,
         edge_margins={
-            "Activ": rules.nm("Act.b") // 2,
+            "Activ": activ_margin,
             "GatPoly": rules.nm("Gat.b") // 2,
             "Metal1": rules.nm("M1.b") // 2,
         },

@@ -6,7 +6,7 @@ MACRO ib_nand6_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN ib_nand6_1 0 0 ;
-  SIZE 4.320 BY 3.780 ;
+  SIZE 3.840 BY 3.780 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A
@@ -14,7 +14,7 @@ MACRO ib_nand6_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        POLYGON 2.725 0.830 2.725 1.090 3.235 1.090 3.235 1.570 3.565 1.570 3.565 1.310 3.395 1.310 3.395 0.830 ;
+        POLYGON 2.730 0.850 2.730 1.570 3.060 1.570 3.060 1.310 2.890 1.310 2.890 0.850 ;
     END
   END A
   PIN B
@@ -22,7 +22,7 @@ MACRO ib_nand6_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.725 1.310 3.055 1.570 ;
+        POLYGON 2.220 0.850 2.220 1.570 2.550 1.570 2.550 1.310 2.380 1.310 2.380 0.850 ;
     END
   END B
   PIN C
@@ -30,7 +30,7 @@ MACRO ib_nand6_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.215 1.310 2.545 1.570 ;
+        POLYGON 1.710 0.850 1.710 1.570 2.040 1.570 2.040 1.310 1.870 1.310 1.870 0.850 ;
     END
   END C
   PIN D
@@ -38,7 +38,7 @@ MACRO ib_nand6_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        POLYGON 1.195 0.830 1.195 1.090 1.705 1.090 1.705 1.570 2.035 1.570 2.035 1.310 1.865 1.310 1.865 0.830 ;
+        POLYGON 1.200 0.850 1.200 1.570 1.530 1.570 1.530 1.310 1.360 1.310 1.360 0.850 ;
     END
   END D
   PIN E
@@ -46,7 +46,7 @@ MACRO ib_nand6_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.685 1.310 1.525 1.570 ;
+        POLYGON 0.690 0.850 0.690 1.570 1.020 1.570 1.020 1.310 0.850 1.310 0.850 0.850 ;
     END
   END E
   PIN F
@@ -54,7 +54,7 @@ MACRO ib_nand6_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.175 1.790 1.015 2.050 ;
+        POLYGON 0.180 1.310 0.180 2.050 0.510 2.050 0.510 1.790 0.340 1.790 0.340 1.310 ;
     END
   END F
   PIN Y
@@ -62,7 +62,7 @@ MACRO ib_nand6_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        POLYGON 3.745 0.830 3.745 1.790 1.195 1.790 1.195 2.530 1.355 2.530 1.355 2.050 2.215 2.050 2.215 2.530 2.375 2.530 2.375 2.050 3.235 2.050 3.235 2.530 3.395 2.530 3.395 2.050 3.905 2.050 3.905 0.830 ;
+        POLYGON 3.240 0.850 3.240 1.790 0.690 1.790 0.690 2.530 0.850 2.530 0.850 2.050 1.710 2.050 1.710 2.530 1.870 2.530 1.870 2.050 2.730 2.050 2.730 2.530 2.890 2.530 2.890 2.050 3.400 2.050 3.400 0.850 ;
     END
   END Y
   PIN VDD
@@ -71,7 +71,7 @@ MACRO ib_nand6_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        POLYGON 0.685 2.270 0.685 3.560 0.000 3.560 0.000 4.000 4.320 4.000 4.320 3.560 3.905 3.560 3.905 2.270 3.745 2.270 3.745 3.560 2.885 3.560 2.885 2.270 2.725 2.270 2.725 3.560 1.865 3.560 1.865 2.270 1.705 2.270 1.705 3.560 0.845 3.560 0.845 2.270 ;
+        POLYGON 0.180 2.270 0.180 3.560 0.000 3.560 0.000 4.000 3.840 4.000 3.840 3.560 3.400 3.560 3.400 2.270 3.240 2.270 3.240 3.560 2.380 3.560 2.380 2.270 2.220 2.270 2.220 3.560 1.360 3.560 1.360 2.270 1.200 2.270 1.200 3.560 0.340 3.560 0.340 2.270 ;
     END
   END VDD
   PIN VSS
@@ -80,7 +80,7 @@ MACRO ib_nand6_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        POLYGON 0.000 -0.220 0.000 0.220 0.685 0.220 0.685 0.750 0.845 0.750 0.845 0.220 4.320 0.220 4.320 -0.220 ;
+        POLYGON 0.000 -0.220 0.000 0.220 0.180 0.220 0.180 0.770 0.340 0.770 0.340 0.220 3.840 0.220 3.840 -0.220 ;
     END
   END VSS
 END ib_nand6_1

@@ -16,7 +16,7 @@ Both configurations have the ports A, B, C, D, E and F in and Y out, with Y = !(
      - Circuit
      - Slowest input
    * - One stage
-     - ib_nand6_1: six NMOS in series, A next to Y and F next to VSS, and six PMOS in parallel. Every NMOS is 0.82 um wide and every PMOS 0.42 um, each in one finger, as chosen in *Transistor sizing of the first cells* (Chosen widths).
+     - ib_nand6_1: six NMOS in series, A next to Y and F next to VSS, and six PMOS in parallel. Every NMOS is 0.74 um wide and every PMOS 0.42 um, each in one finger, as in the cell's netlist and in *Transistor sizing of the first cells* (Widths in the cells).
      - F, which must discharge all five inner nodes of the stack.
    * - Three stages
      - Two sg13g2_nand3_1 on A B C and on D E F, an sg13g2_nor2_1 and an sg13g2_inv_1, all taken from the kit's SPICE netlist. The NAND3 on A B C drives the NOR2 input A, whose PMOS sits next to VDD.
@@ -44,9 +44,9 @@ Results
      - Area
    * - One stage
      - tt, 1.20 V, 27 C
-     - 140.4 ps (F)
-     - 183.6 ps (F)
-     - 2.47 fF (F)
+     - 133.4 ps (F)
+     - 196.2 ps (F)
+     - 2.31 fF (F)
      - **To fill:** see the layout's LEF
    * - Three stages
      - tt, 1.20 V, 27 C
@@ -56,9 +56,9 @@ Results
      - 30.84 um²
    * - One stage
      - ss, 1.08 V, 125 C
-     - 213.7 ps (F)
-     - 295.2 ps (F)
-     - 2.32 fF (F)
+     - 202.9 ps (F)
+     - 317.0 ps (F)
+     - 2.16 fF (F)
      - **To fill:** see the layout's LEF
    * - Three stages
      - ss, 1.08 V, 125 C
@@ -72,4 +72,4 @@ The figures come from ``python3 tools/stage_study.py study``, which needs ``PDK_
 Choice
 ------
 
-We keep ib_nand6_1 as one stage. Its worst delay is lower than that of the three stages at both corners (183.6 against 199.1 ps at tt, 295.2 against 316.2 ps at ss), and it loads its driver about a third less (2.47 against 3.64 fF at tt). The three stages rise faster, but their fall passes through the series PMOS of the NOR2 and sets their worst delay. The one stage has 12 transistors in six fingers per row against 18 transistors for the three stages, and the choice is to be checked against the area from the layout's LEF when it fills the table.
+We keep ib_nand6_1 as one stage. The worst delays of the two configurations are within 2 % of each other (196.2 against 199.1 ps at tt, 317.0 against 316.2 ps at ss), so delay does not decide between them. The one stage loads its driver about a third less (2.31 against 3.64 fF at tt) and has 12 transistors in six fingers per row against 18 transistors for the three stages. The three stages rise faster, but their fall passes through the series PMOS of the NOR2 and sets their worst delay. The choice is to be checked against the area from the layout's LEF when it fills the table.

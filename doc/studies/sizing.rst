@@ -1,28 +1,28 @@
 Transistor sizing of the first cells
 ====================================
 
-The first three cells are ib_nand6_1, ib_aoi222_1 and ib_oai222_1. We chose their transistor widths by simulation, and this note gives the bench, the rule for the choice, the chosen widths and the kit cell nearest to each.
+The first three cells are ib_nand6_1, ib_aoi222_1 and ib_oai222_1. We sized their transistors by simulation, and this note gives the bench, the rule for the choice, the widths in the cells and the kit cell nearest to each.
 
 Bench
 -----
 
 Each run simulates one cell in ngspice with the kit's PSP models at the typical corner (mos_tt, 1.20 V, 27 C). The switching input is driven by a ramp of 50 ps from 0 to 100 % of the supply, and the output drives 6.48 fF, which is the 0.0648 pF index point of the kit's Liberty tables. Delays run from 50 % of the input to 50 % of the output.
 
-The bench switches the input farthest from the output in the stacks and the input nearest to it, one after the other in the same transient. The other inputs are held so that the switching input alone sets the output, through one conducting device in each series group. The table gives the worst rise and the worst fall over both inputs. In all 219 runs of the sweep the farthest input was the slower one on both edges.
+The bench switches the input farthest from the output in the stacks and the input nearest to it, one after the other in the same transient. The other inputs are held so that the switching input alone sets the output, through one conducting device in each series group. The table gives the worst rise and the worst fall over both inputs. In all 192 runs of the sweep the farthest input was the slower one on both edges.
 
 The input capacitance is taken on the farthest input. It is the charge that the input source delivers over the rising edge and takes back over the falling edge, averaged and divided by the supply. For pin D of sg13g2_nand4_1 this gives 3.63 fF, where the kit's Liberty lists 3.00 fF, so we compare capacitances only within our own bench.
 
-A device wider than one finger (0.82 um for NMOS, 1.24 um for PMOS) is simulated with its total width and ng set to its finger count, so that the kit model counts the shared diffusions. The CDL keeps one device with its total width and ``ng=1``, and the layout generator folds it.
+A device wider than one finger (0.74 um for NMOS, 1.24 um for PMOS) is simulated with its total width and ng set to its finger count, so that the kit model counts the shared diffusions. The CDL keeps one device with its total width and ``ng=1``, and the layout generator folds it. The NMOS limit of 0.74 um comes from the row template, whose NMOS band starts 0.30 um above the substrate tie's pSD for pSD.j and ends below the gate contacts of the lower pad row for Cnt.e, as *Row template* gives.
 
 Rule for the choice
 -------------------
 
-The sweep gives every NMOS in a cell one width from 0.42, 0.54, 0.64, 0.74, 0.82, 1.24, 1.64 and 2.46 um, and every PMOS one width from 0.30, 0.42, 0.54, 0.74, 0.94, 1.12, 1.24, 1.86 and 2.48 um. That is 72 points per cell. We keep the points whose slower edge is at most 1.5 times the faster one. Among those we take the fewest fingers in the fuller diffusion row, which sets the cell width at about 0.51 um per finger. A tie goes to the smallest worst delay.
+The sweep gives every NMOS in a cell one width from 0.42, 0.54, 0.64, 0.74, 1.24, 1.48 and 2.22 um, and every PMOS one width from 0.30, 0.42, 0.54, 0.74, 0.94, 1.12, 1.24, 1.86 and 2.48 um. That is 63 points per cell. We keep the points whose slower edge is at most 1.5 times the faster one. Among those we take the fewest fingers in the fuller diffusion row, which sets the cell width at about 0.51 um per finger. A tie goes to the smallest worst delay.
 
-Chosen widths
--------------
+Widths in the cells
+-------------------
 
-All three cells meet the rule with one finger per device, six fingers per row. The kit cells are shown under the same bench.
+All three cells have one finger per device, six fingers per row. The table gives the widths in the cell netlists with their figures from the sweep, and the kit cells under the same bench.
 
 .. list-table::
    :header-rows: 1
@@ -36,12 +36,12 @@ All three cells meet the rule with one finger per device, six fingers per row. T
      - Ratio
      - Input capacitance
    * - ib_nand6_1
-     - 0.82 um (1)
+     - 0.74 um (1)
      - 0.42 um (1)
-     - 140.4 ps (F)
-     - 183.6 ps (F)
-     - 1.31
-     - 2.47 fF (F)
+     - 133.4 ps (F)
+     - 196.2 ps (F)
+     - 1.47
+     - 2.31 fF (F)
    * - sg13g2_nand4_1
      - 0.74 um (1)
      - 1.12 um (1)
@@ -64,12 +64,12 @@ All three cells meet the rule with one finger per device, six fingers per row. T
      - 2.02
      - 3.48 fF (A2)
    * - ib_oai222_1
-     - 0.82 um (1)
+     - 0.74 um (1)
      - 1.24 um (1)
-     - 113.5 ps (C2)
-     - 120.0 ps (C2)
-     - 1.06
-     - 3.86 fF (C2)
+     - 109.2 ps (C2)
+     - 129.1 ps (C2)
+     - 1.18
+     - 3.69 fF (C2)
    * - sg13g2_o21ai_1
      - 0.74 um (1), L 0.15 um
      - 1.12 um (1), L 0.15 um
@@ -78,9 +78,37 @@ All three cells meet the rule with one finger per device, six fingers per row. T
      - 1.49
      - 3.85 fF (A1)
 
-The six series NMOS of ib_nand6_1 set its fall delay, and a narrow PMOS keeps the rise within the ratio while it also takes load off the output. In ib_aoi222_1 the three PMOS in series are the slow path, so the widest single PMOS finger is paired with a narrow NMOS. In ib_oai222_1 the two stacks are three NMOS and two PMOS deep, and the widest single fingers on both sides balance within 6 %. The kit cells do not hold rise and fall within 1.5 times of each other, except sg13g2_o21ai_1 at 1.49.
+The six series NMOS of ib_nand6_1 set its fall delay, and with the widest single NMOS finger a narrow PMOS keeps the rise within the ratio while it also takes load off the output. In ib_aoi222_1 the three PMOS in series are the slow path, so the widest single PMOS finger is paired with a narrow NMOS. In ib_oai222_1 the two stacks are three NMOS and two PMOS deep, and the widest single fingers on both sides balance within 18 %. The kit cells do not hold rise and fall within 1.5 times of each other, except sg13g2_o21ai_1 at 1.49.
 
-Folding buys speed at the cost of width. The fastest balanced points with two fingers per device (twelve per row) are in the table below. We did not take them, because the rule puts cell width first.
+For ib_aoi222_1 the rule takes the widths in the cell. For ib_nand6_1 and ib_oai222_1 it takes a narrower PMOS, still in one finger per device, as the table below gives. Both points have a lower worst delay and a lower input capacitance than the widths in the cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 12 12 12 8 14
+
+   * - Cell
+     - NMOS W (fingers)
+     - PMOS W (fingers)
+     - Worst rise
+     - Worst fall
+     - Ratio
+     - Input capacitance
+   * - ib_nand6_1
+     - 0.74 um (1)
+     - 0.30 um (1)
+     - 178.3 ps (F)
+     - 188.0 ps (F)
+     - 1.05
+     - 2.08 fF (F)
+   * - ib_oai222_1
+     - 0.74 um (1)
+     - 1.12 um (1)
+     - 117.1 ps (C2)
+     - 125.3 ps (C2)
+     - 1.07
+     - 3.48 fF (C2)
+
+Folding buys speed at the cost of width. The fastest balanced points with twelve fingers in the fuller row are in the table below. The rule does not take them, because it puts cell width first.
 
 .. list-table::
    :header-rows: 1
@@ -92,22 +120,22 @@ Folding buys speed at the cost of width. The fastest balanced points with two fi
      - Worst rise
      - Worst fall
    * - ib_nand6_1
-     - 1.64 um (2)
+     - 1.48 um (2)
      - 0.74 um (1)
-     - 117.4 ps
-     - 133.6 ps
+     - 110.5 ps
+     - 141.5 ps
    * - ib_aoi222_1
-     - 0.82 um (1)
+     - 0.74 um (1)
      - 2.48 um (2)
-     - 117.8 ps
-     - 114.3 ps
+     - 114.2 ps
+     - 126.0 ps
    * - ib_oai222_1
-     - 1.64 um (2)
+     - 1.48 um (2)
      - 2.48 um (2)
-     - 83.3 ps
-     - 89.2 ps
+     - 79.7 ps
+     - 95.3 ps
 
 Running the sweep
 -----------------
 
-The figures above come from ``python3 tools/stage_study.py sizing``, which needs ``PDK_ROOT`` to point at the kit. It writes each deck and its log under build/sizing/, the whole sweep of each cell to build/sizing/<cell>.txt and the results to build/sizing/results.json. It runs two ngspice processes at a time, each on one thread, and took about two minutes on this machine. The benches are defined in benches/sizing/benches.toml and the deck template in benches/sizing/delay.sp.in.
+The figures above come from ``python3 tools/stage_study.py sizing``, which needs ``PDK_ROOT`` to point at the kit. It writes each deck and its log under build/sizing/, the whole sweep of each cell to build/sizing/<cell>.txt and the results to build/sizing/results.json, and it prints the rule's choice for each cell with its kit cell. The rows for the widths in the cells are taken from build/sizing/<cell>.txt. It runs two ngspice processes at a time, each on one thread, and took about two minutes on this machine. The benches are defined in benches/sizing/benches.toml and the deck template in benches/sizing/delay.sp.in.

@@ -22,7 +22,7 @@ def layout(finger_width=0.41):
         box("Cont", x, 3.70, x + 0.16, 3.86)
 
     # WELL AND IMPLANT
-    box("NWell", -0.24, 2.15, WIDTH + 0.24, 4.02)
+    box("NWell", -0.24, 2.15, WIDTH + 0.24, 4.17)
     box("pSD", 0.0, 2.20, WIDTH, 3.17)
 
     # DEVICES

@@ -14,7 +14,7 @@ HEIGHT = 3.78
 
 # The defaults draw a one-finger inverter that passes every checked rule; each keyword moves one feature
 def layout(a_gap_low=0.21, a_gap_high=0.21, y_neck=0.26, nmos_left_enclosure=0.07,
-           short_a_to_y=False, vdd_strap_cut=False, abutted_tie=False):
+           short_a_to_y=False, vdd_strap_cut=False, abutted_tie=False, well_over_tie=0.24):
     shapes = []
 
     def box(layer, x1, y1, x2, y2):
@@ -31,7 +31,7 @@ def layout(a_gap_low=0.21, a_gap_high=0.21, y_neck=0.26, nmos_left_enclosure=0.0
         box("Cont", x, 3.70, x + 0.16, 3.86)
 
     # WELL AND IMPLANT
-    box("NWell", -0.24, 2.15, WIDTH + 0.24, 4.02)
+    box("NWell", -0.24, 2.15, WIDTH + 0.24, 3.93 + well_over_tie)
     box("pSD", 0.0, 2.20, 1.17, 3.54)
 
     # NMOS

@@ -82,6 +82,11 @@ def well_to_n_activ(value):
     return [("NWell", 0, 0, 1.0, 1.0), ("Activ", 1.0 + value, 0, 1.5 + value, 0.5)]
 
 
+def well_tie_enclosure(value):
+    # A tie strip across a 1.2 um cell, the well short only above it
+    return [("Activ", 0, 0, 1.2, 0.3), ("NWell", -0.24, -1.0, 1.44, 0.3 + value)]
+
+
 def implant_enclosure(value):
     return [("NWell", -0.5, -0.5, 1.0, 1.0), ("Activ", 0, 0, 0.5, 0.5), ("pSD", -value, -0.2, 0.7, 0.7)]
 
@@ -121,6 +126,7 @@ CASES = {
     "M1.d": {"draw": metal_area, "limit": 0.3, "past": {0.295: 0.0885}},
     "NW.c": {"draw": well_enclosure, "limit": 0.31, "past": {0.305: 0.305}},
     "NW.d": {"draw": well_to_n_activ, "limit": 0.31, "past": {0.305: 0.305}},
+    "NW.e": {"draw": well_tie_enclosure, "limit": 0.24, "past": {0.235: 0.235}},
     "pSD.c": {"draw": implant_enclosure, "limit": 0.18, "past": {0.175: 0.175}},
     "pSD.d": {"draw": implant_to_n_activ, "limit": 0.18, "past": {0.175: 0.175}},
     "pSD.i": {"draw": implant_around_p_gate, "limit": 0.3, "past": {0.295: 0.295}},

@@ -1,0 +1,4 @@
+.SUBCKT ib_test_bad_1 A Y VDD VSS
+MN0 Y A VSS VSS sg13_lv_nmos m=1 w=0.5u l=0.13u ng=1
+R1 a b 1k
+.ENDS

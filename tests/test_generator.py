@@ -1,0 +1,254 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from ibgen import cdl, cell, fold, generate, layout, place, route, rules, template
+from ibgen.fold import Finger
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "generator"
+RULES = ROOT / "rules" / "sg13g2_rules.json"
+PLACEMENT_LIMIT = 20.0
+
+
+@pytest.fixture(scope="module")
+def table():
+    return rules.load(RULES)
+
+
+@pytest.fixture(scope="module")
+def frame(table):
+    return template.build(table)
+
+
+def device(name, kind, width):
+    return cdl.Device(name, kind, "Y", "A", "VSS" if kind == "nmos" else "VDD", "VSS", width, 130)
+
+
+def oriented(finger, flipped):
+    return (finger.right, finger.left) if flipped else (finger.left, finger.right)
+
+
+def assert_abutting_fingers_share_nets(placement):
+    placed = placement.fingers.items()
+    for first, (first_slot, first_flip) in placed:
+        for second, (second_slot, second_flip) in placed:
+            if first.kind == second.kind and second_slot == first_slot + 1:
+                assert oriented(first, first_flip)[1] == oriented(second, second_flip)[0], (first.name, second.name)
+
+
+def assert_columns_share_gates(placement):
+    for slot, kinds in placement.gates().items():
+        if len(kinds) == 2:
+            assert kinds["nmos"].gate == kinds["pmos"].gate, slot
+
+
+# INPUTS FOR PLACEMENT
+
+INVERTER = [
+    Finger("MN0", "nmos", "A", "VSS", "Y", 500, 130),
+    Finger("MP0", "pmos", "A", "VDD", "Y", 800, 130),
+]
+
+NAND2 = [
+    Finger("MN0", "nmos", "A", "n1", "Y", 740, 130),
+    Finger("MN1", "nmos", "B", "VSS", "n1", 740, 130),
+    Finger("MP0", "pmos", "A", "VDD", "Y", 420, 130),
+    Finger("MP1", "pmos", "B", "VDD", "Y", 420, 130),
+]
+
+# A chain n0-n1-n2-n3 listed out of order, so that the first two listed fingers share no net
+CHAIN = [
+    Finger("MN0", "nmos", "A", "n0", "n1", 500, 130),
+    Finger("MN2", "nmos", "C", "n2", "n3", 500, 130),
+    Finger("MN1", "nmos", "B", "n1", "n2", 500, 130),
+]
+
+
+# CDL
+
+def test_cdl_missing_file(tmp_path):
+    with pytest.raises(cdl.CdlError, match="schematic not found"):
+        cdl.read(tmp_path / "absent.cdl")
+
+
+@pytest.mark.parametrize("case, message", [
+    ("unknown_device.cdl", r"unknown device 'R1'"),
+    ("unknown_model.cdl", r"unknown device model 'sg13_hv_nmos'"),
+    ("no_width.cdl", r"device MN0 has no w"),
+    ("no_ends.cdl", r"ib_test_bad_1 has no \.ENDS"),
+    ("multiplier.cdl", r"must have m=1 and ng=1"),
+])
+def test_cdl_refuses(case, message):
+    with pytest.raises(cdl.CdlError, match=message):
+        cdl.read(CASES / case)
+
+
+def test_cdl_garbled_multiplier():
+    with pytest.raises(cdl.CdlError, match=r"garbled_multiplier\.cdl:2"):
+        cdl.read(CASES / "garbled_multiplier.cdl")
+
+
+def test_cdl_sizes_in_nm():
+    schematic = cdl.read(CASES / "units.cdl")
+    assert schematic.name == "ib_test_units_1"
+    assert [(one.width, one.length) for one in schematic.devices] == [(740, 130)]
+    assert isinstance(schematic.devices[0].width, int)
+
+
+def test_cdl_reads_ports_and_directions():
+    schematic = cdl.read(CASES / "ib_test_inv_1.cdl", "ib_test_inv_1")
+    assert schematic.ports == ["A", "Y", "VDD", "VSS"]
+    assert schematic.directions["Y"] == "O"
+    assert [(one.name, one.kind, one.width) for one in schematic.devices] == [("MN0", "nmos", 500), ("MP0", "pmos", 800)]
+
+
+# CELL DESCRIPTION
+
+def test_cell_missing_description():
+    with pytest.raises(cell.CellError, match="cell description not found"):
+        cell.load("ib_test_absent_1", CASES)
+
+
+def test_cell_pins_differ_from_ports():
+    with pytest.raises(cell.CellError, match="differ from the schematic's ports"):
+        cell.load("ib_test_pins_1", CASES)
+
+
+def test_cell_garbled_description():
+    with pytest.raises(cell.CellError, match=r"ib_test_garbled_1\.toml"):
+        cell.load("ib_test_garbled_1", CASES)
+
+
+def test_cell_loads():
+    loaded = cell.load("ib_test_inv_1", CASES)
+    assert loaded.pins == ["A", "Y", "VDD", "VSS"]
+    assert loaded.function == {"Y": "!A"}
+    assert len(loaded.devices) == 2
+
+
+# FOLDING
+
+def test_band_limits(frame):
+    assert frame.nmos_top_limit - frame.nmos_bottom == 740
+    assert frame.pmos_top_limit - frame.pmos_bottom == 1240
+
+
+@pytest.mark.parametrize("kind, limit", [("nmos", 740), ("pmos", 1240)])
+def test_fold_at_the_limit_stays_one_finger(frame, kind, limit):
+    fingers = fold.fold([device("M0", kind, limit)], frame)
+    assert [(finger.name, finger.width) for finger in fingers] == [("M0", limit)]
+
+
+@pytest.mark.parametrize("kind, limit", [("nmos", 740), ("pmos", 1240)])
+def test_fold_twice_the_limit_gives_two_equal_fingers(frame, kind, limit):
+    fingers = fold.fold([device("M0", kind, 2 * limit)], frame)
+    assert [(finger.name, finger.width) for finger in fingers] == [("M0.0", limit), ("M0.1", limit)]
+    assert all(finger.gate == "A" and finger.kind == kind for finger in fingers)
+
+
+def test_fold_just_past_the_limit_on_grid(frame):
+    fingers = fold.fold([device("M0", "nmos", 750)], frame)
+    assert [finger.width for finger in fingers] == [375, 375]
+
+
+@pytest.mark.parametrize("kind, width", [("nmos", 745), ("pmos", 1245)])
+def test_fold_off_grid_split(frame, kind, width):
+    with pytest.raises(fold.FoldError, match=f"{width} nm does not split into 2 equal fingers"):
+        fold.fold([device("M0", kind, width)], frame)
+
+
+# PLACEMENT
+
+def least_sites(frame, slots):
+    return math.ceil(frame.column_pitch * (2 * slots + 2) / frame.site_width)
+
+
+def test_least_sites_by_hand(frame):
+    # 0.255 um * 4 = 1.02 um needs 3 sites of 0.48 um, 0.255 um * 6 = 1.53 um needs 4
+    assert frame.column_pitch == 255 and frame.site_width == 480
+    assert least_sites(frame, 1) == 3
+    assert least_sites(frame, 2) == 4
+    assert least_sites(frame, 3) == 5
+
+
+def test_place_inverter(frame):
+    placement = place.solve(INVERTER, frame, PLACEMENT_LIMIT)
+    assert (placement.slots, placement.sites) == (1, 3)
+    assert placement.fingers[INVERTER[0]][0] == placement.fingers[INVERTER[1]][0]
+    assert set(placement.diffusion("nmos").values()) == {"VSS", "Y"}
+    assert set(placement.diffusion("pmos").values()) == {"VDD", "Y"}
+    assert_columns_share_gates(placement)
+
+
+def test_place_nand2(frame):
+    placement = place.solve(NAND2, frame, PLACEMENT_LIMIT)
+    assert (placement.slots, placement.sites) == (2, 4)
+    assert_abutting_fingers_share_nets(placement)
+    assert_columns_share_gates(placement)
+    assert placement.diffusion("nmos")[1] == "n1"
+
+
+@pytest.mark.parametrize("fingers, slots, sites", [(NAND2, 2, 4), (CHAIN, 3, 5)])
+def test_place_same_width_in_both_orders(frame, fingers, slots, sites):
+    forward = place.solve(fingers, frame, PLACEMENT_LIMIT)
+    backward = place.solve(list(reversed(fingers)), frame, PLACEMENT_LIMIT)
+    assert (forward.slots, forward.sites) == (slots, sites)
+    assert (backward.slots, backward.sites) == (slots, sites)
+    assert_abutting_fingers_share_nets(forward)
+    assert_abutting_fingers_share_nets(backward)
+
+
+def test_place_fixed_width_at_the_least(frame):
+    placement = place.solve(INVERTER, frame, PLACEMENT_LIMIT, sites_fixed=3)
+    assert placement.sites == 3
+
+
+@pytest.mark.parametrize("fingers, sites", [(INVERTER, 2), (NAND2, 3)])
+def test_place_fixed_width_too_small(frame, fingers, sites):
+    with pytest.raises(place.PlacementError, match="infeasible"):
+        place.solve(fingers, frame, PLACEMENT_LIMIT, sites_fixed=sites)
+
+
+def test_place_forbid_gives_another_placement(frame):
+    first = place.solve(NAND2, frame, PLACEMENT_LIMIT, sites_fixed=4)
+    second = place.solve(NAND2, frame, PLACEMENT_LIMIT, sites_fixed=4, forbid=[first])
+    assert second.fingers != first.fingers
+    assert_abutting_fingers_share_nets(second)
+
+
+# DISTANCE
+
+BOX = (0, 0, 100, 100)
+
+
+@pytest.mark.parametrize("other, expected", [
+    ((100, 0, 200, 100), 0.0),
+    ((100, 100, 200, 200), 0.0),
+    ((50, 50, 150, 150), 0.0),
+    ((20, 20, 40, 40), 0.0),
+    ((130, 10, 200, 90), 30.0),
+    ((10, -80, 90, -40), 40.0),
+    ((130, 140, 200, 200), 50.0),
+    ((-60, -120, -3, -4), 5.0),
+])
+def test_distance_in_both_orders(other, expected):
+    assert route.distance(BOX, other) == pytest.approx(expected)
+    assert route.distance(other, BOX) == pytest.approx(expected)
+
+
+# GENERATION
+
+def test_generate_inverter_is_clean(tmp_path, frame, table):
+    description = cell.load("ib_test_inv_1", CASES)
+    placement, routing = generate.generate(description, frame, table, generate.Limits(), log=lambda line: None)
+    gds = tmp_path / "ib_test_inv_1.gds"
+    layout.write_gds(layout.draw(description, placement, routing, frame, table), gds)
+    result = subprocess.run([sys.executable, "-m", "ibcheck", "--rules", str(RULES.relative_to(ROOT)),
+                             "--cdl", str(CASES / "ib_test_inv_1.cdl"), str(gds)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.stdout.splitlines()[-1:] == ["ibcheck ib_test_inv_1: clean"], result.stdout + result.stderr
+    assert result.returncode == 0
