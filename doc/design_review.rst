@@ -46,7 +46,7 @@ Findings
      - A deleted spacing constraint that binds can tie the old optimum, since width moves in whole sites, and the fault then changes nothing.
      - medium
      - A test demands a strictly lower proven optimum without the constraint. One fault entry builds that cell's layout for drc, and a second runs the checker, which must name the rule.
-     - Not built yet. The rows ``open:generator``, ``open:fault:spacing_deleted_drc`` and ``open:fault:spacing_deleted_checker`` stay open until it is.
+     - Not built yet. The rows ``open:fault:spacing_deleted_drc`` and ``open:fault:spacing_deleted_checker`` stay open until it is.
    * - 7
      - Committed fast and 150 C Liberty files go stale after a layout change, and naming them as rebuilt views would fail every landing.
      - medium
@@ -65,8 +65,8 @@ Findings
    * - 10
      - A 0.16 um Metal1 wire on the y = 3.36 um track ends 0.12 um from the VDD rail, where M1.b needs 0.18 um.
      - low
-     - The template document lists the usable y tracks, j = 1 to 6.
-     - The checker and the drc check of every cell. Not built yet, under ``open:generator`` and the ``open:cell`` rows.
+     - The template document lists the usable y tracks. Our grid uses j = 2 to 6, because the track y = 0.48 um also lies within M1.b of the VSS rail.
+     - The generator has no grid row on y = 3.36 um. The checker and the drc check of ``signoff run`` pass on ib_nand6_1 and ib_aoi222_1. The other cells stay under their ``open:cell`` rows.
    * - 11
      - A write enable of ib_cfgbit_1 that closes near a shifting edge of the configuration clock can store a bit in motion, and no view of the cell times that pair.
      - high

@@ -32,8 +32,8 @@ Frame
      - y = 1.76 to 3.60, 0.07 um past each side
      - As in the kit's cells.
    * - Edge margins
-     - Activ 0.105 um, GatPoly 0.09 um, Metal1 0.09 um from the left and right sides
-     - Half of Act.b, Gat.b and M1.b, so two of our cells abut cleanly. The kit keeps at least 0.105 um on these layers.
+     - Activ 0.11 um, GatPoly 0.09 um, Metal1 0.09 um from the left and right sides
+     - Half of Gat.b and M1.b, so two of our cells abut cleanly. Activ keeps pSD.c inside the pSD that ends 0.07 um past the side, which is more than half of Act.b. The kit keeps at least 0.105 um on these layers.
 
 Devices
 -------
@@ -46,16 +46,16 @@ Devices
      - Value
      - Reason
    * - Column pitch
-     - 0.255 um, gates and diffusion contacts alternating, first diffusion column at x = 0.255 um
-     - Cnt.a / 2 + Cnt.f + Gat.a / 2 between a gate and its contact, and Act.b / 2 + Cnt.c + Cnt.a / 2 from the side.
+     - 0.255 um, gates and diffusion contacts alternating, first diffusion column at x = 0.26 um
+     - Cnt.a / 2 + Cnt.f + Gat.a / 2 between a gate and its contact, and the Activ margin + Cnt.c + Cnt.a / 2 from the side.
    * - NMOS band
      - Activ from y = 0.48 um, at most 0.74 um wide per finger
      - pSD.j from the substrate tie's pSD at the bottom. At the top, Cnt.e from the gate contacts of the lower pad row.
    * - PMOS band
-     - Activ from y = 2.14 um, at most 1.24 um wide per finger
-     - Cnt.e from the gate contacts of the upper pad row at the bottom. At the top, Gat.c and Gat.d from the well tie.
+     - Activ from y = 2.14 um, at most 1.16 um wide per finger
+     - Cnt.e from the gate contacts of the upper pad row at the bottom. At the top, pSD.i inside the pSD that ends at y = 3.60 um.
    * - Diffusion contacts
-     - rows y = 0.68 and 1.02 um (NMOS) and 2.40, 2.88 and 3.22 um (PMOS), where Cnt.c allows
+     - rows y = 0.64 and 0.98 um (NMOS) and 2.40 and 2.88 um (PMOS), where Cnt.c allows
      - Cnt.b between contacts of one column. Only the rows that the finger's width encloses are offered.
    * - Gate pads
      - rows y = 1.44 and 1.92 um, GatPoly 0.30 um square, moved by up to 0.085 um to either side of the gate
@@ -67,8 +67,8 @@ Devices
 Metal1
 ------
 
-Wires are 0.16 um wide across the cell and 0.26 um high along it, and every grid node is 0.16 x 0.26 um, which gives M1.c1 over each contact. Vertical wires run only on diffusion columns. Horizontal wires run on the contact and pad rows between neighbouring diffusion columns, and short stubs join a gate pad to the diffusion columns on either side.
+Wires are 0.16 um wide across the cell and 0.26 um high along it, and every grid node is 0.16 x 0.26 um, which gives M1.c1 over each contact. The grid rows lie at y = 0.64, 0.98, 1.44, 1.92, 2.40, 2.88 and 3.22 um. Vertical wires run only on diffusion columns. Horizontal wires run on every row between neighbouring diffusion columns, and short stubs join a gate pad to the diffusion columns on either side. The row y = 3.22 um carries no contact, because a PMOS finger would have to pass pSD.i to enclose one there.
 
-The platform's Metal1 tracks lie at x = 0.48 i and y = 0.48 j from the cell origin (make_tracks Metal1, pitch 0.48, offset 0). Rows j = 3 to 6 (y = 1.44 to 2.88 um) carry horizontal wires. The row y = 3.36 um is not used, because a wire there ends 0.12 um from the VDD rail where M1.b needs 0.18 um, and y = 0.96 um falls between the NMOS contact rows.
+The platform's Metal1 tracks lie at x = 0.48 i and y = 0.48 j from the cell origin (make_tracks Metal1, pitch 0.48, offset 0). Tracks j = 2 to 6 (y = 0.96 to 2.88 um) are usable. The wire on the grid row y = 0.98 um covers the track y = 0.96 um, with room for a Via1 across it. The track y = 3.36 um is not used, because a wire there ends 0.12 um from the VDD rail where M1.b needs 0.18 um, and the track y = 0.48 um lies within M1.b of the VSS rail.
 
-A signal pin is the Metal1 of its net. It must hold a Via1 landing centred on a track point, which is 0.29 um of horizontal wire along the row (V1.a with V1.c1 at each end) and 0.26 um across it. The specification asks for two track points per pin. Our pins hold one, because two did not fit in the cells of the first set, and signoff/pending keeps the row open.
+A signal pin is all the Metal1 of its net, and the solver makes it cover at least one track point. The specification asks for two track points with room for a Via1 landing, which is 0.29 um of horizontal wire along the row (V1.a with V1.c1 at each end) and 0.21 um across it. With the landing required, no placement of ib_nand6_1 of up to 10 sites routed, so signoff/pending keeps that row open.

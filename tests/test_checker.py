@@ -130,6 +130,20 @@ def test_metal1_width(tmp_path, capsys, width, failing):
     assert code == (1 if failing else 0)
 
 
+# 0.09 um is the well over the tie that the kit's DRC found in a generated cell
+@pytest.mark.parametrize("enclosure, failing", [(0.09, True), (0.235, True), (0.24, False)])
+def test_well_over_the_tie(tmp_path, capsys, enclosure, failing):
+    code, lines, _ = run_checker(tmp_path, capsys, inverter.layout(well_over_tie=enclosure))
+    if failing:
+        where = f"(0.6, {3.93 + enclosure / 2:g})"
+        assert lines == [f"ib_inv_test: NW.e: measured {enclosure} um, needs 0.24 um at {where}",
+                         "ibcheck ib_inv_test: 1 violations"]
+        assert code == 1
+    else:
+        assert lines == ["ibcheck ib_inv_test: clean"]
+        assert code == 0
+
+
 @pytest.mark.parametrize("low, high", [(0.17, 0.175), (0.175, 0.17)])
 def test_stepped_gap_reports_the_smaller_space(tmp_path, capsys, low, high):
     code, lines, _ = run_checker(tmp_path, capsys, inverter.layout(a_gap_low=low, a_gap_high=high))
@@ -250,6 +264,38 @@ def test_metal1_cover_takes_the_better_pair(tmp_path, sides):
     assert [round(violation.measured, 6) for violation in found] == [0.04]
 
 
+def well_tie(left, right, bottom=1.0, top=0.24):
+    return [("Activ", 0, 0, 1.2, 0.3), ("NWell", -left, -bottom, 1.2 + right, 0.3 + top)]
+
+
+@pytest.mark.parametrize("left, right", [(0.235, 0.24), (0.24, 0.235)])
+def test_well_tie_at_the_cell_sides(tmp_path, left, right):
+    found = geometry(tmp_path, well_tie(left, right))
+    assert [(violation.rule, round(violation.measured, 6)) for violation in found] == [("NW.e", 0.235)]
+    assert found[0].x == pytest.approx(-0.235 / 2 if left < right else 1.2 + 0.235 / 2)
+
+
+@pytest.mark.parametrize("left, top", [(0.23, 0.235), (0.235, 0.23)])
+def test_well_tie_corner_reports_the_smaller_enclosure(tmp_path, left, top):
+    found = geometry(tmp_path, well_tie(left, 0.24, top=top))
+    assert [(violation.rule, round(violation.measured, 6)) for violation in found] == [("NW.e", 0.23)]
+
+
+def test_well_tie_on_the_well_edge(tmp_path):
+    found = geometry(tmp_path, well_tie(0.24, 0.24, top=0))
+    assert [(violation.rule, violation.measured) for violation in found] == [("NW.e", 0)]
+
+
+def test_well_tie_across_the_well_edge(tmp_path):
+    found = geometry(tmp_path, well_tie(0.24, 0.24, top=-0.1))
+    assert [(violation.rule, round(violation.measured, 6)) for violation in found] == [("NW.d", -0.1), ("NW.e", 0)]
+
+
+def test_p_activ_in_the_well_is_not_a_tie(tmp_path):
+    shapes = well_tie(0.235, 0.24, bottom=0.4, top=0.4) + [("pSD", -0.18, -0.18, 1.38, 0.48)]
+    assert {violation.rule for violation in geometry(tmp_path, shapes)} == {"NW.c"}
+
+
 def test_poly_ending_inside_activ(tmp_path):
     found = geometry(tmp_path, rule_cases.poly_end_cap(-0.05))
     assert [(violation.rule, violation.finding) for violation in found if violation.rule == "Gat.c"] == \
@@ -301,14 +347,15 @@ def test_missing_cdl(tmp_path, capsys):
     assert captured.out == ""
 
 
-def test_rule_removed_from_table(tmp_path, capsys):
+@pytest.mark.parametrize("rule", ["Cnt.f", "NW.e"])
+def test_rule_removed_from_table(tmp_path, capsys, rule):
     table = json.loads(RULES.read_text())
-    del table["rules"]["Cnt.f"]
+    del table["rules"][rule]
     rules = tmp_path / "rules.json"
     rules.write_text(json.dumps(table))
     code, lines, err = run_checker(tmp_path, capsys, inverter.layout(), rules=rules)
     assert code == 2
-    assert "rule Cnt.f is missing" in err
+    assert f"rule {rule} is missing" in err
     assert lines == []
 
 

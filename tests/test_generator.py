@@ -134,16 +134,16 @@ def test_cell_loads():
 
 def test_band_limits(frame):
     assert frame.nmos_top_limit - frame.nmos_bottom == 740
-    assert frame.pmos_top_limit - frame.pmos_bottom == 1240
+    assert frame.pmos_top_limit - frame.pmos_bottom == 1160
 
 
-@pytest.mark.parametrize("kind, limit", [("nmos", 740), ("pmos", 1240)])
+@pytest.mark.parametrize("kind, limit", [("nmos", 740), ("pmos", 1160)])
 def test_fold_at_the_limit_stays_one_finger(frame, kind, limit):
     fingers = fold.fold([device("M0", kind, limit)], frame)
     assert [(finger.name, finger.width) for finger in fingers] == [("M0", limit)]
 
 
-@pytest.mark.parametrize("kind, limit", [("nmos", 740), ("pmos", 1240)])
+@pytest.mark.parametrize("kind, limit", [("nmos", 740), ("pmos", 1160)])
 def test_fold_twice_the_limit_gives_two_equal_fingers(frame, kind, limit):
     fingers = fold.fold([device("M0", kind, 2 * limit)], frame)
     assert [(finger.name, finger.width) for finger in fingers] == [("M0.0", limit), ("M0.1", limit)]

@@ -187,3 +187,23 @@ def test_wrong_kit_root_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     assert stage_study.main(["study"]) == 1
     assert "PDK_ROOT does not hold ihp-sg13g2" in capsys.readouterr().err
+
+
+# BENCH SETUP
+
+def test_sweep_holds_the_widths_in_the_cells():
+    # The sizing note takes the rows for the cells from the sweep, so each cell's widths must be grid points
+    setup = stage_study.load_setup()
+    limits = {
+        "nmos": setup["conditions"]["finger_limit_nmos"],
+        "pmos": setup["conditions"]["finger_limit_pmos"],
+    }
+    for cell in setup["sweep"]["cells"]:
+        netlist = setup["configurations"][cell]["netlist"]
+        text = (ROOT / netlist).read_text()
+        _, devices = stage_study.cell_to_spice(text, cell, limits, source=netlist)
+        for kind in ("nmos", "pmos"):
+            widths = {round(device["width"] * 1e6, 4) for device in devices if device["kind"] == kind}
+            assert len(widths) == 1, f"{cell}: {kind} widths {sorted(widths)}"
+            assert widths.pop() in setup["sweep"][kind], f"{cell}: {kind} width not in the sweep"
+        assert all(device["fingers"] == 1 for device in devices), f"{cell}: a device needs more than one finger"

@@ -30,7 +30,8 @@ RULES = {
     "V1.c1": ("V1_c1", "Min. Metal1 endcap enclosure of Via1"),
     "NW.c": ("NW_c", "Min. NWell enclosure of P+Activ"),
     "NW.d": ("NW_d", "Min. NWell space to N+Activ"),
-    "NW.e": ("NW_e", "Min. NWell enclosure of NWell tie surrounded entirely by NWell in N+Activ not inside ThickGateOx"),
+    "NW.e": ("NW_e", "Min. NWell enclosure of NWell tie surrounded entirely by NWell in N+Activ "
+                     "not inside ThickGateOx"),
     "pSD.c": ("pSD_c", "Min. pSD enclosure of P+Activ in NWell"),
     "pSD.d": ("pSD_d", "Min. pSD space to unrelated N+Activ in PWell"),
     "pSD.i": ("pSD_i", "Min. pSD enclosure of PFET gate"),

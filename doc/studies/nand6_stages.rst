@@ -27,7 +27,7 @@ Bench
 
 The bench is the one of *Transistor sizing of the first cells* (Bench). The input ramp is 50 ps and the load 6.48 fF for both configurations. The one stage switches F and A, the three stages switch C, F and A, and the table gives the worst rise and fall over those inputs with the input that set them. The input capacitance is taken on the slowest input. We ran the typical corner (mos_tt, 1.20 V, 27 C) and the slow corner (mos_ss, 1.08 V, 125 C). Both netlists are pre-layout, so neither delay includes wiring.
 
-The area of the three stages is the sum of the area attributes of its four cells in the kit's typical Liberty, 2 x 9.072 + 7.2576 + 5.4432 um². The area of the one stage comes from the LEF of the generated layout.
+The area of the three stages is the sum of the area attributes of its four cells in the kit's typical Liberty, 2 x 9.072 + 7.2576 + 5.4432 um². The area of the one stage is the size of its generated layout, 8 sites or 3.84 x 3.78 um, as the LEF written by ``make`` gives it.
 
 Results
 -------
@@ -47,7 +47,7 @@ Results
      - 133.4 ps (F)
      - 196.2 ps (F)
      - 2.31 fF (F)
-     - **To fill:** see the layout's LEF
+     - 14.515 um²
    * - Three stages
      - tt, 1.20 V, 27 C
      - 119.6 ps (C)
@@ -59,7 +59,7 @@ Results
      - 202.9 ps (F)
      - 317.0 ps (F)
      - 2.16 fF (F)
-     - **To fill:** see the layout's LEF
+     - 14.515 um²
    * - Three stages
      - ss, 1.08 V, 125 C
      - 182.6 ps (C)
@@ -67,9 +67,9 @@ Results
      - 3.44 fF (C)
      - 30.84 um²
 
-The figures come from ``python3 tools/stage_study.py study``, which needs ``PDK_ROOT`` to point at the kit and writes its decks, logs and build/study/results.json under build/study/. The four runs took a few seconds.
+The delays and input capacitances come from ``python3 tools/stage_study.py study``, which needs ``PDK_ROOT`` to point at the kit and writes its decks, logs and build/study/results.json under build/study/. The four runs took a few seconds.
 
 Choice
 ------
 
-We keep ib_nand6_1 as one stage. The worst delays of the two configurations are within 2 % of each other (196.2 against 199.1 ps at tt, 317.0 against 316.2 ps at ss), so delay does not decide between them. The one stage loads its driver about a third less (2.31 against 3.64 fF at tt) and has 12 transistors in six fingers per row against 18 transistors for the three stages. The three stages rise faster, but their fall passes through the series PMOS of the NOR2 and sets their worst delay. The choice is to be checked against the area from the layout's LEF when it fills the table.
+We keep ib_nand6_1 as one stage. The worst delays of the two configurations are within 2 % of each other (196.2 against 199.1 ps at tt, 317.0 against 316.2 ps at ss), so delay does not decide between them. The one stage takes less than half the area of the three stages (14.515 against 30.84 um²), loads its driver about a third less (2.31 against 3.64 fF at tt) and has 12 transistors in six fingers per row against 18 transistors for the three stages. The three stages rise faster, but their fall passes through the series PMOS of the NOR2 and sets their worst delay.

@@ -12,7 +12,7 @@ The bench switches the input farthest from the output in the stacks and the inpu
 
 The input capacitance is taken on the farthest input. It is the charge that the input source delivers over the rising edge and takes back over the falling edge, averaged and divided by the supply. For pin D of sg13g2_nand4_1 this gives 3.63 fF, where the kit's Liberty lists 3.00 fF, so we compare capacitances only within our own bench.
 
-A device wider than one finger (0.74 um for NMOS, 1.24 um for PMOS) is simulated with its total width and ng set to its finger count, so that the kit model counts the shared diffusions. The CDL keeps one device with its total width and ``ng=1``, and the layout generator folds it. The NMOS limit of 0.74 um comes from the row template, whose NMOS band starts 0.30 um above the substrate tie's pSD for pSD.j and ends below the gate contacts of the lower pad row for Cnt.e, as *Row template* gives.
+A device wider than one finger (0.74 um for NMOS, 1.16 um for PMOS) is simulated with its total width and ng set to its finger count, so that the kit model counts the shared diffusions. The CDL keeps one device with its total width and ``ng=1``, and the layout generator folds it. Both limits come from the row template, as *Row template* (Devices) gives. The NMOS band starts 0.30 um above the substrate tie's pSD for pSD.j and ends below the gate contacts of the lower pad row for Cnt.e. The PMOS band starts above the gate contacts of the upper pad row for Cnt.e and ends where the pSD over the PMOS, which stops at y = 3.60 um, still encloses the PFET gate by 0.30 um for pSD.i.
 
 Rule for the choice
 -------------------
@@ -51,11 +51,11 @@ All three cells have one finger per device, six fingers per row. The table gives
      - 3.63 fF (D)
    * - ib_aoi222_1
      - 0.42 um (1)
-     - 1.24 um (1)
-     - 153.6 ps (A2)
-     - 156.5 ps (A2)
-     - 1.02
-     - 3.00 fF (A2)
+     - 1.12 um (1)
+     - 163.2 ps (A2)
+     - 148.6 ps (A2)
+     - 1.10
+     - 2.80 fF (A2)
    * - sg13g2_a221oi_1
      - 0.74 um (1)
      - 1.12 um (1)
@@ -65,11 +65,11 @@ All three cells have one finger per device, six fingers per row. The table gives
      - 3.48 fF (A2)
    * - ib_oai222_1
      - 0.74 um (1)
-     - 1.24 um (1)
-     - 109.2 ps (C2)
-     - 129.1 ps (C2)
-     - 1.18
-     - 3.69 fF (C2)
+     - 1.12 um (1)
+     - 117.1 ps (C2)
+     - 125.3 ps (C2)
+     - 1.07
+     - 3.48 fF (C2)
    * - sg13g2_o21ai_1
      - 0.74 um (1), L 0.15 um
      - 1.12 um (1), L 0.15 um
@@ -78,9 +78,9 @@ All three cells have one finger per device, six fingers per row. The table gives
      - 1.49
      - 3.85 fF (A1)
 
-The six series NMOS of ib_nand6_1 set its fall delay, and with the widest single NMOS finger a narrow PMOS keeps the rise within the ratio while it also takes load off the output. In ib_aoi222_1 the three PMOS in series are the slow path, so the widest single PMOS finger is paired with a narrow NMOS. In ib_oai222_1 the two stacks are three NMOS and two PMOS deep, and the widest single fingers on both sides balance within 18 %. The kit cells do not hold rise and fall within 1.5 times of each other, except sg13g2_o21ai_1 at 1.49.
+The six series NMOS of ib_nand6_1 set its fall delay, and with the widest single NMOS finger a narrow PMOS keeps the rise within the ratio while it also takes load off the output. In ib_aoi222_1 the three PMOS in series are the slow path, so 1.12 um, the widest PMOS of the sweep that fits one finger, is paired with the narrowest NMOS. In ib_oai222_1 the two stacks are three NMOS and two PMOS deep, and the widest single NMOS finger with the 1.12 um PMOS balances within 7 %. Of the kit cells only sg13g2_o21ai_1, at 1.49, holds rise and fall within 1.5 times of each other.
 
-For ib_aoi222_1 the rule takes the widths in the cell. For ib_nand6_1 and ib_oai222_1 it takes a narrower PMOS, still in one finger per device, as the table below gives. Both points have a lower worst delay and a lower input capacitance than the widths in the cells.
+For ib_aoi222_1 and ib_oai222_1 the rule takes the widths in the cells. The 1.24 um PMOS, with which ib_aoi222_1 balances best (ratio 1.01), takes two fingers under the 1.16 um limit of pSD.i, so the rule does not take it. For ib_nand6_1 the rule takes a PMOS of 0.30 um, as the table below gives. The cell keeps 0.42 um, because the lowest PMOS contact row of the row template lies at y = 2.40 um, and a PMOS finger needs at least 0.41 um to enclose a contact there by Cnt.c. A finger of 0.30 um would get no diffusion contact. Against the rule's pick, the 0.42 um PMOS makes the rise 44.9 ps faster and the fall 8.2 ps slower, raises the input capacitance by 0.23 fF and keeps the ratio at 1.47, within the limit.
 
 .. list-table::
    :header-rows: 1
@@ -93,20 +93,13 @@ For ib_aoi222_1 the rule takes the widths in the cell. For ib_nand6_1 and ib_oai
      - Worst fall
      - Ratio
      - Input capacitance
-   * - ib_nand6_1
+   * - ib_nand6_1, rule
      - 0.74 um (1)
      - 0.30 um (1)
      - 178.3 ps (F)
      - 188.0 ps (F)
      - 1.05
      - 2.08 fF (F)
-   * - ib_oai222_1
-     - 0.74 um (1)
-     - 1.12 um (1)
-     - 117.1 ps (C2)
-     - 125.3 ps (C2)
-     - 1.07
-     - 3.48 fF (C2)
 
 Folding buys speed at the cost of width. The fastest balanced points with twelve fingers in the fuller row are in the table below. The rule does not take them, because it puts cell width first.
 
@@ -125,15 +118,15 @@ Folding buys speed at the cost of width. The fastest balanced points with twelve
      - 110.5 ps
      - 141.5 ps
    * - ib_aoi222_1
-     - 0.74 um (1)
-     - 2.48 um (2)
-     - 114.2 ps
-     - 126.0 ps
+     - 0.64 um (1)
+     - 1.86 um (2)
+     - 127.7 ps
+     - 122.5 ps
    * - ib_oai222_1
      - 1.48 um (2)
-     - 2.48 um (2)
-     - 79.7 ps
-     - 95.3 ps
+     - 1.86 um (2)
+     - 96.4 ps
+     - 87.2 ps
 
 Running the sweep
 -----------------

@@ -4,11 +4,13 @@ This is a small library of wide AOI, OAI, NAND and NOR cells for the IHP SG13G2 
 
 ## Cells
 
-| cell | function | status |
-|---|---|---|
-| ib_nand6_1 | Y = !(A&B&C&D&E&F) | generated; see signoff/pending |
-| ib_aoi222_1 | Y = !(A1&A2 \| B1&B2 \| C1&C2) | schematic and model; see signoff/pending |
-| ib_oai222_1 | Y = !((A1\|A2) & (B1\|B2) & (C1\|C2)) | schematic and model; see signoff/pending |
+| cell | function | width | status |
+|---|---|---|---|
+| ib_nand6_1 | Y = !(A&B&C&D&E&F) | 8 sites | layout, LEF and Verilog model |
+| ib_aoi222_1 | Y = !(A1&A2 \| B1&B2 \| C1&C2) | 9 sites | layout, LEF and Verilog model |
+| ib_oai222_1 | Y = !((A1\|A2) & (B1\|B2) & (C1\|C2)) | none | schematic and Verilog model; the generator finds no routable placement yet |
+
+The widths are those that `make` writes into the LEF. Liberty is not built yet.
 
 The other eight cells of the specification are listed in signoff/pending until they are built.
 
