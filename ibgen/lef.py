@@ -17,8 +17,17 @@ def merged(rects):
 
 
 def polygon_lines(region, indent):
-    lines = []
+    # A net routed in a loop leaves a hole, which a LEF POLYGON cannot hold, so such a polygon
+    # goes out as the rectangles of its trapezoid decomposition.
+    pieces = []
     for polygon in region.each():
+        if polygon.holes():
+            pieces += [piece.to_simple_polygon() if hasattr(piece, "to_simple_polygon") else piece
+                       for piece in polygon.decompose_trapezoids()]
+        else:
+            pieces.append(polygon)
+    lines = []
+    for polygon in pieces:
         if polygon.is_box():
             box = polygon.bbox()
             lines.append(f"{indent}RECT {box.left / 1000:.3f} {box.bottom / 1000:.3f} {box.right / 1000:.3f} {box.top / 1000:.3f} ;")

@@ -112,9 +112,16 @@ def build_grid(cell, placement, template, rules):
     margin = template.edge_margins["Metal1"]
     rows = sorted(set(template.nmos_rows + template.pad_rows + template.pmos_rows))
     columns = [d for d in range(0, 4 * placement.sites)
-               if diffusion_x(template, d) + half_wire <= width - margin]
+               if diffusion_x(template, d) + half_wire + rules.nm("M1.c1") <= width - margin]
+
+    # Contact rows lay their Metal1 flat, with the M1.c1 end cap across the column, so that two
+    # contact rows M1.b apart carry two wires; pad rows stand their Metal1 upright around the pad.
+    flat = set(template.nmos_rows + template.pmos_rows)
+    endcap = rules.nm("M1.c1")
 
     def node_rect(x, y):
+        if y in flat:
+            return (x - half_wire - endcap, y - half_wire, x + half_wire + endcap, y + half_wire)
         return (x - half_wire, y - half_node, x + half_wire, y + half_node)
 
     # NODES AND VERTICAL EDGES
@@ -142,7 +149,9 @@ def build_grid(cell, placement, template, rules):
             if d + 1 not in columns:
                 continue
             x1, x2 = diffusion_x(template, d), diffusion_x(template, d + 1)
-            grid.add(Resource(f"h{d}_{row}", "hedge", (x1 - half_wire, row - half_node, x2 + half_wire, row + half_node),
+            left, bottom, _, top = node_rect(x1, row)
+            right = node_rect(x2, row)[2]
+            grid.add(Resource(f"h{d}_{row}", "hedge", (left, bottom, right, top),
                               ends=(f"n{d}_{row}", f"n{d + 1}_{row}"), cost=x2 - x1, row=row))
 
     # ACTIV AND FIXED POLY
@@ -376,8 +385,15 @@ def solve(cell, placement, template, rules, limit, seed=1):
                 model.Add(inflow - outflow == demand)
 
     # MINIMUM AREA M1.d
-    area = rules.area_nm2("M1.d")
-    node_area = template.wire * template.node_height
+    # Each net is one tree of nodes and edges, so its area is its nodes' plus what each edge adds
+    # beyond the two nodes it joins.
+    def area(rect):
+        return max(rect[2] - rect[0], 0) * max(rect[3] - rect[1], 0)
+
+    def overlap(a, b):
+        return (max(a[0], b[0]), max(a[1], b[1]), min(a[2], b[2]), min(a[3], b[3]))
+
+    least = rules.area_nm2("M1.d")
     for net in routed:
         if net in SUPPLIES:
             continue
@@ -386,13 +402,11 @@ def solve(cell, placement, template, rules, limit, seed=1):
             variable = usage.get((resource.name, net))
             if variable is None:
                 continue
-            x1, y1, x2, y2 = resource.rect
+            own = area(resource.rect)
             if resource.ends:
-                extra = (x2 - x1) * (y2 - y1) - 2 * node_area
-                terms.append(max(extra, 0) * variable)
-            else:
-                terms.append(node_area * variable)
-        model.Add(sum(terms) >= area)
+                own -= sum(area(overlap(resource.rect, grid.by_name[end].rect)) for end in resource.ends)
+            terms.append(max(own, 0) * variable)
+        model.Add(sum(terms) >= least)
 
     # PINS
     # A pin covers a track point of the platform's Metal1 grid. The specification's two points
@@ -415,11 +429,15 @@ def solve(cell, placement, template, rules, limit, seed=1):
         model.Add(sum(literal for _, literal in covered) >= template.pin_points)
         pin_points[net] = covered
 
-    # COST
-    wire = sum(r.cost * usage[(r.name, net)] for r in resources for net in routed if (r.name, net) in usage and r.cost)
-    contact_bonus = sum(literal for literal, _ in contact_vars.values())
-    model.Minimize(wire - 200 * contact_bonus)
+    incident = {}
+    for resource in resources:
+        for end in resource.ends:
+            incident.setdefault(end, []).append(resource.name)
 
+    # SOLVE
+    # The router has no objective, so that a routing is proven as soon as it is found. Wire that
+    # the routing does not need is then trimmed one dead end at a time, each trim kept only if the
+    # same model still holds with every Metal1 choice fixed.
     solver = cp_model.CpSolver()
     solver.parameters.num_workers = 1
     solver.parameters.random_seed = seed
@@ -428,11 +446,38 @@ def solve(cell, placement, template, rules, limit, seed=1):
     if status == cp_model.INFEASIBLE:
         raise RoutingError("routing is infeasible")
     if status != cp_model.OPTIMAL:
-        state = "a routing" if status == cp_model.FEASIBLE else "no routing"
-        raise RoutingError(f"routing reached its limit of {limit} deterministic seconds with {state} and no proven optimum")
+        raise RoutingError(f"routing reached its limit of {limit} deterministic seconds with no routing")
 
-    used_nets = {name: net for (name, net), variable in usage.items() if solver.Value(variable)}
-    contacts = [(kind, d, row, net) for (kind, d, row), (literal, net) in contact_vars.items() if solver.Value(literal)]
-    pads = [pad for pad in grid.pads if solver.Value(usage[(pad.node.name, pad.net)])]
-    pins = {net: [point for point, literal in covered if solver.Value(literal)] for net, covered in pin_points.items()}
-    return Routing(grid, used_nets, contacts, pads, pins, int(solver.ObjectiveValue()))
+    def snapshot():
+        return {
+            "used": {key for key, variable in usage.items() if solver.Value(variable)},
+            "contacts": [(kind, d, row, net) for (kind, d, row), (literal, net) in contact_vars.items()
+                         if solver.Value(literal)],
+            "pads": [pad for pad in grid.pads if solver.Value(usage[(pad.node.name, pad.net)])],
+            "pins": {net: [point for point, literal in covered if solver.Value(literal)]
+                     for net, covered in pin_points.items()},
+        }
+
+    best = snapshot()
+    trimming = True
+    while trimming:
+        trimming = False
+        for name, net in sorted(best["used"]):
+            resource = grid.by_name[name]
+            if resource.kind != "node":
+                continue
+            edges = [(edge, net) for edge in incident.get(name, []) if (edge, net) in best["used"]]
+            if len(edges) != 1:
+                continue
+            trial = best["used"] - {(name, net)} - set(edges)
+            model.ClearAssumptions()
+            model.AddAssumptions([variable if key in trial else variable.Not() for key, variable in usage.items()])
+            if solver.Solve(model) == cp_model.OPTIMAL:
+                best = snapshot()
+                trimming = True
+                break
+    model.ClearAssumptions()
+
+    used_nets = {name: net for name, net in best["used"]}
+    wire = sum(grid.by_name[name].cost for name in used_nets)
+    return Routing(grid, used_nets, best["contacts"], best["pads"], best["pins"], wire)

@@ -8,7 +8,7 @@ This is a small library of wide AOI, OAI, NAND and NOR cells for the IHP SG13G2 
 |---|---|---|---|
 | ib_nand6_1 | Y = !(A&B&C&D&E&F) | 8 sites | layout, LEF and Verilog model |
 | ib_aoi222_1 | Y = !(A1&A2 \| B1&B2 \| C1&C2) | 9 sites | layout, LEF and Verilog model |
-| ib_oai222_1 | Y = !((A1\|A2) & (B1\|B2) & (C1\|C2)) | none | schematic and Verilog model; the generator finds no routable placement yet |
+| ib_oai222_1 | Y = !((A1\|A2) & (B1\|B2) & (C1\|C2)) | 9 sites | layout, LEF and Verilog model |
 
 The widths are those that `make` writes into the LEF. Liberty is not built yet.
 
