@@ -2,6 +2,8 @@ from dataclasses import dataclass
 
 from ortools.sat.python import cp_model
 
+from .solver import deterministic
+
 
 class PlacementError(Exception):
     pass
@@ -96,10 +98,7 @@ def solve(fingers, template, limit, seed=1, sites_fixed=None, forbid=()):
                         [flip[f] if not earlier.fingers[f][1] else flip[f].Not() for f in fingers])
 
     model.Minimize(sites * 1000 + span)
-    solver = cp_model.CpSolver()
-    solver.parameters.num_workers = 1
-    solver.parameters.random_seed = seed
-    solver.parameters.max_deterministic_time = limit
+    solver = deterministic(seed, limit)
     status = solver.Solve(model)
     if status == cp_model.INFEASIBLE:
         raise PlacementError("placement is infeasible")

@@ -3,6 +3,8 @@ from dataclasses import dataclass, field
 
 from ortools.sat.python import cp_model
 
+from .solver import deterministic
+
 SUPPLIES = ("VDD", "VSS")
 
 
@@ -438,10 +440,7 @@ def solve(cell, placement, template, rules, limit, seed=1):
     # The router has no objective, so that a routing is proven as soon as it is found. Wire that
     # the routing does not need is then trimmed one dead end at a time, each trim kept only if the
     # same model still holds with every Metal1 choice fixed.
-    solver = cp_model.CpSolver()
-    solver.parameters.num_workers = 1
-    solver.parameters.random_seed = seed
-    solver.parameters.max_deterministic_time = limit
+    solver = deterministic(seed, limit)
     status = solver.Solve(model)
     if status == cp_model.INFEASIBLE:
         raise RoutingError("routing is infeasible")
