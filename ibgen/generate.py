@@ -20,19 +20,15 @@ def generate(cell, template, rules, limits, seed=1, log=print):
     first = place.solve(fingers, template, limits.placement, seed)
     tried = []
     for sites in range(first.sites, first.sites + limits.widening + 1):
-        for attempt in range(limits.attempts):
+        for _ in range(limits.attempts):
             try:
                 placement = place.solve(fingers, template, limits.placement, seed, sites_fixed=sites, forbid=tried)
-            except place.PlacementError as error:
-                if "infeasible" in str(error):
-                    break
-                raise
+            except place.PlacementInfeasible:
+                break
             tried.append(placement)
             try:
                 routing = route.solve(cell, placement, template, rules, limits.routing, seed)
-            except route.RoutingError as error:
-                if "infeasible" not in str(error):
-                    raise
+            except route.RoutingInfeasible:
                 log(f"{cell.name}: placement {len(tried)} at {sites} sites does not route")
                 continue
             return placement, routing

@@ -9,6 +9,10 @@ class PlacementError(Exception):
     pass
 
 
+class PlacementInfeasible(PlacementError):
+    pass
+
+
 @dataclass
 class Placement:
     sites: int
@@ -101,7 +105,7 @@ def solve(fingers, template, limit, seed=1, sites_fixed=None, forbid=()):
     solver = deterministic(seed, limit)
     status = solver.Solve(model)
     if status == cp_model.INFEASIBLE:
-        raise PlacementError("placement is infeasible")
+        raise PlacementInfeasible("placement is infeasible")
     if status != cp_model.OPTIMAL:
         raise PlacementError(f"placement reached its limit of {limit} deterministic seconds without a proven optimum")
     placed = {f: (solver.Value(slot[f]), bool(solver.Value(flip[f]))) for f in fingers}

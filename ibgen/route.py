@@ -12,6 +12,10 @@ class RoutingError(Exception):
     pass
 
 
+class RoutingInfeasible(RoutingError):
+    pass
+
+
 @dataclass
 class Resource:
     name: str
@@ -283,8 +287,12 @@ def solve(cell, placement, template, rules, limit, seed=1):
             if variable is None or not resource.ends:
                 continue
             for end in resource.ends:
-                model.AddImplication(variable, use(end, net)) if not isinstance(use(end, net), int) \
-                    else (model.Add(variable == 0) if use(end, net) == 0 else None)
+                end_use = use(end, net)
+                if isinstance(end_use, int):
+                    if end_use == 0:
+                        model.Add(variable == 0)
+                else:
+                    model.AddImplication(variable, end_use)
 
     # CONTACTS
     contact_vars = {}
@@ -443,7 +451,7 @@ def solve(cell, placement, template, rules, limit, seed=1):
     solver = deterministic(seed, limit)
     status = solver.Solve(model)
     if status == cp_model.INFEASIBLE:
-        raise RoutingError("routing is infeasible")
+        raise RoutingInfeasible("routing is infeasible")
     if status != cp_model.OPTIMAL:
         raise RoutingError(f"routing reached its limit of {limit} deterministic seconds with no routing")
 

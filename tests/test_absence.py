@@ -1,4 +1,3 @@
-import importlib.util
 import itertools
 import math
 import os
@@ -8,13 +7,12 @@ from pathlib import Path
 
 import pytest
 
+from tools import absence
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "absence"
 TOOL = ROOT / "tools" / "absence.py"
 
-specification = importlib.util.spec_from_file_location("absence", TOOL)
-absence = importlib.util.module_from_spec(specification)
-specification.loader.exec_module(absence)
 
 
 def case(name):

@@ -1,17 +1,13 @@
-import importlib.util
 import json
 import os
 from pathlib import Path
 
 import pytest
 
+from tools import make_rules
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "rules"
-TOOL = ROOT / "tools" / "make_rules.py"
-
-specification = importlib.util.spec_from_file_location("make_rules", TOOL)
-make_rules = importlib.util.module_from_spec(specification)
-specification.loader.exec_module(make_rules)
 
 
 def run(capsys, *arguments):

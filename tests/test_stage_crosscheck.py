@@ -1,17 +1,14 @@
-import importlib.util
 import os
 import re
 from pathlib import Path
 
 import pytest
 
+from tools import stage_study
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "stage_study"
-TOOL = ROOT / "tools" / "stage_study.py"
 
-specification = importlib.util.spec_from_file_location("stage_study", TOOL)
-stage_study = importlib.util.module_from_spec(specification)
-specification.loader.exec_module(stage_study)
 
 StudyError = stage_study.StudyError
 
@@ -411,7 +408,6 @@ def test_bench_matches_the_kit_liberty():
     conditions = setup["conditions"]
     arcs = setup["configurations"][CELL]["arcs"]
 
-    # bench run
     # run_deck names its folder relative to the repository, so the deck goes under build/
     folder = stage_study.BUILD / "crosscheck" / CELL
     stage_study.Bench(setup, kit).deck(CELL, CORNER, folder)
@@ -419,7 +415,6 @@ def test_bench_matches_the_kit_liberty():
     pin = bench["capacitance_input"]
     assert bench["rise_input"] == bench["fall_input"] == pin
 
-    # Liberty figures
     # The bench runs at 27 C against the Liberty's 25 C, a difference far inside the band
     source = stage_study.STDCELL_LIBERTY
     library = parse_liberty((kit / source).read_text(), source)

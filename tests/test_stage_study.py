@@ -1,15 +1,12 @@
-import importlib.util
 from pathlib import Path
 
 import pytest
 
+from tools import stage_study
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "stage_study"
-TOOL = ROOT / "tools" / "stage_study.py"
 
-specification = importlib.util.spec_from_file_location("stage_study", TOOL)
-stage_study = importlib.util.module_from_spec(specification)
-specification.loader.exec_module(stage_study)
 
 StudyError = stage_study.StudyError
 ARCS = [{"input": "F"}, {"input": "A"}]

@@ -6,11 +6,13 @@ The first three cells are ib_nand6_1, ib_aoi222_1 and ib_oai222_1. We sized thei
 Bench
 -----
 
-Each run simulates one cell in ngspice with the kit's PSP models at the typical corner (mos_tt, 1.20 V, 27 C). The switching input is driven by a ramp of 50 ps from 0 to 100 % of the supply, and the output drives 6.48 fF, which is the 0.0648 pF index point of the kit's Liberty tables. Delays run from 50 % of the input to 50 % of the output.
+Each run simulates one cell in ngspice with the kit's PSP models at the typical corner (mos_tt, 1.20 V, 27 C). The switching input is driven by a ramp of 50 ps from 0 to 100 % of the supply, and the output drives 6.48 fF, which lies between the 1 fF and 23.4 fF index points of the kit's Liberty tables. Delays run from 50 % of the input to 50 % of the output.
 
 The bench switches the input farthest from the output in the stacks and the input nearest to it, one after the other in the same transient. The other inputs are held so that the switching input alone sets the output, through one conducting device in each series group. The table gives the worst rise and the worst fall over both inputs. In all 192 runs of the sweep the farthest input was the slower one on both edges.
 
 The input capacitance is taken on the farthest input. It is the charge that the input source delivers over the rising edge and takes back over the falling edge, averaged and divided by the supply. For pin D of sg13g2_nand4_1 this gives 3.63 fF, where the kit's Liberty lists 3.00 fF, so we compare capacitances only within our own bench.
+
+The test tests/test_stage_crosscheck.py runs this bench on sg13g2_nand4_1 and checks each figure for pin D against the kit's typical Liberty at 25 C, interpolated at 6.48 fF and at the 30 ps that the ramp takes from 20 to 80 %, to lie within 0.75 to 1.33 times the Liberty value with rise and fall in the Liberty's order, and ``python3 -m pytest -s tests/test_stage_crosscheck.py`` printed 56.75 ps against 55.58 ps in the Liberty for the rise, 138.47 ps against 130.38 ps for the fall and 3.63 fF against 3.00 fF for the input capacitance.
 
 A device wider than one finger (0.74 um for NMOS, 1.16 um for PMOS) is simulated with its total width and ng set to its finger count, so that the kit model counts the shared diffusions. The CDL keeps one device with its total width and ``ng=1``, and the layout generator folds it. Both limits come from the row template, as *Row template* (Devices) gives. The NMOS band starts 0.30 um above the substrate tie's pSD for pSD.j and ends below the gate contacts of the lower pad row for Cnt.e. The PMOS band starts above the gate contacts of the upper pad row for Cnt.e and ends where the pSD over the PMOS, which stops at y = 3.60 um, still encloses the PFET gate by 0.30 um for pSD.i.
 
