@@ -31,12 +31,12 @@ Findings
      - Characterisation takes 27 to 42 min on two cores at 6,860 grid runs and about 1,650 side-state runs per corner, against a budget of 15 to 20 min.
      - high
      - Both edges go in one transient with a window sized from each point, and the grid (7 x 7, 5 x 5 or 4 x 4 of the kit's indices) is chosen from a measured two-core CI time under 45 min.
-     - Not built yet. The rows ``open:budget:ci_minutes``, ``open:liberty:typ_1p20V_27C`` and ``open:liberty:slow_1p08V_125C`` stay open until it is.
+     - Not built yet. The rows ``open:liberty:typ_1p20V_27C`` and ``open:liberty:slow_1p08V_125C`` stay open until it is, and the grid is chosen then from the README's budget table.
    * - 4
      - The CI total left out the second routed block, the fault copies and the side-state search of ``signoff``, up to 95 min in the worst case.
      - high
      - Every stage and fault copy is budgeted and measured. A fault rebuilds only its one cell, and CI runs one whole ``signoff run`` on a configuration that grows in the order of the specification.
-     - Not built yet. The row ``open:budget:ci_minutes`` stays open until it is.
+     - The README's budget table, measured on a clean clone under ``taskset -c 0,1``, with the fault copy of ib_aoi222_1. Characterisation and the routed blocks join it when they are built.
    * - 5
      - A first routed block of ib_ao2222_2 alone leaves the other three central cells untried in OpenROAD and in routed DRC and LVS.
      - medium

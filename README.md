@@ -48,11 +48,14 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 
 ## Budget
 
-CI must end within 60 minutes on two cores. The table holds the stage times of the run named below it.
+CI must end within 60 minutes on two cores. The table holds the stage times that `.ci/run` printed for a clean clone of commit f908b0a, run as `CI=true taskset -c 0,1 bash .ci/run` with an empty HOME.
 
 | stage | time on two cores |
 |---|---|
-| installs | not measured yet |
-| generation and check | not measured yet |
-| tests | not measured yet |
-| `signoff run`, whole | not measured yet |
+| installs (apt and the Python packages) | 41 s |
+| generation, absence check and checker of three cells | 161 s |
+| tests | 11 s |
+| `signoff run`, whole, with its one fault copy | 175 s |
+| total | 6 min 27 s |
+
+Generation takes 73 to 152 s a cell, two cells at a time. The fault copy rebuilds ib_aoi222_1 and took 114 s of the sign-off.
