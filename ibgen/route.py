@@ -236,8 +236,8 @@ def solve(cell, placement, template, rules, limit, seed=1):
             raise RoutingError(f"port {port} reaches no device")
 
     # NET WINDOWS
-    # A net may use columns within two diffusion columns of its own terminals; this keeps the
-    # model small without cutting off any detour the cell has room for.
+    # A net may use only the columns within two diffusion columns of its own terminals, which
+    # keeps the model small. A detour wider than that is not searched.
     window = {}
     for net in routed:
         columns = []
@@ -389,14 +389,15 @@ def solve(cell, placement, template, rules, limit, seed=1):
             outflow = sum(f for (e, t, h), f in flows.items() if t == name)
             if name in roots:
                 source = model.NewIntVar(0, capacity, "")
-                model.Add(source <= capacity * roots[name]) if not isinstance(roots[name], int) else None
+                if not isinstance(roots[name], int):
+                    model.Add(source <= capacity * roots[name])
                 model.Add(inflow - outflow + source == demand - roots[name])
             else:
                 model.Add(inflow - outflow == demand)
 
     # MINIMUM AREA M1.d
-    # Each net is one tree of nodes and edges, so its area is its nodes' plus what each edge adds
-    # beyond the two nodes it joins.
+    # A net's area is counted as its nodes plus what each edge adds beyond the two nodes it joins.
+    # A net routed in a loop counts some corners twice, so the checker measures M1.d again.
     def area(rect):
         return max(rect[2] - rect[0], 0) * max(rect[3] - rect[1], 0)
 
