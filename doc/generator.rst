@@ -36,7 +36,7 @@ Search
 
 The placer's best placement need not route, because the router sees the wiring that the placer leaves out. The generator therefore tries placements in the order of the placer's objective, twelve at each width, and widens the cell by one site up to two times. A cell that does not route by then fails the build with its name.
 
-The router has no objective. A flow model of wire length proved its optimum within the limit for ib_nand6_1 only, while its lower bound stayed far below the best length for ib_oai222_1. Without an objective, CP-SAT proves a routing as soon as it finds one. The router then trims dead ends of wire one at a time, and keeps each trim only if the same model still holds with every Metal1 choice fixed, so a trimmed wire that a pin, a bridge or M1.d needed stays.
+The router has no objective, because the flow model gives a weak lower bound on wire length, and a search for the least length ran into the limit without a proof on ib_oai222_1. Without an objective, CP-SAT proves a routing as soon as it finds one. The router then trims dead ends of wire one at a time, and keeps each trim only if the same model still holds with every Metal1 choice fixed, so a trimmed wire that a pin, a bridge or M1.d needed stays.
 
 The solver runs with one worker, a fixed seed and a limit in deterministic seconds, so a build gives the same layout on every machine. An infeasible model moves the search on, and a limit reached without an answer fails the build.
 
