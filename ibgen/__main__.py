@@ -16,8 +16,11 @@ def build(job):
         frame = template.build(table)
         description = cell.load(name, arguments.cells)
         limits = generate.Limits(placement=arguments.placement_limit, routing=arguments.routing_limit)
-        placement, routing = generate.generate(description, frame, table, limits, seed=arguments.seed,
-                                               log=lambda text: (messages.append(text), print(text, file=sys.stderr, flush=True)))
+        def log(text):
+            messages.append(text)
+            print(text, file=sys.stderr, flush=True)
+
+        placement, routing = generate.generate(description, frame, table, limits, seed=arguments.seed, log=log)
         shapes = layout.draw(description, placement, routing, frame, table)
         Path(arguments.gds).mkdir(parents=True, exist_ok=True)
         layout.write_gds(shapes, Path(arguments.gds) / f"{name}.gds")

@@ -56,7 +56,8 @@ def build(rules):
     well_tie_bottom = row_height - tie_half
 
     # COLUMNS
-    # Cnt.f sets the contacted gate pitch; half of Act.b keeps Activ clear of any neighbour.
+    # Cnt.f sets the contacted gate pitch. Activ keeps half of Act.b from the side, or more where
+    # pSD.c needs it inside the pSD that ends just past the side.
     column_pitch = contact // 2 + rules.nm("Cnt.f") + gate // 2
     activ_margin = max(rules.nm("Act.b") // 2, rules.nm("pSD.c") - select_overhang)
     first_column = activ_margin + rules.nm("Cnt.c") + contact // 2

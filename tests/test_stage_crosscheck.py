@@ -305,34 +305,18 @@ def test_missing_arc_fails(case_text):
         case_figures(text, "A")
 
 
-def test_missing_threshold_fails(case_text):
-    text = case_text.replace("  slew_upper_threshold_pct_rise : 90;\n", "")
-    with pytest.raises(StudyError, match="has no slew_upper_threshold_pct_rise"):
-        case_figures(text)
-
-
-def test_delay_threshold_other_than_half_fails(case_text):
-    text = case_text.replace("output_threshold_pct_fall : 50", "output_threshold_pct_fall : 40")
-    with pytest.raises(StudyError, match="output_threshold_pct_fall is not 50"):
-        case_figures(text)
-
-
-def test_unknown_time_unit_fails(case_text):
-    text = case_text.replace('"1ns"', '"1fortnight"')
-    with pytest.raises(StudyError, match="unknown time_unit '1fortnight'"):
-        case_figures(text)
-
-
-def test_short_values_row_fails(case_text):
-    text = case_text.replace('"0.30, 0.60"', '"0.30"')
-    with pytest.raises(StudyError, match="cell_rise values are not 2 rows of 2 numbers"):
-        case_figures(text)
-
-
-def test_garbled_number_fails(case_text):
-    text = case_text.replace("capacitance : 0.002;", "capacitance : 0.0o2;")
-    with pytest.raises(StudyError, match="capacitance is not a number: '0.0o2'"):
-        case_figures(text)
+# ONE GARBLED LINE
+@pytest.mark.parametrize("good, bad, message", [
+    ("  slew_upper_threshold_pct_rise : 90;\n", "", "has no slew_upper_threshold_pct_rise"),
+    ("output_threshold_pct_fall : 50", "output_threshold_pct_fall : 40", "output_threshold_pct_fall is not 50"),
+    ('"1ns"', '"1fortnight"', "unknown time_unit '1fortnight'"),
+    ('"0.30, 0.60"', '"0.30"', "cell_rise values are not 2 rows of 2 numbers"),
+    ("capacitance : 0.002;", "capacitance : 0.0o2;", "capacitance is not a number: '0.0o2'"),
+])
+def test_garbled_line_fails(case_text, good, bad, message):
+    assert good in case_text
+    with pytest.raises(StudyError, match=message):
+        case_figures(case_text.replace(good, bad))
 
 
 def test_truncated_file_fails(case_text):
