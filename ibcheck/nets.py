@@ -87,6 +87,7 @@ class Extraction:
     stray_labels: list
     connected: set
     log: list
+    bulks: list
 
 
 def extract(cell_layout):
@@ -107,30 +108,37 @@ def extract(cell_layout):
     labels = {"Metal1": l2n.make_text_layer(cell_layout.layer_index("Metal1.text"), "metal1_labels"),
               "Metal2": l2n.make_text_layer(cell_layout.layer_index("Metal2.text"), "metal2_labels")}
 
+    # The substrate is the cell's box outside the NWell. A double-height cell's NWell spans the box,
+    # so each half's substrate must find its own tie.
+    box_layer = layout.layer()
+    cell_layout.cell.shapes(box_layer).insert(cell_layout.cell.bbox())
+    substrate = l2n.make_layer(box_layer, "box") - nwell
+
     # device layers
     gate = poly & activ
     p_gate = gate & psd & nwell
     n_gate = gate - psd
     p_diffusion = (activ & psd) - poly
     n_diffusion = (activ - psd) - poly
-    # Each NMOS gets a bulk shape of its own; bulks are tied to VSS and VDD after extraction
-    n_bulk = n_gate.dup()
     for region, name in ((p_gate, "p_gate"), (n_gate, "n_gate"), (p_diffusion, "p_diffusion"),
-                         (n_diffusion, "n_diffusion"), (n_bulk, "n_bulk")):
+                         (n_diffusion, "n_diffusion"), (substrate, "substrate")):
         l2n.register(region, name)
 
     l2n.extract_devices(db.DeviceExtractorMOS4Transistor(PMOS),
                         {"SD": p_diffusion, "G": p_gate, "P": poly, "W": nwell})
     l2n.extract_devices(db.DeviceExtractorMOS4Transistor(NMOS),
-                        {"SD": n_diffusion, "G": n_gate, "P": poly, "W": n_bulk})
+                        {"SD": n_diffusion, "G": n_gate, "P": poly, "W": substrate})
 
     # connectivity
-    for region in (p_diffusion, n_diffusion, poly, cont, metal1, via1, metal2, nwell, n_bulk):
+    for region in (p_diffusion, n_diffusion, poly, cont, metal1, via1, metal2, nwell, substrate):
         l2n.connect(region)
     for region in (p_diffusion, n_diffusion, poly):
         l2n.connect(region, cont)
     # Silicide joins P+ and N+ diffusion where one Activ shape crosses the pSD edge (abutted ties)
     l2n.connect(p_diffusion, n_diffusion)
+    # bulk through the ties
+    l2n.connect(nwell, n_diffusion)
+    l2n.connect(substrate, p_diffusion)
     l2n.connect(cont, metal1)
     l2n.connect(metal1, via1)
     l2n.connect(via1, metal2)
@@ -162,17 +170,53 @@ def extract(cell_layout):
             labels_of_net[net.cluster_id].add(text.string)
             spelling[text.string.upper()] = text.string
 
-    # bulk terminals
-    for device in circuit.each_device():
-        rail = BULK_NET.get(device.device_class().name)
-        nets = sorted(label_nets.get(rail, ()))
-        if nets:
-            device.connect_terminal("B", circuit.net_by_cluster_id(nets[0]))
+    ties = {PMOS: (n_diffusion, nwell, "NWell tie", "NWell"),
+            NMOS: (p_diffusion, substrate, "substrate tie", "substrate")}
+    bulks = trace_bulks(l2n, circuit, label_nets, ties, cont, dbu)
 
     connected = {net.cluster_id for net in circuit.each_net() if net.terminal_count() > 0}
     l2n.netlist().make_top_level_pins()
     circuit.purge_nets_keep_pins()
-    return Extraction(l2n, dict(label_nets), dict(labels_of_net), spelling, stray, connected, log)
+    return Extraction(l2n, dict(label_nets), dict(labels_of_net), spelling, stray, connected, log, bulks)
+
+
+# BULK TERMINALS
+
+def trace_bulks(l2n, circuit, label_nets, ties, cont, dbu):
+    stray = defaultdict(list)
+    for device in circuit.each_device():
+        kind = device.device_class().name
+        net = device.net_for_terminal("B")
+        if net is None or net.cluster_id not in label_nets.get(BULK_NET[kind], ()):
+            stray[(kind, net.cluster_id if net is not None else -1)].append(device)
+
+    # A stray bulk is reported with its tie, then joined to its rail, so that the comparison
+    # does not report the same fault again as a changed device
+    findings = []
+    for (kind, cluster), devices in sorted(stray.items(), key=lambda item: item[0]):
+        rail = BULK_NET[kind]
+        tie_layer, well_layer, tie, well = ties[kind]
+        net = circuit.net_by_cluster_id(cluster) if cluster >= 0 else None
+        tie_shapes = l2n.shapes_of_net(net, tie_layer, True) if net is not None else db.Region()
+        if net is None:
+            reason = f"it lies in no {well}"
+        elif tie_shapes.is_empty():
+            reason = f"the {well} {place(l2n.shapes_of_net(net, well_layer, True), dbu)} has no {tie}"
+        elif l2n.shapes_of_net(net, cont, True).is_empty():
+            reason = f"the {tie} {place(tie_shapes, dbu)} has no Cont"
+        else:
+            reason = f"Metal1 does not join the {tie} {place(tie_shapes, dbu)} to {rail}"
+        name = "PMOS" if kind == PMOS else "NMOS"
+        findings.append(Finding("bulk", f"bulk of {len(devices)} {name} does not reach {rail}: {reason}"))
+        rails = sorted(label_nets.get(rail, ()))
+        for device in devices if rails else ():
+            device.connect_terminal("B", circuit.net_by_cluster_id(rails[0]))
+    return findings
+
+
+def place(region, dbu):
+    box = region.bbox().to_dtype(dbu)
+    return f"at ({number_text(box.center().x)}, {number_text(box.center().y)})"
 
 
 # COMPARISON
@@ -213,6 +257,7 @@ def compare(cell_layout, schematic):
     relation = relate_devices(xref, extraction, device_findings)
     findings.extend(net_findings(extraction, schematic, relation))
     findings.extend(device_findings)
+    findings.extend(extraction.bulks)
     for message in extraction.log:
         findings.append(Finding("devices", f"extraction: {message}"))
 

@@ -11,6 +11,7 @@ from ibcheck.layout import InputError
 CHECKED = {
     "Act.a": "um",
     "Act.b": "um",
+    "Act.c": "um",
     "Gat.a": "um",
     "Gat.b": "um",
     "Gat.c": "um",
@@ -22,6 +23,8 @@ CHECKED = {
     "Cnt.d": "um",
     "Cnt.e": "um",
     "Cnt.f": "um",
+    "Cnt.g": "condition",
+    "Cnt.j": "condition",
     "M1.a": "um",
     "M1.b": "um",
     "M1.c1": "um",
@@ -33,6 +36,8 @@ CHECKED = {
     "pSD.d": "um",
     "pSD.i": "um",
     "pSD.j": "um",
+    "LU.a": "um",
+    "LU.b": "um",
 }
 
 EUCLIDEAN = db.Region.Euclidian
@@ -66,9 +71,9 @@ class Violation:
 
     def line(self, cell):
         where = f"at ({number_text(self.x)}, {number_text(self.y)})"
-        needs = f"{number_text(self.needed, 6)} {self.unit}"
         if self.finding is not None:
-            return f"{cell}: {self.rule}: {self.finding}, needs {needs} {where}"
+            return f"{cell}: {self.rule}: {self.finding} {where}"
+        needs = f"{number_text(self.needed, 6)} {self.unit}"
         return f"{cell}: {self.rule}: measured {number_text(self.measured, 6)} {self.unit}, needs {needs} {where}"
 
 
@@ -91,6 +96,11 @@ def read_rules(path):
         entry = entries.get(name)
         if entry is None:
             raise InputError(f"{path}: rule {name} is missing from the table")
+        if unit == "condition":
+            if not isinstance(entry, dict) or entry.get("unit") != unit or "value" in entry:
+                raise InputError(f"{path}: rule {name} is not a condition without a value")
+            rules[name] = Rule(name, None, unit)
+            continue
         value = entry.get("value") if isinstance(entry, dict) else None
         if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) or value <= 0:
             raise InputError(f"{path}: rule {name} has no usable value: {value!r}")
@@ -170,6 +180,7 @@ def check_geometry(cell_layout, rules):
     # ACTIV
     measure.edge_pairs("Act.a", activ.width_check(measure.limit("Act.a"), metrics=EUCLIDEAN))
     measure.edge_pairs("Act.b", activ.space_check(measure.limit("Act.b"), metrics=EUCLIDEAN))
+    measure.edge_pairs("Act.c", poly.enclosed_check(activ, measure.limit("Act.c"), metrics=PROJECTION))
 
     # GATPOLY
     measure.edge_pairs("Gat.a", poly.width_check(measure.limit("Gat.a"), metrics=EUCLIDEAN))
@@ -195,6 +206,10 @@ def check_geometry(cell_layout, rules):
     measure.overhang("Cnt.d", cont_on_poly, poly)
     measure.edge_pairs("Cnt.e", cont_on_poly.separation_check(activ, measure.limit("Cnt.e"), metrics=EUCLIDEAN))
     measure.edge_pairs("Cnt.f", cont_on_activ.separation_check(poly, measure.limit("Cnt.f"), metrics=EUCLIDEAN))
+    for part in (cont - (activ + poly)).each():
+        measure.add("Cnt.g", part.bbox(), finding="Cont outside Activ and GatPoly")
+    for part in (cont & gate).each():
+        measure.add("Cnt.j", part.bbox(), finding="Cont on GatPoly over Activ")
 
     # METAL1
     measure.edge_pairs("M1.a", metal1.width_check(measure.limit("M1.a"), metrics=EUCLIDEAN))
@@ -228,8 +243,43 @@ def check_geometry(cell_layout, rules):
     measure.edge_pairs("pSD.j", psd.separation_check(n_gate, measure.limit("pSD.j"), metrics=EUCLIDEAN))
     measure.intrusion("pSD.j", n_gate, psd)
 
+    # LATCH-UP
+    # A tie counts only where a Cont lands on it. The NWell tie's reach stays inside its own well,
+    # as in the kit's deck, while the substrate tie reaches across the whole cell.
+    cell_box = db.Region(cell_layout.cell.bbox())
+    substrate = cell_box - nwell
+    well_ties = (n_activ & nwell).interacting(cont)
+    substrate_ties = (p_activ & substrate).interacting(cont)
+    check_tie_reach(measure, "LU.a", p_activ & nwell, well_ties, nwell, "P+Activ", "NWell tie", "its NWell")
+    check_tie_reach(measure, "LU.b", n_activ & substrate, substrate_ties, cell_box, "N+Activ", "substrate tie",
+                    "the cell")
+
     order = list(CHECKED)
     return sorted(measure.found, key=lambda found: (order.index(found.rule), found.y, found.x))
+
+
+def check_tie_reach(measure, name, targets, ties, wells, what, tie, where):
+    reach = measure.limit(name)
+    limit = number_text(measure.rules[name].value)
+    for well in wells.each():
+        inside = targets & db.Region(well)
+        if inside.is_empty():
+            continue
+        local = ties & db.Region(well)
+        if local.is_empty():
+            for part in inside.each():
+                measure.add(name, part.bbox(), finding=f"{what} with no contacted {tie} in {where}")
+            continue
+        for part in (inside - grown(local, reach)).each():
+            measure.add(name, part.bbox(), finding=f"{what} more than {limit} um from a contacted {tie}")
+
+
+def grown(region, radius):
+    # Grow by a 64-gon inside the circle of the radius. It reaches the radius along the axes and falls
+    # at most 25 nm short of it between them, so a far shape is never passed.
+    corners = [(math.cos(2 * math.pi * step / 64), math.sin(2 * math.pi * step / 64)) for step in range(64)]
+    circle = db.Polygon([db.Point(math.trunc(radius * x), math.trunc(radius * y)) for x, y in corners])
+    return db.Region([region_polygon.minkowski_sum(circle, False) for region_polygon in region.each()]).merged()
 
 
 def check_poly_ends(measure, poly, activ):

@@ -73,7 +73,7 @@ def test_one_present_cell_makes_the_run_fail(kit, capsys):
 
 
 def test_sequential_kit_cells_are_noted(kit, capsys):
-    code, _, errors = run(capsys, ROOT / "cells" / "ib_nand6_1.toml")
+    code, _, errors = run(capsys, "--notes", ROOT / "cells" / "ib_nand6_1.toml")
     assert code == 0
     assert "note: sg13g2_dfrbp_1 Q, Q_N: function names IQ, IQN, which are not input pins" in errors
     assert "note: sg13g2_lgcp_1 GCLK: state function only" in errors
@@ -95,7 +95,7 @@ def test_least_kit_cell_in_both_file_orders(capsys, files):
 
 
 def test_sequential_three_state_and_clock_gate_outputs_are_skipped(capsys):
-    code, lines, errors = run(capsys, "--liberty", case("sequential.lib"), "--", case("ib_fake_1.toml"))
+    code, lines, errors = run(capsys, "--notes", "--liberty", case("sequential.lib"), "--", case("ib_fake_1.toml"))
     assert code == 0
     assert lines == ["ib_fake_1: absent from 1 kit Liberty file (4 cells)"]
     assert errors.splitlines() == [
@@ -103,6 +103,14 @@ def test_sequential_three_state_and_clock_gate_outputs_are_skipped(capsys):
         "note: kit_ebuf Z: three-state; not compared",
         "note: kit_icg GCLK: state function only; not compared",
     ]
+
+
+def test_skipped_outputs_are_summed_up_in_one_line(capsys):
+    code, lines, errors = run(capsys, "--liberty", case("sequential.lib"), "--", case("ib_fake_1.toml"))
+    assert code == 0
+    assert lines == ["ib_fake_1: absent from 1 kit Liberty file (4 cells)"]
+    assert errors.splitlines() == ["note: 3 kit cells have outputs that are not compared "
+                                   "(sequential, three-state or without a function); --notes lists them"]
 
 
 def test_eight_inputs_are_compared(capsys):

@@ -68,9 +68,14 @@ def run_checker(tmp_path, capsys, description, cdl=inverter.CDL, rules=RULES):
     return code, captured.out.splitlines(), captured.err
 
 
-def geometry(tmp_path, shapes):
+# A fragment draws no ties, so its verdict leaves out the latch-up rules, which have cases of their own
+LATCH_UP = {"LU.a", "LU.b"}
+
+
+def geometry(tmp_path, shapes, latch_up=False):
     gds = write_gds({"cell": "case", "shapes": shapes}, tmp_path / "case.gds")
-    return check_geometry(read_gds(gds), read_rules(RULES))
+    found = check_geometry(read_gds(gds), read_rules(RULES))
+    return found if latch_up else [violation for violation in found if violation.rule not in LATCH_UP]
 
 
 def violations(lines, rule):
@@ -206,6 +211,53 @@ def test_label_off_metal(tmp_path, capsys):
     assert code == 1
 
 
+# A tie cut off from its rail, as the kit's DRC deck alone would not catch it
+TIE_FAULTS = {
+    "vss_cont": ["ib_inv_test: LU.b: N+Activ with no contacted substrate tie in the cell at (0.585, 0.91)",
+                 "ib_inv_test: bulk: bulk of 1 NMOS does not reach VSS: the substrate tie at (0.6, 0) has no Cont"],
+    "vdd_cont": ["ib_inv_test: LU.a: P+Activ with no contacted NWell tie in its NWell at (0.585, 2.87)",
+                 "ib_inv_test: bulk: bulk of 1 PMOS does not reach VDD: the NWell tie at (0.6, 3.78) has no Cont"],
+    "vss_activ": ["ib_inv_test: Cnt.g: Cont outside Activ and GatPoly at (0.33, 0)",
+                  "ib_inv_test: Cnt.g: Cont outside Activ and GatPoly at (0.84, 0)",
+                  "ib_inv_test: LU.b: N+Activ with no contacted substrate tie in the cell at (0.585, 0.91)",
+                  "ib_inv_test: bulk: bulk of 1 NMOS does not reach VSS: "
+                  "the substrate at (0.6, 0.925) has no substrate tie"],
+    "vdd_activ": ["ib_inv_test: Cnt.g: Cont outside Activ and GatPoly at (0.33, 3.78)",
+                  "ib_inv_test: Cnt.g: Cont outside Activ and GatPoly at (0.84, 3.78)",
+                  "ib_inv_test: LU.a: P+Activ with no contacted NWell tie in its NWell at (0.585, 2.87)",
+                  "ib_inv_test: bulk: bulk of 1 PMOS does not reach VDD: the NWell at (0.6, 3.16) has no NWell tie"],
+}
+
+
+@pytest.mark.parametrize("cut", list(TIE_FAULTS))
+def test_cut_tie_is_named(tmp_path, capsys, cut):
+    code, lines, _ = run_checker(tmp_path, capsys, inverter.layout(without=(cut,)))
+    assert lines == TIE_FAULTS[cut] + [f"ibcheck ib_inv_test: {len(TIE_FAULTS[cut])} violations"]
+    assert code == 1
+
+
+def test_tie_on_a_metal1_island_is_named(tmp_path, capsys):
+    # The VSS rail and the strap stop short of the tie, whose Conts sit on an island of their own
+    description = inverter.layout()
+    shapes = [shape for shape in description["shapes"] if shape[0] != "Metal1" or shape[2] > -0.22]
+    shapes += [("Metal1", 0.20, 0.30, 0.46, 1.04), ("Metal1", 0.20, -0.12, 0.97, 0.12)]
+    description["shapes"] = shapes
+    description["labels"] = [("VSS", 0.33, 0.6) if label[0] == "VSS" else label for label in description["labels"]]
+    code, lines, _ = run_checker(tmp_path, capsys, description)
+    assert lines == ["ib_inv_test: bulk: bulk of 1 NMOS does not reach VSS: "
+                     "Metal1 does not join the substrate tie at (0.6, 0) to VSS",
+                     "ibcheck ib_inv_test: 1 violations"]
+    assert code == 1
+
+
+def test_nmos_inside_the_nwell_has_no_substrate(tmp_path, capsys):
+    description = inverter.layout()
+    description["shapes"].append(("NWell", -0.24, 0.19, inverter.WIDTH + 0.24, 2.15))
+    code, lines, _ = run_checker(tmp_path, capsys, description)
+    assert "ib_inv_test: bulk: bulk of 1 NMOS does not reach VSS: it lies in no substrate" in lines
+    assert code == 1
+
+
 def test_missing_device(tmp_path, capsys):
     cdl = inverter.CDL.replace(".ENDS", "MN1 Y Y VSS VSS sg13_lv_nmos m=1 w=0.5u l=0.13u ng=1\n.ENDS")
     code, lines, _ = run_checker(tmp_path, capsys, inverter.layout(), cdl=cdl)
@@ -252,6 +304,52 @@ def test_rule_just_past_limit_fails(tmp_path, rule, value):
     assert found
     assert {violation.rule for violation in found} == {rule}
     assert [round(violation.measured, 6) for violation in found] == [expected] * len(found)
+
+
+@pytest.mark.parametrize("rule", list(rule_cases.FINDING_CASES))
+def test_finding_rule_at_limit_passes(tmp_path, rule):
+    case = rule_cases.FINDING_CASES[rule]
+    found = geometry(tmp_path, case["draw"](case["limit"]), latch_up=True)
+    if case["alone"]:
+        assert found == []
+    else:
+        assert rule not in {violation.rule for violation in found}
+
+
+@pytest.mark.parametrize("rule, value", [(rule, value) for rule, case in rule_cases.FINDING_CASES.items()
+                                         for value in case["past"]])
+def test_finding_rule_just_past_limit_fails(tmp_path, rule, value):
+    case = rule_cases.FINDING_CASES[rule]
+    found = geometry(tmp_path, case["draw"](value), latch_up=True)
+    assert [violation.finding for violation in found if violation.rule == rule] == [case["past"][value]]
+    if case["alone"]:
+        assert {violation.rule for violation in found} == {rule}
+
+
+def test_cont_on_nothing_fails_only_cnt_g(tmp_path):
+    found = geometry(tmp_path, [("Cont", 0, 0, 0.16, 0.16), ("Metal1", -0.07, -0.07, 0.23, 0.23)], latch_up=True)
+    assert [(violation.rule, violation.finding) for violation in found] == [("Cnt.g", "Cont outside Activ and GatPoly")]
+
+
+def two_well_ties(left, right):
+    # A P+Activ 0.3 um long between two contacted NWell ties, left and right of it by the given spaces
+    start, end = 0.3 + left, 0.6 + left
+    far = end + right
+    return [("Activ", 0, 0, 0.3, 0.3), ("Cont", 0.07, 0.07, 0.23, 0.23), ("Metal1", 0, 0, 0.3, 0.3),
+            ("Activ", far, 0, far + 0.3, 0.3), ("Cont", far + 0.07, 0.07, far + 0.23, 0.23),
+            ("Metal1", far, 0, far + 0.3, 0.3), ("Activ", start, 0, end, 0.3),
+            ("pSD", start - 0.18, -0.18, end + 0.18, 0.48), ("NWell", -0.24, -0.31, far + 0.54, 0.61)]
+
+
+@pytest.mark.parametrize("left, right", [(19.0, 20.5), (20.5, 19.0)])
+def test_nearer_tie_serves_in_both_orders(tmp_path, left, right):
+    assert geometry(tmp_path, two_well_ties(left, right), latch_up=True) == []
+
+
+@pytest.mark.parametrize("left, right", [(20.5, 21.0), (21.0, 20.5)])
+def test_both_ties_too_far(tmp_path, left, right):
+    found = geometry(tmp_path, two_well_ties(left, right), latch_up=True)
+    assert [violation.rule for violation in found] == ["LU.a"]
 
 
 @pytest.mark.parametrize("sides", [(0.06, 0.04, 0.03, 0.045), (0.04, 0.06, 0.045, 0.03),
@@ -305,7 +403,8 @@ def test_poly_ending_inside_activ(tmp_path):
 def test_cont_half_off_activ(tmp_path):
     shapes = [("Activ", 0, 0, 0.3, 0.5), ("Cont", 0.2, 0.1, 0.36, 0.26), ("Metal1", 0.15, 0.05, 0.41, 0.41)]
     found = geometry(tmp_path, shapes)
-    assert [(violation.rule, round(violation.measured, 6)) for violation in found] == [("Cnt.c", -0.06)]
+    assert [(violation.rule, violation.measured and round(violation.measured, 6)) for violation in found] == \
+        [("Cnt.c", -0.06), ("Cnt.g", None)]
 
 
 def test_area_line_format(tmp_path):
@@ -347,7 +446,7 @@ def test_missing_cdl(tmp_path, capsys):
     assert captured.out == ""
 
 
-@pytest.mark.parametrize("rule", ["Cnt.f", "NW.e"])
+@pytest.mark.parametrize("rule", ["Cnt.f", "NW.e", "Cnt.j", "LU.a"])
 def test_rule_removed_from_table(tmp_path, capsys, rule):
     table = json.loads(RULES.read_text())
     del table["rules"][rule]
@@ -356,6 +455,17 @@ def test_rule_removed_from_table(tmp_path, capsys, rule):
     code, lines, err = run_checker(tmp_path, capsys, inverter.layout(), rules=rules)
     assert code == 2
     assert f"rule {rule} is missing" in err
+    assert lines == []
+
+
+def test_condition_with_a_value(tmp_path, capsys):
+    table = json.loads(RULES.read_text())
+    table["rules"]["Cnt.g"]["value"] = 0.1
+    rules = tmp_path / "rules.json"
+    rules.write_text(json.dumps(table))
+    code, lines, err = run_checker(tmp_path, capsys, inverter.layout(), rules=rules)
+    assert code == 2
+    assert "rule Cnt.g is not a condition without a value" in err
     assert lines == []
 
 

@@ -122,11 +122,45 @@ def test_good_run_copies_the_deck_values(capsys, tmp_path, deck_values):
     table = json.loads(output.read_text())
     assert table["generated_by"].startswith("tools/make_rules.py")
     assert table["grid_um"] == deck_values["drc_rules"]["grid"]
-    assert set(table["rules"]) == set(make_rules.RULES)
+    assert set(table["rules"]) == set(make_rules.RULES) | set(make_rules.CONDITIONS)
     for name, (key, _) in make_rules.RULES.items():
         assert table["rules"][name]["value"] == deck_values["drc_rules"][key], name
     assert table["rules"]["M1.d"]["unit"] == "um2"
     assert table["rules"]["M1.b"]["unit"] == "um"
+
+
+def test_conditions_take_the_deck_wording(capsys, tmp_path, kit_deck):
+    code, error = run(capsys, "--output", tmp_path / "rules.json")
+    assert code == 0, error
+    rules = json.loads((tmp_path / "rules.json").read_text())["rules"]
+    assert rules["Cnt.g"] == {"unit": "condition", "what": "Cont must be within Activ or GatPoly"}
+    assert rules["Cnt.j"] == {"unit": "condition", "what": "Cont on GatPoly over Activ is not allowed"}
+
+
+def test_missing_condition_deck(capsys, tmp_path, kit_deck):
+    code, error = run(capsys, "--conditions", tmp_path / "absent.drc", "--output", tmp_path / "rules.json")
+    assert code == 1
+    assert "condition deck not found" in error and "absent.drc" in error
+    assert not (tmp_path / "rules.json").exists()
+
+
+@pytest.mark.parametrize("statement", ['end.().output("Cnt.g", "Cont must be within Activ or GatPoly")\n',
+                                       'end.().output("Cnt.g", "Cont must be within Activ or GatPoly")\n'
+                                       'end.().output("Cnt.j", "")\n'])
+def test_condition_not_stated(capsys, tmp_path, kit_deck, statement):
+    deck = tmp_path / "deck.drc"
+    deck.write_text(statement)
+    code, error = run(capsys, "--conditions", deck, "--output", tmp_path / "rules.json")
+    assert code == 1
+    assert "rule Cnt.j is not stated in the deck" in error
+
+
+def test_garbled_condition_deck(capsys, tmp_path, kit_deck):
+    deck = tmp_path / "deck.drc"
+    deck.write_bytes(b"\xff\xfe output(\x00")
+    code, error = run(capsys, "--conditions", deck, "--output", tmp_path / "rules.json")
+    assert code == 1
+    assert "not a DRC deck" in error
 
 
 def test_changed_deck_value_reaches_the_table(capsys, tmp_path, deck_values):

@@ -485,6 +485,12 @@ def note_lines(kit):
     return lines
 
 
+def summary_line(kit):
+    cells = len({cell for cell, _ in kit.notes})
+    have = "kit cell has an output" if cells == 1 else "kit cells have outputs"
+    return f"note: {cells} {have} that are not compared (sequential, three-state or without a function); --notes lists them"
+
+
 def liberty_paths(kit, liberty):
     if kit not in KITS:
         raise CheckError(f"unknown kit {kit!r}; known kits: {', '.join(sorted(KITS))}")
@@ -593,6 +599,7 @@ def main(argv=None):
     )
     parser.add_argument("--kit", default="ihp-sg13g2", help="kit whose Liberty files are read (default ihp-sg13g2)")
     parser.add_argument("--liberty", nargs="+", action="extend", metavar="FILE", help="Liberty files to read instead of the kit's; .toml files after them are taken as cells")
+    parser.add_argument("--notes", action="store_true", help="list each kit output that is not compared")
     parser.add_argument("cells", nargs="*", metavar="CELL", help="cell description cells/NAME.toml")
     args = parser.parse_args(argv)
 
@@ -611,8 +618,12 @@ def main(argv=None):
         print(f"absence: error: {error}", file=sys.stderr)
         return 2
 
-    for line in note_lines(kit):
-        print(line, file=sys.stderr)
+    notes = note_lines(kit)
+    if args.notes:
+        for line in notes:
+            print(line, file=sys.stderr)
+    elif notes:
+        print(summary_line(kit), file=sys.stderr)
     for cell, found in results:
         print(found or absent_line(cell, kit))
     return 1 if any(found for _, found in results) else 0

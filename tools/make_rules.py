@@ -1,15 +1,18 @@
 import argparse
 import json
 import os
+import re
 import sys
 from pathlib import Path
 
 DECK_JSON = "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+CONDITION_DECK = "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_maximal.drc"
 
 # RULES THE ENCODING USES
 RULES = {
     "Act.a": ("Act_a", "Min. Activ width"),
     "Act.b": ("Act_b", "Min. Activ space or notch"),
+    "Act.c": ("Act_c", "Min. Activ drain/source extension"),
     "Gat.a": ("Gat_a", "Min. GatPoly width"),
     "Gat.b": ("Gat_b", "Min. GatPoly space or notch"),
     "Gat.c": ("Gat_c", "Min. GatPoly extension over Activ (end cap)"),
@@ -36,7 +39,15 @@ RULES = {
     "pSD.d": ("pSD_d", "Min. pSD space to unrelated N+Activ in PWell"),
     "pSD.i": ("pSD_i", "Min. pSD enclosure of PFET gate"),
     "pSD.j": ("pSD_j", "Min. pSD space to NFET gate"),
+    "LU.a": ("LU_a", "Max. space from any portion of P+Activ inside NWell to an nSD-NWell tie"),
+    "LU.b": ("LU_b", "Max. space from any portion of N+Activ inside PWell to an pSD-PWell tie"),
 }
+
+# RULES WITHOUT A VALUE
+# The kit's value file has no entry for these. Its full deck states them as conditions, and the
+# table takes their wording from there, so a rule that the deck drops fails here.
+CONDITIONS = ("Cnt.g", "Cnt.j")
+OUTPUT = re.compile(r'\.output\(\s*"([^"]+)"\s*,\s*"([^"]*)"\s*\)')
 
 
 class RuleError(Exception):
@@ -57,7 +68,23 @@ def read_deck(path):
     return values
 
 
-def build_table(values, source):
+def read_conditions(path):
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise RuleError(f"condition deck not found: {path}")
+    except UnicodeDecodeError as error:
+        raise RuleError(f"{path}: not a DRC deck ({error})")
+    stated = dict(OUTPUT.findall(text))
+    conditions = {}
+    for name in CONDITIONS:
+        if not stated.get(name):
+            raise RuleError(f"{path}: rule {name} is not stated in the deck")
+        conditions[name] = {"unit": "condition", "what": stated[name]}
+    return conditions
+
+
+def build_table(values, source, conditions):
     rules = {}
     for name, (key, what) in RULES.items():
         if key not in values:
@@ -66,12 +93,14 @@ def build_table(values, source):
         if not isinstance(value, (int, float)) or isinstance(value, bool) or value < 0:
             raise RuleError(f"{source}: rule {name} ({key}) has no usable value: {value!r}")
         rules[name] = {"value": value, "unit": "um2" if "area" in what else "um", "what": what}
+    rules.update(conditions)
     grid = values.get("grid")
     if not isinstance(grid, (int, float)) or grid <= 0:
         raise RuleError(f"{source}: the manufacturing grid is missing")
     return {
         "generated_by": "tools/make_rules.py; do not edit",
         "source": DECK_JSON,
+        "conditions_source": CONDITION_DECK,
         "grid_um": grid,
         "rules": rules,
     }
@@ -80,21 +109,22 @@ def build_table(values, source):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the rule table from the kit's DRC values.")
     parser.add_argument("--deck", help="the kit's DRC value file (default: under $PDK_ROOT)")
+    parser.add_argument("--conditions", help="the kit's full DRC deck, for the rules without a value "
+                                             "(default: under $PDK_ROOT)")
     parser.add_argument("--kit", default="ihp-sg13g2")
     parser.add_argument("--output", default="rules/sg13g2_rules.json")
     args = parser.parse_args(argv)
     if args.kit != "ihp-sg13g2":
         print(f"make_rules: no rule values for kit {args.kit}", file=sys.stderr)
         return 2
-    deck = args.deck
-    if deck is None:
-        root = os.environ.get("PDK_ROOT")
-        if not root:
-            print("make_rules: PDK_ROOT is not set", file=sys.stderr)
-            return 2
-        deck = os.path.join(root, DECK_JSON)
+    root = os.environ.get("PDK_ROOT")
+    if not root and (args.deck is None or args.conditions is None):
+        print("make_rules: PDK_ROOT is not set", file=sys.stderr)
+        return 2
+    deck = args.deck or os.path.join(root, DECK_JSON)
+    conditions = args.conditions or os.path.join(root, CONDITION_DECK)
     try:
-        table = build_table(read_deck(deck), deck)
+        table = build_table(read_deck(deck), deck, read_conditions(conditions))
     except RuleError as error:
         print(f"make_rules: {error}", file=sys.stderr)
         return 1

@@ -12,9 +12,10 @@ WIDTH = 1.2
 HEIGHT = 3.78
 
 
-# The defaults draw a one-finger inverter that passes every checked rule; each keyword moves one feature
+# The defaults draw a one-finger inverter that passes every checked rule; each keyword moves one feature.
+# Each name in "without" takes away the Cont or the Activ of one tie: vss_cont, vdd_cont, vss_activ, vdd_activ.
 def layout(a_gap_low=0.21, a_gap_high=0.21, y_neck=0.26, nmos_left_enclosure=0.07,
-           short_a_to_y=False, vdd_strap_cut=False, abutted_tie=False, well_over_tie=0.24):
+           short_a_to_y=False, vdd_strap_cut=False, abutted_tie=False, well_over_tie=0.24, without=()):
     shapes = []
 
     def box(layer, x1, y1, x2, y2):
@@ -23,12 +24,16 @@ def layout(a_gap_low=0.21, a_gap_high=0.21, y_neck=0.26, nmos_left_enclosure=0.0
     # RAILS AND TIES
     box("Metal1", 0.0, -0.22, WIDTH, 0.22)
     box("Metal1", 0.0, 3.56, WIDTH, 4.00)
-    box("Activ", 0.0, -0.15, WIDTH, 0.15)
+    if "vss_activ" not in without:
+        box("Activ", 0.0, -0.15, WIDTH, 0.15)
     box("pSD", -0.24, -0.30, WIDTH + 0.24, 0.18)
-    box("Activ", 0.0, 3.63, WIDTH, 3.93)
+    if "vdd_activ" not in without:
+        box("Activ", 0.0, 3.63, WIDTH, 3.93)
     for x in (0.25, 0.76):
-        box("Cont", x, -0.08, x + 0.16, 0.08)
-        box("Cont", x, 3.70, x + 0.16, 3.86)
+        if "vss_cont" not in without:
+            box("Cont", x, -0.08, x + 0.16, 0.08)
+        if "vdd_cont" not in without:
+            box("Cont", x, 3.70, x + 0.16, 3.86)
 
     # WELL AND IMPLANT
     box("NWell", -0.24, 2.15, WIDTH + 0.24, 3.93 + well_over_tie)

@@ -6,6 +6,11 @@ def activ_space(value):
     return [("Activ", 0, 0, 0.3, 1.0), ("Activ", 0.3 + value, 0, 0.6 + value, 1.0)]
 
 
+def activ_extension(value):
+    # The Activ runs on past the gate by value on the left and 0.5 um on the right
+    return [("Activ", 0, 0, value + 0.63, 0.5), ("GatPoly", value, -0.18, value + 0.13, 0.68)]
+
+
 def poly_width(value):
     return [("GatPoly", 0, 0, value, 1.0)]
 
@@ -104,11 +109,44 @@ def implant_to_n_gate(value):
     return [("Activ", 0, 0, 1.0, 0.5), ("GatPoly", 0.4, -0.18, 0.53, 0.68), ("pSD", -0.2, 0.5 + value, 1.2, 1.5)]
 
 
+def contact_off_activ(value):
+    # The Cont sticks out of the Activ's right edge by value
+    return [("Activ", -0.1, -0.1, 0.16 - value, 0.26), ("Cont", 0, 0, 0.16, 0.16),
+            ("Metal1", -0.1, -0.1, 0.26, 0.26)]
+
+
+def contact_over_gate(value):
+    # A Cont on the poly above a gate, reaching down into the Activ by value
+    bottom = 0.5 - value
+    return [("Activ", 0, 0, 1.0, 0.5), ("GatPoly", 0.4, -0.18, 0.7, bottom + 0.23),
+            ("Cont", 0.47, bottom, 0.63, bottom + 0.16), ("Metal1", 0.42, bottom - 0.1, 0.68, bottom + 0.26)]
+
+
+def tie_and_activ(tie_kind, value):
+    # A contacted tie 0.3 um square and a bare Activ beside it whose far end lies value from the tie.
+    # The NWell tie and its P+Activ sit in one NWell; the substrate tie and its N+Activ in none.
+    end = 0.3 + value
+    shapes = [("Activ", 0, 0, 0.3, 0.3), ("Cont", 0.07, 0.07, 0.23, 0.23), ("Metal1", 0, 0, 0.3, 0.3),
+              ("Activ", 0.9, 0, end, 0.3)]
+    if tie_kind == "NWell":
+        return shapes + [("pSD", 0.72, -0.18, end + 0.18, 0.48), ("NWell", -0.24, -0.31, end + 0.31, 0.61)]
+    return shapes + [("pSD", 0, 0, 0.3, 0.3)]
+
+
+def well_tie_reach(value):
+    return tie_and_activ("NWell", value)
+
+
+def substrate_tie_reach(value):
+    return tie_and_activ("substrate", value)
+
+
 # At "limit" a layout passes every checked rule; each "past" value fails only its rule
 # and reports the measured value given beside it (um, or um2 for areas)
 CASES = {
     "Act.a": {"draw": activ_width, "limit": 0.15, "past": {0.145: 0.145}},
     "Act.b": {"draw": activ_space, "limit": 0.21, "past": {0.205: 0.205}},
+    "Act.c": {"draw": activ_extension, "limit": 0.23, "past": {0.225: 0.225}},
     "Gat.a": {"draw": poly_width, "limit": 0.13, "past": {0.125: 0.125}},
     "Gat.b": {"draw": poly_space, "limit": 0.18, "past": {0.175: 0.175}},
     "Gat.c": {"draw": poly_end_cap, "limit": 0.18, "past": {0.175: 0.175}},
@@ -131,4 +169,17 @@ CASES = {
     "pSD.d": {"draw": implant_to_n_activ, "limit": 0.18, "past": {0.175: 0.175}},
     "pSD.i": {"draw": implant_around_p_gate, "limit": 0.3, "past": {0.295: 0.295}},
     "pSD.j": {"draw": implant_to_n_gate, "limit": 0.3, "past": {0.295: 0.295}},
+}
+
+# Rules that report a finding and no measure. At "limit" the layout passes every checked rule, or where
+# "alone" is False breaks others but not this one; each "past" value fails this rule with the finding given.
+FINDING_CASES = {
+    "Cnt.g": {"draw": contact_off_activ, "limit": 0, "alone": False,
+              "past": {0.005: "Cont outside Activ and GatPoly"}},
+    "Cnt.j": {"draw": contact_over_gate, "limit": 0, "alone": False,
+              "past": {0.005: "Cont on GatPoly over Activ"}},
+    "LU.a": {"draw": well_tie_reach, "limit": 20.0, "alone": True,
+             "past": {20.005: "P+Activ more than 20 um from a contacted NWell tie"}},
+    "LU.b": {"draw": substrate_tie_reach, "limit": 20.0, "alone": True,
+             "past": {20.005: "N+Activ more than 20 um from a contacted substrate tie"}},
 }
