@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture plan found ten failing cases, and each fix is now in the plan. The table below keeps, for each case, the fix and the test or run that covers it. Most of the library is not built yet. Where the covering part is missing, the table names the row of the pending list that stays open until it is built. Rows 11 to 13 are three cases from a second review, for parts not built yet. That review gave no severity, so we rated these three by the harm of a miss.
+The design review of the architecture plan found ten failing cases, and each fix is now in the plan. The table below keeps, for each case, the fix and the test or run that covers it. Most of the library is not built yet. Where the covering part is missing, the table names the row of the pending list that stays open until it is built. Rows 11 to 13 are three cases from a second review, for parts not built yet. That review gave no severity, so we rated these three by the harm of a miss. Rows 14 to 18 come from the review of the plan's changes after the first three cells landed. Row 19 is a miss of our own checker, found by planting faults in copies of the built layouts, and we rated it the same way.
 
 Thesis below means "A 16X16 Basic-Cell High Speed Silicon Germanium Field Programmable Gate Array".
 
@@ -43,10 +43,10 @@ Findings
      - The first routed block is the X2 input path of the demonstrator, in which all four central cells have a real role.
      - Not built yet. The rows ``ibcells:routed`` and ``open:block:x2_input_path`` stay open until it is.
    * - 6
-     - A deleted spacing constraint that binds can tie the old optimum, since width moves in whole sites, and the fault then changes nothing.
+     - A deleted spacing constraint need not change the layout, and the fault then changes nothing.
      - medium
-     - A test demands a strictly lower proven optimum without the constraint. One fault entry builds that cell's layout for drc, and a second runs the checker, which must name the rule.
-     - Not built yet. The rows ``open:fault:spacing_deleted_drc`` and ``open:fault:spacing_deleted_checker`` stay open until it is.
+     - The router has no objective and stops at its first legal routing, which one worker and a fixed seed make deterministic. A test generates the chosen cell with and without the router's M1.b group and demands that the layouts differ, that the checker finds M1.b broken and nothing else, so that no two nets are shorted. One fault entry builds that cell's layout for drc, and a second runs the checker, which must name the rule.
+     - tests/test_spacing_fault.py on ib_aoi222_1, and the [[fault]] entries ``metal1_spacing_deleted_drc`` and ``metal1_spacing_deleted_checker`` in signoff/ibcells.toml.
    * - 7
      - Committed fast and 150 C Liberty files go stale after a layout change, and naming them as rebuilt views would fail every landing.
      - medium
@@ -82,3 +82,33 @@ Findings
      - medium
      - The reference model extends to Tables 4.5 to 4.9, and the test tries every select code of each multiplexer and both states of each enable, with patterns that tell every source apart.
      - Not built yet. The row ``open:demonstrator:table_coverage`` stays open until it is.
+   * - 14
+     - The CI budget did not close. Generation took 73 to 152 s a cell, and the fastest-state tables and the generator test were not counted, so the worst case came to 63 min on two cores.
+     - high
+     - The budget is counted in core-minutes from measured rates. The levers, in order, are the generator's speed of at most 2 core-minutes a cell, the grid, fastest-state tables at 4 x 4, and large cells built as abutted sections. A gap is written down, and nothing is dropped from CI.
+     - The README's budget table, measured on a clean clone under ``taskset -c 0,1``. Characterisation is not built yet, under ``open:liberty:typ_1p20V_27C`` and ``open:liberty:slow_1p08V_125C``.
+   * - 15
+     - The kit's index point nearest a fanout of four is 1 fF for some cells and 23.4 fF for others, so cells would be judged at loads 23 times apart.
+     - medium
+     - Every cell is judged at one point, an input slew of 0.0966 ns and a load of 11.5 fF (four sg13g2_inv_1 inputs), interpolated in every table, ours and the kit's.
+     - Not built yet. The sizing study of the first three cells ran at a 50 ps ramp and 6.48 fF, so ``open:study:sizing_comparison_point`` stays open, with ``open:datasheets`` and ``open:verilog:specify``.
+   * - 16
+     - liberty-parser renames wire_load_from_area entries on writing, so two of them collide and OpenSTA warns, which the liberty check of ``signoff`` refuses.
+     - medium
+     - Our Liberty header carries no wire-load groups, and a test reads every written file in OpenSTA with no warning and compares attributes after a round trip.
+     - Not built yet. The rows ``open:liberty:typ_1p20V_27C`` and ``open:liberty:slow_1p08V_125C`` stay open until it is.
+   * - 17
+     - The router's M1.b group also kept two nets from touching, so deleting it could merge nets, and the spacing fault would fail LVS rather than DRC.
+     - medium
+     - The exclusion of touching nets is its own group in the router, apart from M1.b, and the fault's test demands that the patched layout shorts no two nets.
+     - tests/test_spacing_fault.py, and the two spacing faults of row 6.
+   * - 18
+     - The platform's Metal1 y tracks run every 0.48 um from the die origin while rows are 3.78 um high, so a cell's y tracks match the router's in one row pair of four, and the pin rule was measured in a frame the router does not use.
+     - low
+     - Pin access is also measured in the routed block, with OpenROAD's access points per pin for our cells beside the kit's. The pin row stays open as written.
+     - Not built yet. The rows ``ibcells:routed`` and ``open:block:x2_input_path`` stay open until it is, and ``open:template:pin_access`` stays open.
+   * - 19
+     - A cell with every Cont of its substrate tie deleted passes both ibcheck and the kit's DRC deck. With the well tie's Conts deleted, or either tie's Activ deleted under its Conts, it passes ibcheck. ibcheck tied the bulks to the rails itself and did not measure Act.c, Cnt.g, Cnt.j, LU.a or LU.b.
+     - high
+     - ibcheck traces every bulk through its well or the substrate, the tie's Activ, Cont and Metal1 to its rail, and names the rail and the tie where the path is cut. It measures the five rules from the rule table.
+     - tests/test_checker.py: the four cut ties on the test inverter, a tie on a Metal1 island, an NMOS in the NWell, and each new rule at and just past its limit.

@@ -29,7 +29,34 @@ Stages
      - layout, lef
      - Writes the GDS to build/gds and the LEF to build/lef from the same rectangles. ``make lef`` copies the LEF into lef/.
 
-Each constraint of the routing model names its rule. Metal1 shapes of two nets never come within M1.b, and two shapes of one net within M1.b must be joined by a wire that covers the gap, since the rule also applies to notches. Gate pads keep Gat.b from each other and from the neighbouring gates. Every net other than the supplies holds M1.d of Metal1.
+Each constraint group of the routing model is one function in ibgen/route.py, named after the rule that it encodes, and ``solve`` calls them in turn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Group
+     - Constraint
+   * - ``edge_ends``
+     - A wire uses the two grid nodes that it joins.
+   * - ``diffusion_contacts``
+     - Every diffusion column of a routed net gets a contact on one of its rows.
+   * - ``one_pad_a_gate``
+     - Every gate gets exactly one pad.
+   * - ``poly_spacing``
+     - Gate pads keep Gat.b from each other and from the neighbouring gates.
+   * - ``no_touching_nets``
+     - Metal1 of two nets never touches.
+   * - ``metal1_spacing``
+     - Metal1 shapes that do not touch keep M1.b, or are shapes of one net joined by a wire that covers the gap, since the rule also applies to notches.
+   * - ``connectivity``
+     - Every net is a flow from one of its terminals to each node that it uses.
+   * - ``metal1_area``
+     - Every net other than the supplies holds M1.d of Metal1.
+   * - ``pin_cover``
+     - Every pin covers a track point of the platform's Metal1 grid.
+
+The exclusion of touching nets is a group of its own, apart from M1.b. Without M1.b the router may still bring two nets too close, but it cannot short them, so a layout built without it fails DRC and not LVS.
 
 Search
 ------
@@ -44,3 +71,7 @@ Checks
 ------
 
 The checker ibcheck reads only the written GDS, the rule table and the CDL. It measures the rules again with KLayout region operations and compares the extracted netlist with the CDL, and it imports nothing from ibgen. ``make`` runs it on every cell after the generator, and a violation fails the build.
+
+The extraction traces every bulk terminal through the drawn shapes. A PMOS bulk is its NWell, which reaches VDD through the N+ Activ of the well tie, its Cont and the Metal1 of the rail. An NMOS bulk is the substrate, the cell's box outside the NWell, which reaches VSS the same way through the substrate tie. A bulk that does not reach its rail fails the cell, and the finding names the rail and the tie that is cut off. The latch-up rules LU.a and LU.b count a tie only where a Cont lands on it.
+
+Cnt.g and Cnt.j have no value in the kit's value file. The rule table takes them as conditions from the kit's full DRC deck, and ``make rules`` fails if the deck no longer states them.

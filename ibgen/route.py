@@ -215,13 +215,48 @@ def build_grid(cell, placement, template, rules):
     return grid
 
 
-# SOLVER
-def solve(cell, placement, template, rules, limit, seed=1):
-    grid = build_grid(cell, placement, template, rules)
-    model = cp_model.CpModel()
-    resources = grid.resources
+# ROUTING MODEL
+@dataclass
+class Problem:
+    cell: object
+    placement: object
+    template: object
+    rules: object
+    grid: Grid
+    model: cp_model.CpModel
+    groups: dict
+    routed: list
+    ports: list
+    usage: dict = field(default_factory=dict)
+    used: dict = field(default_factory=dict)
+    contacts: dict = field(default_factory=dict)
+    pins: dict = field(default_factory=dict)
 
-    # NETS
+    def use(self, name, net):
+        resource = self.grid.by_name[name]
+        if resource.fixed:
+            return 1 if resource.fixed == net else 0
+        return self.usage.get((name, net), 0)
+
+
+def solve(cell, placement, template, rules, limit, seed=1):
+    problem = set_up(cell, placement, template, rules)
+    edge_ends(problem)
+    diffusion_contacts(problem)
+    one_pad_a_gate(problem)
+    poly_spacing(problem)
+    no_touching_nets(problem)
+    metal1_spacing(problem)
+    connectivity(problem)
+    metal1_area(problem)
+    pin_cover(problem)
+    return find_and_trim(problem, limit, seed)
+
+
+# NETS AND CHOICES
+def set_up(cell, placement, template, rules):
+    grid = build_grid(cell, placement, template, rules)
+
     groups = {}
     for slot, fingers in placement.gates().items():
         net = next(iter(fingers.values())).gate
@@ -234,8 +269,8 @@ def solve(cell, placement, template, rules, limit, seed=1):
     for port in ports:
         if port not in groups:
             raise RoutingError(f"port {port} reaches no device")
+    problem = Problem(cell, placement, template, rules, grid, cp_model.CpModel(), groups, routed, ports)
 
-    # NET WINDOWS
     # A net may use only the columns within two diffusion columns of its own terminals, which
     # keeps the model small. A detour wider than that is not searched.
     window = {}
@@ -250,85 +285,90 @@ def solve(cell, placement, template, rules, limit, seed=1):
             return True
         low, high = window[net]
         x1, x2 = resource.rect[0], resource.rect[2]
-        return diffusion_x(template, low) - template.column_pitch <= x1 and x2 <= diffusion_x(template, high) + template.column_pitch
+        return (diffusion_x(template, low) - template.column_pitch <= x1
+                and x2 <= diffusion_x(template, high) + template.column_pitch)
 
-    usage = {}
-    for resource in resources:
+    model = problem.model
+    for resource in grid.resources:
         if resource.fixed:
             continue
         allowed = resource.nets if resource.nets else routed
         for net in allowed:
             if net in routed and inside(resource, net):
-                usage[(resource.name, net)] = model.NewBoolVar(f"u_{resource.name}_{net}")
+                problem.usage[(resource.name, net)] = model.NewBoolVar(f"u_{resource.name}_{net}")
 
-    def use(name, net):
-        resource = grid.by_name[name]
+    for resource in grid.resources:
         if resource.fixed:
-            return 1 if resource.fixed == net else 0
-        return usage.get((name, net), 0)
-
-    used = {}
-    for resource in resources:
-        if resource.fixed:
-            used[resource.name] = 1
+            problem.used[resource.name] = 1
             continue
-        terms = [usage[(resource.name, net)] for net in routed if (resource.name, net) in usage]
+        terms = [problem.usage[(resource.name, net)] for net in routed if (resource.name, net) in problem.usage]
         if terms:
             total = model.NewBoolVar(f"used_{resource.name}")
             model.Add(total == sum(terms))
-            used[resource.name] = total
+            problem.used[resource.name] = total
         else:
-            used[resource.name] = 0
+            problem.used[resource.name] = 0
+    return problem
 
-    # EDGES NEED THEIR ENDS
-    for resource in resources:
-        for net in routed:
-            variable = usage.get((resource.name, net))
+
+def edge_ends(problem):
+    model = problem.model
+    for resource in problem.grid.resources:
+        for net in problem.routed:
+            variable = problem.usage.get((resource.name, net))
             if variable is None or not resource.ends:
                 continue
             for end in resource.ends:
-                end_use = use(end, net)
+                end_use = problem.use(end, net)
                 if isinstance(end_use, int):
                     if end_use == 0:
                         model.Add(variable == 0)
                 else:
                     model.AddImplication(variable, end_use)
 
-    # CONTACTS
-    contact_vars = {}
-    for (kind, d), (net, options) in grid.contacts.items():
-        if net not in routed:
+
+def diffusion_contacts(problem):
+    model = problem.model
+    for (kind, d), (net, options) in problem.grid.contacts.items():
+        if net not in problem.routed:
             continue
         literals = []
         for row in options:
             literal = model.NewBoolVar(f"c_{kind}_{d}_{row}")
-            model.AddImplication(literal, usage[(f"n{d}_{row}", net)])
-            contact_vars[(kind, d, row)] = (literal, net)
+            model.AddImplication(literal, problem.usage[(f"n{d}_{row}", net)])
+            problem.contacts[(kind, d, row)] = (literal, net)
             literals.append(literal)
         model.AddBoolOr(literals)
 
-    # ONE PAD A GATE
-    pad_vars = {}
-    for pad in grid.pads:
-        pad_vars.setdefault(pad.slot, []).append(pad)
-    for slot, pads in pad_vars.items():
-        model.AddExactlyOne([usage[(pad.node.name, pad.net)] for pad in pads])
 
-    # POLY SPACING Gat.b
-    space = rules.nm("Gat.b")
-    for index, first in enumerate(grid.pads):
-        for second in grid.pads[index + 1:]:
+def one_pad_a_gate(problem):
+    pads = {}
+    for pad in problem.grid.pads:
+        pads.setdefault(pad.slot, []).append(pad)
+    for slot, choices in pads.items():
+        problem.model.AddExactlyOne([problem.usage[(pad.node.name, pad.net)] for pad in choices])
+
+
+# SPACING RULES
+def poly_spacing(problem):
+    # Gat.b between gate pads, and between a pad and the gates beside it
+    model, usage, pads = problem.model, problem.usage, problem.grid.pads
+    space = problem.rules.nm("Gat.b")
+    for index, first in enumerate(pads):
+        for second in pads[index + 1:]:
             if first.slot == second.slot:
                 continue
             if any(distance(a, b) < space for a in first.poly for b in second.poly):
                 model.AddBoolOr([usage[(first.node.name, first.net)].Not(),
                                  usage[(second.node.name, second.net)].Not()])
-        for slot, rect in grid.fixed_poly:
+        for slot, rect in problem.grid.fixed_poly:
             if slot != first.slot and any(distance(a, rect) < space for a in first.poly):
                 model.Add(usage[(first.node.name, first.net)] == 0)
 
-    # METAL1 SPACING M1.b
-    space = rules.nm("M1.b")
+
+def near_pairs(problem, touching):
+    resources = problem.grid.resources
+    space = problem.rules.nm("M1.b")
     for index, first in enumerate(resources):
         for second in resources[index + 1:]:
             if first.fixed and second.fixed:
@@ -337,29 +377,45 @@ def solve(cell, placement, template, rules, limit, seed=1):
                 continue
             if distance(first.rect, second.rect) >= space:
                 continue
-            if touches(first.rect, second.rect):
-                for net in routed:
-                    own = use(first.name, net)
-                    if isinstance(own, int) and own == 0:
-                        continue
-                    other = used[second.name] - use(second.name, net)
-                    model.Add(own + other <= 1)
-                continue
-            box = gap_box(first.rect, second.rect)
-            bridges = [r for r in resources if r is not first and r is not second
-                       and contains(r.rect, box) and touches(r.rect, first.rect) and touches(r.rect, second.rect)]
-            model.Add(used[first.name] + used[second.name] <= 1 + sum(used[r.name] for r in bridges))
+            if touches(first.rect, second.rect) == touching:
+                yield first, second
 
-    # CONNECTIVITY
+
+def no_touching_nets(problem):
+    # Metal1 of two nets never touches, which would short them
+    for first, second in near_pairs(problem, touching=True):
+        for net in problem.routed:
+            own = problem.use(first.name, net)
+            if isinstance(own, int) and own == 0:
+                continue
+            other = problem.used[second.name] - problem.use(second.name, net)
+            problem.model.Add(own + other <= 1)
+
+
+def metal1_spacing(problem):
+    # M1.b between shapes that do not touch. Two such shapes of one net are joined by a wire that
+    # covers the gap, since the rule also applies to notches.
+    used = problem.used
+    for first, second in near_pairs(problem, touching=False):
+        box = gap_box(first.rect, second.rect)
+        bridges = [r for r in problem.grid.resources if r is not first and r is not second
+                   and contains(r.rect, box) and touches(r.rect, first.rect) and touches(r.rect, second.rect)]
+        problem.model.Add(used[first.name] + used[second.name] <= 1 + sum(used[r.name] for r in bridges))
+
+
+# CONNECTIVITY
+def connectivity(problem):
+    # Each net is a flow from one of its terminals to every Metal1 node that it uses
+    model, grid, usage = problem.model, problem.grid, problem.usage
     arcs = []
-    for resource in resources:
+    for resource in grid.resources:
         if resource.ends:
             a, b = resource.ends
             arcs.append((resource.name, a, b))
             arcs.append((resource.name, b, a))
-    node_names = [r.name for r in resources if not r.ends]
+    node_names = [r.name for r in grid.resources if not r.ends]
     capacity = len(node_names)
-    for net in routed:
+    for net in problem.routed:
         flows = {}
         for edge, tail, head in arcs:
             variable = usage.get((edge, net))
@@ -371,7 +427,7 @@ def solve(cell, placement, template, rules, limit, seed=1):
         if net in SUPPLIES:
             roots = {f"{net}_rail": 1}
         else:
-            first = groups[net][0]
+            first = problem.groups[net][0]
             if first[0] == "gate":
                 names = [pad.node.name for pad in grid.pads if pad.slot == first[1]]
             else:
@@ -382,7 +438,7 @@ def solve(cell, placement, template, rules, limit, seed=1):
                 model.AddImplication(roots[name], usage[(name, net)])
             model.AddExactlyOne(roots.values())
         for name in node_names:
-            demand = use(name, net)
+            demand = problem.use(name, net)
             if isinstance(demand, int) and demand == 0 and name not in roots:
                 continue
             inflow = sum(f for (e, t, h), f in flows.items() if h == name)
@@ -395,60 +451,65 @@ def solve(cell, placement, template, rules, limit, seed=1):
             else:
                 model.Add(inflow - outflow == demand)
 
-    # MINIMUM AREA M1.d
-    # A net's area is counted as its nodes plus what each edge adds beyond the two nodes it joins.
-    # A net routed in a loop counts some corners twice, so the checker measures M1.d again.
+
+def metal1_area(problem):
+    # M1.d. A net's area is counted as its nodes plus what each edge adds beyond the two nodes it
+    # joins. A net routed in a loop counts some corners twice, so the checker measures M1.d again.
     def area(rect):
         return max(rect[2] - rect[0], 0) * max(rect[3] - rect[1], 0)
 
     def overlap(a, b):
         return (max(a[0], b[0]), max(a[1], b[1]), min(a[2], b[2]), min(a[3], b[3]))
 
-    least = rules.area_nm2("M1.d")
-    for net in routed:
+    least = problem.rules.area_nm2("M1.d")
+    for net in problem.routed:
         if net in SUPPLIES:
             continue
         terms = []
-        for resource in resources:
-            variable = usage.get((resource.name, net))
+        for resource in problem.grid.resources:
+            variable = problem.usage.get((resource.name, net))
             if variable is None:
                 continue
             own = area(resource.rect)
             if resource.ends:
-                own -= sum(area(overlap(resource.rect, grid.by_name[end].rect)) for end in resource.ends)
+                own -= sum(area(overlap(resource.rect, problem.grid.by_name[end].rect)) for end in resource.ends)
             terms.append(max(own, 0) * variable)
-        model.Add(sum(terms) >= least)
+        problem.model.Add(sum(terms) >= least)
 
-    # PINS
+
+def pin_cover(problem):
     # A pin covers a track point of the platform's Metal1 grid. The specification's two points
     # with room for a Via1 landing did not fit the first cells, and signoff/pending keeps it open.
-    pin_points = {}
+    template = problem.template
     points = [(template.track_pitch * i, row) for row in template.track_rows
-              for i in range(1, placement.sites)]
-    for net in ports:
+              for i in range(1, problem.placement.sites)]
+    for net in problem.ports:
         covered = []
         for x, y in points:
-            holders = [usage[(r.name, net)] for r in resources if (r.name, net) in usage
+            holders = [problem.usage[(r.name, net)] for r in problem.grid.resources if (r.name, net) in problem.usage
                        and r.rect[0] <= x <= r.rect[2] and r.rect[1] <= y <= r.rect[3]]
             if not holders:
                 continue
-            cover = model.NewBoolVar("")
-            model.AddBoolOr(holders).OnlyEnforceIf(cover)
+            cover = problem.model.NewBoolVar("")
+            problem.model.AddBoolOr(holders).OnlyEnforceIf(cover)
             covered.append(((x, y), cover))
         if len(covered) < template.pin_points:
             raise RoutingError(f"port {net} cannot reach {template.pin_points} track points")
-        model.Add(sum(literal for _, literal in covered) >= template.pin_points)
-        pin_points[net] = covered
+        problem.model.Add(sum(literal for _, literal in covered) >= template.pin_points)
+        problem.pins[net] = covered
 
-    incident = {}
-    for resource in resources:
-        for end in resource.ends:
-            incident.setdefault(end, []).append(resource.name)
 
-    # SOLVE
+# SOLVE
+def find_and_trim(problem, limit, seed):
     # The router has no objective, so that a routing is proven as soon as it is found. Wire that
     # the routing does not need is then trimmed one dead end at a time, each trim kept only if the
     # same model still holds with every Metal1 choice fixed.
+    model, grid, usage = problem.model, problem.grid, problem.usage
+    incident = {}
+    for resource in grid.resources:
+        for end in resource.ends:
+            incident.setdefault(end, []).append(resource.name)
+
     solver = deterministic(seed, limit)
     status = solver.Solve(model)
     if status == cp_model.INFEASIBLE:
@@ -459,11 +520,11 @@ def solve(cell, placement, template, rules, limit, seed=1):
     def snapshot():
         return {
             "used": {key for key, variable in usage.items() if solver.Value(variable)},
-            "contacts": [(kind, d, row, net) for (kind, d, row), (literal, net) in contact_vars.items()
+            "contacts": [(kind, d, row, net) for (kind, d, row), (literal, net) in problem.contacts.items()
                          if solver.Value(literal)],
             "pads": [pad for pad in grid.pads if solver.Value(usage[(pad.node.name, pad.net)])],
             "pins": {net: [point for point, literal in covered if solver.Value(literal)]
-                     for net, covered in pin_points.items()},
+                     for net, covered in problem.pins.items()},
         }
 
     best = snapshot()
