@@ -244,8 +244,9 @@ def check_geometry(cell_layout, rules):
     measure.intrusion("pSD.j", n_gate, psd)
 
     # LATCH-UP
-    # A tie counts only where a Cont lands on it. The NWell tie's reach stays inside its own well,
-    # as in the kit's deck, while the substrate tie reaches across the whole cell.
+    # A tie counts only where a Cont lands on it. For LU.a only ties in the same NWell count, as in the
+    # kit's deck, and for LU.b a substrate tie anywhere in the cell. Reach is a straight distance,
+    # where the kit's deck grows the tie inside the well.
     cell_box = db.Region(cell_layout.cell.bbox())
     substrate = cell_box - nwell
     well_ties = (n_activ & nwell).interacting(cont)
@@ -276,7 +277,7 @@ def check_tie_reach(measure, name, targets, ties, wells, what, tie, where):
 
 def grown(region, radius):
     # Grow by a 64-gon inside the circle of the radius. It reaches the radius along the axes and falls
-    # at most 25 nm short of it between them, so a far shape is never passed.
+    # short of it by at most 0.13 % between them (25 nm at 20 um), so a far shape is never passed.
     corners = [(math.cos(2 * math.pi * step / 64), math.sin(2 * math.pi * step / 64)) for step in range(64)]
     circle = db.Polygon([db.Point(math.trunc(radius * x), math.trunc(radius * y)) for x, y in corners])
     return db.Region([region_polygon.minkowski_sum(circle, False) for region_polygon in region.each()]).merged()

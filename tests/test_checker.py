@@ -250,6 +250,15 @@ def test_tie_on_a_metal1_island_is_named(tmp_path, capsys):
     assert code == 1
 
 
+def test_activ_grown_past_the_gate_end_breaks_act_c(tmp_path, capsys):
+    description = inverter.layout()
+    description["shapes"] = [("Activ", 0.18, 0.20, 0.99, 1.32) if shape[:3] == ("Activ", 0.18, 0.50) else shape
+                             for shape in description["shapes"]]
+    code, lines, _ = run_checker(tmp_path, capsys, description)
+    assert "ib_inv_test: Act.c: measured 0.12 um, needs 0.23 um at (0.585, 0.26)" in lines
+    assert code == 1
+
+
 def test_nmos_inside_the_nwell_has_no_substrate(tmp_path, capsys):
     description = inverter.layout()
     description["shapes"].append(("NWell", -0.24, 0.19, inverter.WIDTH + 0.24, 2.15))

@@ -48,14 +48,14 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 
 ## Budget
 
-CI must end within 60 minutes on two cores. The table holds the stage times that `.ci/run` printed for a clean clone of commit f908b0a, run as `CI=true taskset -c 0,1 bash .ci/run` with an empty HOME.
+CI must end within 60 minutes on two cores. The table holds the stage times that `.ci/run` printed for a clean clone of commit 9673582, run as `CI=true taskset -c 0,1 bash .ci/run` with an empty HOME.
 
 | stage | time on two cores |
 |---|---|
-| installs (apt and the Python packages) | 41 s |
-| generation, absence check and checker of three cells | 161 s |
-| tests | 11 s |
-| `signoff run`, whole, with its one fault copy | 175 s |
-| total | 6 min 27 s |
+| installs (apt and the Python packages) | 30 s |
+| rule table, absence check, generation and checker of three cells | 91 s |
+| tests | 54 s |
+| `signoff run`, whole, with its three fault copies | 147 s |
+| total | 5 min 22 s |
 
-Generation takes 73 to 152 s a cell, two cells at a time. The fault copy rebuilds ib_aoi222_1 and took 114 s of the sign-off.
+Generation took 40 to 59 s of processor time a cell in that run, two cells at a time. The spacing fault's test generates ib_aoi222_1 twice at once, with and without the patch, and took 46 s when pytest ran it alone. The three fault copies each rebuild ib_aoi222_1 and took 107 s of the sign-off together.
