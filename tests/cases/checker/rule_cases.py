@@ -141,8 +141,8 @@ def substrate_tie_reach(value):
     return tie_and_activ("substrate", value)
 
 
-# At "limit" a layout passes every checked rule; each "past" value fails only its rule
-# and reports the measured value given beside it (um, or um2 for areas)
+# At "limit" a layout passes every checked rule but the latch-up rules, since it draws no ties; each
+# "past" value fails only its rule and reports the measured value given beside it (um, or um2 for areas)
 CASES = {
     "Act.a": {"draw": activ_width, "limit": 0.15, "past": {0.145: 0.145}},
     "Act.b": {"draw": activ_space, "limit": 0.21, "past": {0.205: 0.205}},
