@@ -366,24 +366,23 @@ def poly_spacing(problem):
                 model.Add(usage[(first.node.name, first.net)] == 0)
 
 
-def near_pairs(problem, touching):
+def neighbours(problem):
+    # Pairs of Metal1 choices that are not one wire and its own end
     resources = problem.grid.resources
-    space = problem.rules.nm("M1.b")
     for index, first in enumerate(resources):
         for second in resources[index + 1:]:
             if first.fixed and second.fixed:
                 continue
             if second.name in first.ends or first.name in second.ends:
                 continue
-            if distance(first.rect, second.rect) >= space:
-                continue
-            if touches(first.rect, second.rect) == touching:
-                yield first, second
+            yield first, second
 
 
 def no_touching_nets(problem):
     # Metal1 of two nets never touches, which would short them
-    for first, second in near_pairs(problem, touching=True):
+    for first, second in neighbours(problem):
+        if not touches(first.rect, second.rect):
+            continue
         for net in problem.routed:
             own = problem.use(first.name, net)
             if isinstance(own, int) and own == 0:
@@ -396,7 +395,10 @@ def metal1_spacing(problem):
     # M1.b between shapes that do not touch. Two such shapes of one net are joined by a wire that
     # covers the gap, since the rule also applies to notches.
     used = problem.used
-    for first, second in near_pairs(problem, touching=False):
+    space = problem.rules.nm("M1.b")
+    for first, second in neighbours(problem):
+        if touches(first.rect, second.rect) or distance(first.rect, second.rect) >= space:
+            continue
         box = gap_box(first.rect, second.rect)
         bridges = [r for r in problem.grid.resources if r is not first and r is not second
                    and contains(r.rect, box) and touches(r.rect, first.rect) and touches(r.rect, second.rect)]

@@ -240,6 +240,32 @@ def test_distance_in_both_orders(other, expected):
     assert route.distance(other, BOX) == pytest.approx(expected)
 
 
+# ROUTING GROUPS
+
+def constraint_count(problem, group):
+    before = len(problem.model.Proto().constraints)
+    group(problem)
+    return len(problem.model.Proto().constraints) - before
+
+
+@pytest.mark.parametrize("space", [0.18, 0.0, 0.5])
+def test_touching_nets_are_kept_apart_whatever_m1_b_is(frame, table, space):
+    description = cell.load("ib_test_inv_1", CASES)
+    placement = place.solve(fold.fold(description.devices, frame), frame, PLACEMENT_LIMIT)
+    changed = rules.Rules({**table.table, "M1.b": {**table.table["M1.b"], "value": space}}, "changed")
+    baseline = constraint_count(route.set_up(description, placement, frame, table), route.no_touching_nets)
+    assert baseline > 0
+    assert constraint_count(route.set_up(description, placement, frame, changed), route.no_touching_nets) == baseline
+
+
+def test_metal1_spacing_follows_m1_b(frame, table):
+    description = cell.load("ib_test_inv_1", CASES)
+    placement = place.solve(fold.fold(description.devices, frame), frame, PLACEMENT_LIMIT)
+    wider = rules.Rules({**table.table, "M1.b": {**table.table["M1.b"], "value": 0.5}}, "wider")
+    assert constraint_count(route.set_up(description, placement, frame, wider), route.metal1_spacing) > \
+        constraint_count(route.set_up(description, placement, frame, table), route.metal1_spacing)
+
+
 # GENERATION
 
 def test_generate_inverter_is_clean(tmp_path, frame, table):
