@@ -21,15 +21,15 @@ Stages
      - Splits a device wider than its band into the fewest equal fingers on the 5 nm grid.
    * - Place
      - place
-     - CP-SAT orders the NMOS and PMOS fingers in gate slots and flips them. Fingers that abut share their facing net, an NMOS and a PMOS in one slot share their gate, and the model minimises the width in sites and then the summed span of the nets.
+     - CP-SAT orders the NMOS and PMOS fingers in gate slots and flips them. Fingers that abut share their facing net, and an NMOS and a PMOS in one slot share their gate. The placer proves the least width in sites first and then the least summed span of the nets on that width.
    * - Route
      - route
-     - CP-SAT assigns each Metal1 grid node and edge to at most one net, picks the diffusion contacts and one gate pad a gate, connects every net by a flow from one of its terminals, and makes each pin cover a track point.
+     - CP-SAT assigns each grid node and edge to at most one net, picks the diffusion contacts and one gate pad a gate, hangs every node that a net uses from one of its terminals, and makes each pin cover a track point.
    * - Draw
      - layout, lef
      - Writes the GDS to build/gds and the LEF to build/lef from the same rectangles. ``make lef`` copies the LEF into lef/.
 
-Each constraint group of the routing model is one function in ibgen/route.py, named after the rule that it encodes, and ``solve`` calls them in turn.
+Each constraint group of the routing model is one function in ibgen/route.py, named after the rule that it encodes, and ``build`` calls them in turn.
 
 .. list-table::
    :header-rows: 1
@@ -49,23 +49,48 @@ Each constraint group of the routing model is one function in ibgen/route.py, na
      - Metal1 of two nets never touches.
    * - ``metal1_spacing``
      - Metal1 shapes that do not touch keep M1.b, or are shapes of one net joined by a wire that covers the gap, since the rule also applies to notches.
+   * - ``via1_landings``
+     - A Via1 and its landings on Metal1 and Metal2 carry one net.
+   * - ``via1_spacing``, ``metal2_spacing``
+     - V1.b between vias and M2.b between Metal2 shapes, as for M1.b.
    * - ``connectivity``
-     - Every net is a flow from one of its terminals to each node that it uses.
-   * - ``metal1_area``
-     - Every net other than the supplies holds M1.d of Metal1.
+     - Every node that a net uses, other than its root, has one parent across a used wire of the net, one level nearer the root.
+   * - ``metal1_area``, ``metal2_area``
+     - Every net other than the supplies holds M1.d of Metal1, and M2.d of Metal2 where it uses Metal2.
    * - ``pin_cover``
      - Every pin covers a track point of the platform's Metal1 grid.
 
 The exclusion of touching nets is a group of its own, apart from M1.b. Without M1.b the router may still bring two nets too close, but it cannot short them, so a layout built without it fails DRC and not LVS.
 
-Search
-------
+Placement
+---------
+
+The placer settles the width before the order. It starts from a lower bound and asks, for each width in sites from there, whether the fingers fit on the slots that the width holds. A row of fingers needs one strip of diffusion for every two nets of odd degree in its diffusion graph, and a gate needs as many slots as it has fingers in its fuller row, so the bound is the larger of the two. Once a width is feasible, a second solve minimises the span on it. Fingers that are interchangeable (one kind, one gate, the same pair of nets and size) keep their listed order, and one finger without a twin stays in the left half of the row, since the mirrored row is the same placement.
+
+A cell of more than 16 fingers that falls into several channel-connected stages is placed stage by stage. Each stage gets its least width and span as above, and a third solve orders the stages and mirrors them, with a free slot between two stages whose facing diffusion carries different nets. It minimises the width and then the span of the nets across the stages. The stages keep their own order of fingers, so such a cell can be wider than a placement of all its fingers at once. The 24-finger two-stage test case takes 16 sites this way. A placement of all its fingers at once proved 15 sites but did not prove its least span within the limit.
+
+Routing
+-------
 
 The placer's best placement need not route, because the router sees the wiring that the placer leaves out. The generator therefore tries placements in the order of the placer's objective, twelve at each width, and widens the cell by one site up to two times. A cell that does not route by then fails the build with its name.
 
-The router has no objective, because the flow model gives a weak lower bound on wire length, and a search for the least length ran into the limit without a proof on ib_oai222_1. Without an objective, CP-SAT proves a routing as soon as it finds one. The router then trims dead ends of wire one at a time, and keeps each trim only if the same model still holds with every Metal1 choice fixed, so a trimmed wire that a pin, a bridge or M1.d needed stays.
+Connectivity is a tree of levels and not a flow. A used node takes one parent, and the parent's level is lower, so every used node hangs from the root. In single runs on one core, the first routing of ib_oai222_1 took 1.6 s against 13.6 s with the flow model of commit 0f4cbb9, and that of the 24-finger test case 4.0 s against 149 s.
 
-The solver runs with one worker, a fixed seed and a limit in deterministic seconds, so a build gives the same layout on every machine. An infeasible model moves the search on, and a limit reached without an answer fails the build.
+The first solve has no objective, so that CP-SAT proves a routing as soon as it finds one. A second solve keeps only the grid choices of the first routing and minimises the wire length among them under the same model, so every wire that a pin, a bridge or M1.d needs stays. Where that solve reaches its limit before its proof, the router trims dead ends of its best routing, all at once where the model still holds and one at a time where it does not.
+
+Metal2 is on the grid only for a cell whose description sets ``metal2 = true``. It runs on the Metal1 grid in both directions and lands through Via1, with a landing on each metal. The library cells leave Metal2 to the block router. The supplies keep to Metal1 in every cell.
+
+The solver runs with one worker, a fixed seed and a limit in deterministic seconds, so a build gives the same layout on every machine. An infeasible model moves the search on, and a limit reached without an answer fails the build and writes no layout.
+
+Run times
+---------
+
+In a farm-bench run pinned to one processor, two runs each, the generator took a median of 8.1 s of processor time for the three library cells together, against 146 s for the generator of commit 0f4cbb9. The 24-finger test case generated in 7 s in a single run.
+
+Known misses
+------------
+
+- The 20-device flip-flop test case ib_test_dff_1 does not route. On Metal1 alone CP-SAT proves its placements infeasible within 2 s, since the clock nets and the crossed transmission gates need more tracks than one layer gives. With Metal2 on the grid the first solve reached its limit without a routing at 60 and at 300 deterministic seconds. The test stays in as an expected failure.
 
 Checks
 ------

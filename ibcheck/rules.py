@@ -29,6 +29,15 @@ CHECKED = {
     "M1.b": "um",
     "M1.c1": "um",
     "M1.d": "um2",
+    "V1.a": "um",
+    "V1.b": "um",
+    "V1.c": "um",
+    "V1.c1": "um",
+    "M2.a": "um",
+    "M2.b": "um",
+    "M2.c": "um",
+    "M2.c1": "um",
+    "M2.d": "um2",
     "NW.c": "um",
     "NW.d": "um",
     "NW.e": "um",
@@ -165,6 +174,8 @@ def check_geometry(cell_layout, rules):
     poly = cell_layout.region("GatPoly").merged()
     cont = cell_layout.region("Cont").merged()
     metal1 = cell_layout.region("Metal1").merged()
+    via1 = cell_layout.region("Via1").merged()
+    metal2 = cell_layout.region("Metal2").merged()
     psd = cell_layout.region("pSD").merged()
     nwell = cell_layout.region("NWell").merged()
 
@@ -191,14 +202,7 @@ def check_geometry(cell_layout, rules):
     measure.areas("Gat.e", poly)
 
     # CONT
-    size = measure.limit("Cnt.a")
-    for polygon in cont.each():
-        box = polygon.bbox()
-        if not polygon.is_box():
-            measure.add("Cnt.a", box, finding="Cont is not a rectangle")
-        elif box.width() != size or box.height() != size:
-            off = max((box.width(), box.height()), key=lambda side: abs(side - size))
-            measure.add("Cnt.a", box, measured=off * cell_layout.dbu)
+    check_cut_size(measure, "Cnt.a", cont, "Cont")
     measure.edge_pairs("Cnt.b", cont.space_check(measure.limit("Cnt.b"), metrics=EUCLIDEAN))
     measure.edge_pairs("Cnt.c", cont_on_activ.enclosed_check(activ, measure.limit("Cnt.c"), metrics=EUCLIDEAN))
     measure.overhang("Cnt.c", cont_on_activ, activ)
@@ -214,8 +218,23 @@ def check_geometry(cell_layout, rules):
     # METAL1
     measure.edge_pairs("M1.a", metal1.width_check(measure.limit("M1.a"), metrics=EUCLIDEAN))
     measure.edge_pairs("M1.b", metal1.space_check(measure.limit("M1.b"), metrics=EUCLIDEAN))
-    check_contact_cover(measure, cont, metal1)
+    check_endcap_cover(measure, "M1.c1", cont, metal1)
     measure.areas("M1.d", metal1)
+
+    # VIA1
+    check_cut_size(measure, "V1.a", via1, "Via1")
+    measure.edge_pairs("V1.b", via1.space_check(measure.limit("V1.b"), metrics=EUCLIDEAN))
+    measure.edge_pairs("V1.c", via1.enclosed_check(metal1, measure.limit("V1.c"), metrics=EUCLIDEAN))
+    measure.overhang("V1.c", via1, metal1)
+    check_endcap_cover(measure, "V1.c1", via1, metal1)
+
+    # METAL2
+    measure.edge_pairs("M2.a", metal2.width_check(measure.limit("M2.a"), metrics=EUCLIDEAN))
+    measure.edge_pairs("M2.b", metal2.space_check(measure.limit("M2.b"), metrics=EUCLIDEAN))
+    measure.edge_pairs("M2.c", via1.enclosed_check(metal2, measure.limit("M2.c"), metrics=EUCLIDEAN))
+    measure.overhang("M2.c", via1, metal2)
+    check_endcap_cover(measure, "M2.c1", via1, metal2)
+    measure.areas("M2.d", metal2)
 
     # NWELL
     p_activ_in_well = p_activ.overlapping(nwell)
@@ -296,22 +315,34 @@ def check_poly_ends(measure, poly, activ):
                     finding="GatPoly ends inside Activ")
 
 
-def check_contact_cover(measure, cont, metal1):
-    # M1.c1: cover on opposite sides
-    limit = measure.limit("M1.c1")
-    reach = 4 * limit
-    for polygon in cont.each():
+def check_cut_size(measure, name, cuts, what):
+    # square of exactly the limit
+    size = measure.limit(name)
+    for polygon in cuts.each():
         box = polygon.bbox()
-        local = metal1 & db.Region(box.enlarged(reach, reach))
+        if not polygon.is_box():
+            measure.add(name, box, finding=f"{what} is not a rectangle")
+        elif box.width() != size or box.height() != size:
+            off = max((box.width(), box.height()), key=lambda side: abs(side - size))
+            measure.add(name, box, measured=off * measure.dbu)
+
+
+def check_endcap_cover(measure, name, cuts, metal):
+    # cover on opposite sides
+    limit = measure.limit(name)
+    reach = 4 * limit
+    for polygon in cuts.each():
+        box = polygon.bbox()
+        local = metal & db.Region(box.enlarged(reach, reach))
         bare = db.Region(box) - local
         if not bare.is_empty():
             depth = max(min(part.bbox().width(), part.bbox().height()) for part in bare.each())
-            measure.add("M1.c1", bare.bbox(), measured=-depth * measure.dbu)
+            measure.add(name, bare.bbox(), measured=-depth * measure.dbu)
             continue
         left, right, bottom, top = (side_cover(local, box, side, reach) for side in ("left", "right", "bottom", "top"))
         best = max(min(left, right), min(bottom, top))
         if best < limit:
-            measure.add("M1.c1", box, measured=best * measure.dbu)
+            measure.add(name, box, measured=best * measure.dbu)
 
 
 def side_cover(metal, box, side, reach):

@@ -31,7 +31,7 @@ def build(job):
             route.RoutingError, generate.GenerationError, ValueError) as error:
         return name, False, messages + [f"{name}: {error}"]
     seconds = time.process_time() - started
-    messages.append(f"{name}: {placement.sites} sites, {routing.cost} nm of Metal1 grid wire, {seconds:.0f} s")
+    messages.append(f"{name}: {placement.sites} sites, {routing.cost} nm of grid wire, {seconds:.0f} s")
     return name, True, messages
 
 

@@ -11,6 +11,8 @@ LAYERS = {
     "Metal1": (8, 0),
     "Metal1.pin": (8, 2),
     "Metal1.text": (8, 25),
+    "Via1": (19, 0),
+    "Metal2": (10, 0),
     "pSD": (14, 0),
     "NWell": (31, 0),
     "prBoundary": (189, 4),
@@ -76,10 +78,10 @@ def draw(cell, placement, routing, template, rules):
             shapes.add("GatPoly", rect)
         shapes.add("Cont", (x - half, pad.row - half, x + half, pad.row + half))
 
-    # METAL1
+    # METAL1, VIA1 AND METAL2
     for name, net in routing.used.items():
         resource = routing.grid.by_name[name]
-        shapes.add("Metal1", resource.rect, net)
+        shapes.add(resource.layer, resource.rect, net if resource.layer == "Metal1" else None)
 
     # LABELS
     ports = [pin for pin in cell.pins if pin not in SUPPLIES]

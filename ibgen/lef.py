@@ -59,10 +59,13 @@ def write(shapes, cell, path, site="CoreSite"):
         lines.append("    END")
         lines.append(f"  END {pin}")
     inner = [rect for net, rects in shapes.nets.items() if net not in cell.pins for rect in rects]
-    if inner:
+    upper = shapes.rects.get("Metal2", [])
+    if inner or upper:
         lines.append("  OBS")
-        lines.append("    LAYER Metal1 ;")
-        lines += polygon_lines(merged(inner), "      ")
+        for layer, rects in (("Metal1", inner), ("Metal2", upper)):
+            if rects:
+                lines.append(f"    LAYER {layer} ;")
+                lines += polygon_lines(merged(rects), "      ")
         lines.append("  END")
     lines.append(f"END {shapes.name}")
     lines.append("")

@@ -1,8 +1,15 @@
+from collections import Counter
 from dataclasses import dataclass
 
 from ortools.sat.python import cp_model
 
 from .solver import deterministic
+
+KINDS = ("nmos", "pmos")
+SUPPLIES = ("VDD", "VSS")
+
+# A cell of more fingers than this, made of several stages, is placed stage by stage.
+WHOLE_CELL_FINGERS = 16
 
 
 class PlacementError(Exception):
@@ -19,6 +26,7 @@ class Placement:
     slots: int
     fingers: dict
     span: int
+    arrangement: tuple = ()
 
     def diffusion(self, kind):
         nets = {}
@@ -37,82 +45,374 @@ class Placement:
         return columns
 
 
-def solve(fingers, template, limit, seed=1, sites_fixed=None, forbid=()):
-    model = cp_model.CpModel()
-    bound = 2 * len(fingers) + 1
-    slot = {f: model.NewIntVar(0, bound - 1, f"slot_{f.name}") for f in fingers}
-    flip = {f: model.NewBoolVar(f"flip_{f.name}") for f in fingers}
+# BOUNDS
+def trails(fingers):
+    # Least number of diffusion strips for one row: each connected group of nets needs one strip
+    # for every two nets of odd degree, and at least one.
+    parent = {}
 
-    # ONE FINGER A SLOT
-    for kind in ("nmos", "pmos"):
-        model.AddAllDifferent([slot[f] for f in fingers if f.kind == kind])
+    def root(net):
+        while parent.setdefault(net, net) != net:
+            net = parent[net]
+        return net
 
-    # SHARED DIFFUSION
-    # Abutting fingers in a row share one contact column, so their facing terminals must be one net;
-    # otherwise a free slot keeps the two Activ islands Act.b apart.
-    for first in fingers:
-        for second in fingers:
-            if first is second or first.kind != second.kind:
+    degree = Counter()
+    for finger in fingers:
+        degree[finger.left] += 1
+        degree[finger.right] += 1
+        parent[root(finger.left)] = root(finger.right)
+    odd = Counter(root(net) for net, count in degree.items() if count % 2)
+    groups = {root(net) for net in degree}
+    return sum(max(1, odd[group] // 2) for group in groups)
+
+
+def least_slots(fingers):
+    bounds = []
+    for kind in KINDS:
+        row = [f for f in fingers if f.kind == kind]
+        if row:
+            bounds.append(len(row) + trails(row) - 1)
+    columns = 0
+    for gate in {f.gate for f in fingers}:
+        columns += max(sum(1 for f in fingers if f.gate == gate and f.kind == kind) for kind in KINDS)
+    return max(bounds + [columns])
+
+
+def slots_in(sites, template):
+    return (sites * template.site_width - 2 * template.first_column) // (2 * template.column_pitch)
+
+
+def sites_for(slots, template):
+    length = 2 * template.first_column + 2 * template.column_pitch * slots
+    return -(-length // template.site_width)
+
+
+def interchangeable(fingers):
+    groups = {}
+    for finger in fingers:
+        key = (finger.kind, finger.gate, frozenset((finger.left, finger.right)), finger.width, finger.length)
+        groups.setdefault(key, []).append(finger)
+    return [group for group in groups.values() if len(group) > 1]
+
+
+# MODEL
+class Model:
+    def __init__(self, fingers, slots):
+        self.fingers = fingers
+        self.slots = slots
+        model = self.model = cp_model.CpModel()
+
+        # CHOICES
+        # A finger whose two ends are one net has no flipped choice, since flipping changes nothing.
+        self.at = {}
+        for finger in fingers:
+            flips = (False,) if finger.left == finger.right else (False, True)
+            for slot in range(slots):
+                for flipped in flips:
+                    self.at[(finger, slot, flipped)] = model.NewBoolVar(f"at_{finger.name}_{slot}_{int(flipped)}")
+            model.AddExactlyOne(self.choices(finger=finger))
+        self.slot = {finger: sum(slot * choice for (owner, slot, _), choice in self.at.items() if owner is finger)
+                     for finger in fingers}
+
+        # ONE FINGER A SLOT
+        for kind in KINDS:
+            for slot in range(slots):
+                model.AddAtMostOne(self.choices(slot=slot, kind=kind))
+
+        # SHARED DIFFUSION
+        # Abutting fingers in a row share one contact column, so the column carries one net.
+        for kind in KINDS:
+            nets = sorted({net for finger in fingers if finger.kind == kind for net in (finger.left, finger.right)})
+            column = {(place, net): model.NewBoolVar("") for place in range(slots + 1) for net in nets}
+            for place in range(slots + 1):
+                model.AddAtMostOne([column[(place, net)] for net in nets])
+            for (finger, slot, flipped), choice in self.at.items():
+                if finger.kind != kind:
+                    continue
+                left, right = (finger.right, finger.left) if flipped else (finger.left, finger.right)
+                model.AddImplication(choice, column[(slot, left)])
+                model.AddImplication(choice, column[(slot + 1, right)])
+
+        # SHARED GATE COLUMN
+        gates = sorted({finger.gate for finger in fingers})
+        for slot in range(slots):
+            carries = {gate: model.NewBoolVar("") for gate in gates}
+            model.AddAtMostOne(carries.values())
+            for (finger, place, _), choice in self.at.items():
+                if place == slot:
+                    model.AddImplication(choice, carries[finger.gate])
+
+        # WIDTH IN SLOTS
+        # Slots are filled from the left, so the width is the count of slots in use.
+        active = [model.NewBoolVar(f"active_{slot}") for slot in range(slots)]
+        for slot in range(slots - 1):
+            model.AddImplication(active[slot + 1], active[slot])
+        for (_, slot, _), choice in self.at.items():
+            model.AddImplication(choice, active[slot])
+        self.used = sum(active)
+        model.AddBoolOr(self.choices(slot=0))
+        model.Add(self.used >= least_slots(fingers))
+
+        # INTERCHANGEABLE FINGERS
+        for group in interchangeable(fingers):
+            for first, second in zip(group, group[1:]):
+                model.Add(self.slot[first] + 1 <= self.slot[second])
+
+        # ROUTING SPAN
+        # A net spans the slots between its first and last finger. Reach from the left and from
+        # the right are both monotone, so the slots inside are those that both reach.
+        spans = []
+        for net in sorted({net for finger in fingers for net in (finger.gate, finger.left, finger.right)}):
+            members = [finger for finger in fingers if net in (finger.gate, finger.left, finger.right)]
+            if len(members) < 2:
                 continue
-            adjacent = model.NewBoolVar("")
-            model.Add(slot[second] == slot[first] + 1).OnlyEnforceIf(adjacent)
-            model.Add(slot[second] != slot[first] + 1).OnlyEnforceIf(adjacent.Not())
-            for first_flip in (False, True):
-                for second_flip in (False, True):
-                    right = first.left if first_flip else first.right
-                    left = second.right if second_flip else second.left
-                    if right != left:
-                        model.AddBoolOr([adjacent.Not(),
-                                         flip[first] if not first_flip else flip[first].Not(),
-                                         flip[second] if not second_flip else flip[second].Not()])
+            from_left = [model.NewBoolVar("") for _ in range(slots)]
+            from_right = [model.NewBoolVar("") for _ in range(slots)]
+            for slot in range(slots - 1):
+                model.AddImplication(from_left[slot], from_left[slot + 1])
+                model.AddImplication(from_right[slot + 1], from_right[slot])
+            inside = []
+            for slot in range(slots):
+                for choice in self.choices(slot=slot, members=members):
+                    model.AddImplication(choice, from_left[slot])
+                    model.AddImplication(choice, from_right[slot])
+                both = model.NewBoolVar("")
+                model.AddBoolOr([from_left[slot].Not(), from_right[slot].Not(), both])
+                inside.append(both)
+            spread = max(sum(1 for finger in members if finger.kind == kind) for kind in KINDS)
+            model.Add(sum(inside) >= spread)
+            spans.append(sum(inside) - 1)
+        self.span = sum(spans)
 
-    # SHARED GATE COLUMN
-    for nmos in fingers:
-        if nmos.kind != "nmos":
-            continue
-        for pmos in fingers:
-            if pmos.kind == "pmos" and pmos.gate != nmos.gate:
-                model.Add(slot[nmos] != slot[pmos])
+    def choices(self, finger=None, slot=None, kind=None, members=None):
+        return [choice for (owner, place, _), choice in self.at.items()
+                if (finger is None or owner is finger) and (slot is None or place == slot)
+                and (kind is None or owner.kind == kind) and (members is None or owner in members)]
 
-    # WIDTH IN SITES
-    used = model.NewIntVar(1, bound, "slots")
-    model.AddMaxEquality(used, [slot[f] + 1 for f in fingers])
-    sites = model.NewIntVar(1, 4 * bound, "sites")
-    model.Add(sites * template.site_width >= 2 * template.first_column + 2 * template.column_pitch * used)
-    if sites_fixed:
-        model.Add(sites == sites_fixed)
+    def mirror(self):
+        # A row read from the right is the same placement, so one finger that has no twin is kept
+        # in the left half of the used slots.
+        twins = {finger for group in interchangeable(self.fingers) for finger in group}
+        single = [finger for finger in self.fingers if finger not in twins]
+        if single:
+            self.model.Add(2 * self.slot[single[0]] <= self.used - 1)
 
-    # ROUTING SPAN
-    spans = []
-    nets = sorted({n for f in fingers for n in (f.gate, f.left, f.right)})
-    for net in nets:
-        members = [f for f in fingers if net in (f.gate, f.left, f.right)]
-        if len(members) < 2:
-            continue
-        low = model.NewIntVar(0, bound, f"low_{net}")
-        high = model.NewIntVar(0, bound, f"high_{net}")
-        model.AddMinEquality(low, [slot[f] for f in members])
-        model.AddMaxEquality(high, [slot[f] for f in members])
-        spans.append(high - low)
-    span = sum(spans)
+    def forbid(self, earlier):
+        self.model.AddBoolOr([self.at[(finger, slot, flipped)].Not()
+                              for finger, (slot, flipped) in earlier.fingers.items()])
 
-    # EARLIER PLACEMENTS THAT DID NOT ROUTE
-    for earlier in forbid:
-        model.AddBoolOr([_differs(model, slot[f], earlier.fingers[f][0]) for f in fingers] +
-                        [flip[f] if not earlier.fingers[f][1] else flip[f].Not() for f in fingers])
+    def placement(self, solver, sites):
+        placed = {finger: (slot, flipped) for (finger, slot, flipped), choice in self.at.items()
+                  if solver.Value(choice)}
+        return Placement(sites, int(solver.Value(self.used)), placed, int(solver.Value(self.span)))
 
-    model.Minimize(sites * 1000 + span)
+
+def run(model, limit, seed, stage):
     solver = deterministic(seed, limit)
-    status = solver.Solve(model)
+    status = solver.Solve(model.model)
     if status == cp_model.INFEASIBLE:
         raise PlacementInfeasible("placement is infeasible")
     if status != cp_model.OPTIMAL:
-        raise PlacementError(f"placement reached its limit of {limit} deterministic seconds without a proven optimum")
-    placed = {f: (solver.Value(slot[f]), bool(solver.Value(flip[f]))) for f in fingers}
-    return Placement(solver.Value(sites), solver.Value(used), placed, int(solver.Value(span)))
+        raise PlacementError(f"placement reached its limit of {limit} deterministic seconds "
+                             f"without a proven optimum {stage}")
+    return solver
 
 
-def _differs(model, variable, value):
-    literal = model.NewBoolVar("")
-    model.Add(variable != value).OnlyEnforceIf(literal)
-    return literal
+# WHOLE CELL
+def least_width(fingers, template, limit, seed=1):
+    # Each width in sites from the lower bound up is a question of feasibility on the slots that
+    # it holds, which CP-SAT settles far sooner than it proves a minimum over a wider row.
+    sites = sites_for(least_slots(fingers), template)
+    while True:
+        model = Model(fingers, slots_in(sites, template))
+        try:
+            run(model, limit, seed, f"of the width at {sites} sites")
+            return sites
+        except PlacementInfeasible:
+            sites += 1
+
+
+def whole(fingers, template, limit, seed=1, sites_fixed=None, forbid=()):
+    sites = sites_fixed or least_width(fingers, template, limit, seed)
+    slots = slots_in(sites, template)
+    if slots < least_slots(fingers):
+        raise PlacementInfeasible(f"placement is infeasible: {sites} sites hold {slots} slots, "
+                                  f"and the fingers need at least {least_slots(fingers)}")
+    model = Model(fingers, slots)
+    for earlier in forbid:
+        model.forbid(earlier)
+    # A mirrored row routes differently, so the retries after a failed routing may take it.
+    if not forbid:
+        model.mirror()
+    model.model.Minimize(model.span)
+    solver = run(model, limit, seed, f"of the span on {sites} sites")
+    return model.placement(solver, sites)
+
+
+# SECTIONS
+def sections(fingers):
+    # Channel-connected stages: fingers joined through diffusion of a net that is not a supply
+    parent = list(range(len(fingers)))
+
+    def root(index):
+        while parent[index] != index:
+            index = parent[index]
+        return index
+
+    owner = {}
+    for index, finger in enumerate(fingers):
+        for net in (finger.left, finger.right):
+            if net in SUPPLIES:
+                continue
+            if net in owner:
+                parent[root(index)] = root(owner[net])
+            else:
+                owner[net] = index
+    groups = {}
+    for index, finger in enumerate(fingers):
+        groups.setdefault(root(index), []).append(finger)
+    return list(groups.values())
+
+
+def section(fingers, limit, seed):
+    slots = least_slots(fingers)
+    while True:
+        model = Model(fingers, slots)
+        try:
+            run(model, limit, seed, f"of the width of a section at {slots} slots")
+            break
+        except PlacementInfeasible:
+            slots += 1
+    model.model.Minimize(model.span)
+    model.mirror()
+    solver = run(model, limit, seed, f"of the span of a section on {slots} slots")
+    return model.placement(solver, None)
+
+
+def ends(placed, mirrored):
+    # Nets of the outer diffusion columns of each row, or None where the end slot holds no finger
+    width = placed.slots
+    left, right = {}, {}
+    for finger, (slot, flipped) in placed.fingers.items():
+        if mirrored:
+            slot, flipped = width - 1 - slot, not flipped
+        first, last = (finger.right, finger.left) if flipped else (finger.left, finger.right)
+        if slot == 0:
+            left[finger.kind] = first
+        if slot == width - 1:
+            right[finger.kind] = last
+    return left, right
+
+
+def gap(first, first_mirrored, second, second_mirrored):
+    _, right = ends(first, first_mirrored)
+    left, _ = ends(second, second_mirrored)
+    return int(any(kind in right and kind in left and right[kind] != left[kind] for kind in KINDS))
+
+
+def arrange(stages, template, limit, seed=1, sites_fixed=None, forbid=()):
+    placed = [section(stage, limit, seed) for stage in stages]
+    count = len(placed)
+    total = sum(part.slots for part in placed) + count
+    model = cp_model.CpModel()
+    offset = [model.NewIntVar(0, total, f"offset_{index}") for index in range(count)]
+    mirror = [model.NewBoolVar(f"mirror_{index}") for index in range(count)]
+
+    def oriented(index, mirrored):
+        return mirror[index] if mirrored else mirror[index].Not()
+
+    # ORDER
+    # One extra node closes the circuit, and its arcs pick the first and the last section.
+    arcs = []
+    for index in range(count):
+        first = model.NewBoolVar("")
+        arcs.append((count, index, first))
+        model.Add(offset[index] == 0).OnlyEnforceIf(first)
+        arcs.append((index, count, model.NewBoolVar("")))
+        for other in range(count):
+            if other == index:
+                continue
+            follows = model.NewBoolVar("")
+            arcs.append((index, other, follows))
+            for mirrored in (False, True):
+                for other_mirrored in (False, True):
+                    space = placed[index].slots + gap(placed[index], mirrored, placed[other], other_mirrored)
+                    model.Add(offset[other] >= offset[index] + space).OnlyEnforceIf(
+                        [follows, oriented(index, mirrored), oriented(other, other_mirrored)])
+    model.AddCircuit(arcs)
+
+    # WIDTH
+    width = model.NewIntVar(0, total, "width")
+    model.AddMaxEquality(width, [offset[index] + part.slots for index, part in enumerate(placed)])
+    if sites_fixed:
+        model.Add(width <= slots_in(sites_fixed, template))
+
+    # ROUTING SPAN
+    # A mirrored section turns its slots end for end, which is linear in its mirror flag.
+    spans = []
+    nets = sorted({net for part in placed for finger in part.fingers for net in (finger.gate, finger.left, finger.right)})
+    for net in nets:
+        lows, highs, members = [], [], 0
+        for index, part in enumerate(placed):
+            slots = [slot for finger, (slot, _) in part.fingers.items() if net in (finger.gate, finger.left, finger.right)]
+            if not slots:
+                continue
+            members += len(slots)
+            low, high, last = min(slots), max(slots), part.slots - 1
+            lows.append(offset[index] + low + (last - high - low) * mirror[index])
+            highs.append(offset[index] + high + (last - low - high) * mirror[index])
+        if members < 2:
+            continue
+        low = model.NewIntVar(0, total, "")
+        high = model.NewIntVar(0, total, "")
+        model.AddMinEquality(low, lows)
+        model.AddMaxEquality(high, highs)
+        spans.append(high - low)
+    span = sum(spans)
+
+    # EARLIER ARRANGEMENTS THAT DID NOT ROUTE
+    for earlier in forbid:
+        differs = []
+        for index, (place, mirrored) in enumerate(earlier.arrangement):
+            moved = model.NewBoolVar("")
+            model.Add(offset[index] != place).OnlyEnforceIf(moved)
+            differs += [moved, oriented(index, not mirrored)]
+        model.AddBoolOr(differs)
+
+    # WIDTH, THEN SPAN
+    model.Minimize(width)
+    solver = deterministic(seed, limit)
+    status = solver.Solve(model)
+    if status == cp_model.INFEASIBLE:
+        raise PlacementInfeasible("placement is infeasible: the sections do not fit side by side")
+    if status != cp_model.OPTIMAL:
+        raise PlacementError(f"placement reached its limit of {limit} deterministic seconds "
+                             f"without a proven optimum of the order of the sections")
+    sites = sites_fixed or sites_for(solver.Value(width), template)
+    model.ClearObjective()
+    model.Add(width <= slots_in(sites, template))
+    model.Minimize(span)
+    solver = deterministic(seed, limit)
+    if solver.Solve(model) != cp_model.OPTIMAL:
+        raise PlacementError(f"placement reached its limit of {limit} deterministic seconds "
+                             f"without a proven optimum of the span of the sections")
+
+    fingers = {}
+    arrangement = []
+    for index, part in enumerate(placed):
+        place, mirrored = solver.Value(offset[index]), bool(solver.Value(mirror[index]))
+        arrangement.append((place, mirrored))
+        for finger, (slot, flipped) in part.fingers.items():
+            if mirrored:
+                slot, flipped = part.slots - 1 - slot, not flipped
+            fingers[finger] = (place + slot, flipped)
+    return Placement(sites, int(solver.Value(width)), fingers, int(solver.Value(span)), tuple(arrangement))
+
+
+# SOLVE
+def solve(fingers, template, limit, seed=1, sites_fixed=None, forbid=()):
+    # Width first, then the span on that width, so that each proof is a small one
+    stages = sections(fingers)
+    if len(fingers) > WHOLE_CELL_FINGERS and len(stages) > 1:
+        return arrange(stages, template, limit, seed, sites_fixed, forbid)
+    return whole(fingers, template, limit, seed, sites_fixed, forbid)

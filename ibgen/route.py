@@ -26,6 +26,7 @@ class Resource:
     cost: int = 0
     row: int = None
     fixed: str = None
+    layer: str = "Metal1"
 
 
 @dataclass
@@ -47,6 +48,7 @@ class Grid:
     pads: list = field(default_factory=list)
     activ: list = field(default_factory=list)
     fixed_poly: list = field(default_factory=list)
+    landings: dict = field(default_factory=dict)
 
     def add(self, resource):
         self.resources.append(resource)
@@ -212,7 +214,44 @@ def build_grid(cell, placement, template, rules):
                     grid.add(Resource(f"t{slot}_{row}_{jog}_{d}", "hedge",
                                       (min(xd, x + jog) - half_wire, row - half_node, max(xd, x + jog) + half_wire, row + half_node),
                                       ends=(node.name, f"n{d}_{row}"), nets=(net,), cost=abs(xd - x - jog), row=row))
+
+    if getattr(cell, "metal2", False):
+        metal2_grid(grid, template, rules, columns, rows, flat)
     return grid
+
+
+def metal2_grid(grid, template, rules, columns, rows, flat):
+    # Metal2 runs on the same grid as Metal1 and lands on it through Via1. Each via brings a
+    # landing on both metals, wider than the wires, with the end caps along the Metal1 node's own
+    # direction on Metal1 and upright on Metal2.
+    via = rules.nm("V1.a") // 2
+    side = rules.nm("V1.c")
+    endcap = rules.nm("V1.c1")
+    wire = rules.nm("M2.a") // 2
+    upper = (max(wire, via + rules.nm("M2.c")), via + rules.nm("M2.c1"))
+    margin = template.edge_margins["Metal1"]
+    for d in columns:
+        x = diffusion_x(template, d)
+        for row in rows:
+            grid.add(Resource(f"m{d}_{row}", "node", (x - wire, row - wire, x + wire, row + wire),
+                              row=row, layer="Metal2"))
+            lower = (via + endcap, via + side) if row in flat else (via + side, via + endcap)
+            if x - lower[0] < margin or x + lower[0] > grid.width - margin:
+                continue
+            cut = grid.add(Resource(f"via{d}_{row}", "via", (x - via, row - via, x + via, row + via),
+                                    ends=(f"n{d}_{row}", f"m{d}_{row}"), row=row, layer="Via1"))
+            grid.landings[cut.name] = tuple(
+                grid.add(Resource(f"{name}{d}_{row}", "landing", (x - dx, row - dy, x + dx, row + dy),
+                                  row=row, layer=layer))
+                for name, (dx, dy), layer in (("l", lower, "Metal1"), ("k", upper, "Metal2")))
+        for low, high in zip(rows, rows[1:]):
+            grid.add(Resource(f"w{d}_{low}", "vedge", (x - wire, low, x + wire, high),
+                              ends=(f"m{d}_{low}", f"m{d}_{high}"), cost=high - low, layer="Metal2"))
+        if d + 1 in columns:
+            right = diffusion_x(template, d + 1)
+            for row in rows:
+                grid.add(Resource(f"e{d}_{row}", "hedge", (x - wire, row - wire, right + wire, row + wire),
+                                  ends=(f"m{d}_{row}", f"m{d + 1}_{row}"), cost=right - x, row=row, layer="Metal2"))
 
 
 # ROUTING MODEL
@@ -240,6 +279,10 @@ class Problem:
 
 
 def solve(cell, placement, template, rules, limit, seed=1):
+    return find_and_trim(build(cell, placement, template, rules), limit, seed)
+
+
+def build(cell, placement, template, rules):
     problem = set_up(cell, placement, template, rules)
     edge_ends(problem)
     diffusion_contacts(problem)
@@ -247,10 +290,14 @@ def solve(cell, placement, template, rules, limit, seed=1):
     poly_spacing(problem)
     no_touching_nets(problem)
     metal1_spacing(problem)
+    via1_landings(problem)
+    via1_spacing(problem)
+    metal2_spacing(problem)
     connectivity(problem)
     metal1_area(problem)
+    metal2_area(problem)
     pin_cover(problem)
-    return find_and_trim(problem, limit, seed)
+    return problem
 
 
 # NETS AND CHOICES
@@ -294,6 +341,9 @@ def set_up(cell, placement, template, rules):
             continue
         allowed = resource.nets if resource.nets else routed
         for net in allowed:
+            # supplies keep to Metal1, beside their rails
+            if net in SUPPLIES and resource.layer != "Metal1":
+                continue
             if net in routed and inside(resource, net):
                 problem.usage[(resource.name, net)] = model.NewBoolVar(f"u_{resource.name}_{net}")
 
@@ -366,16 +416,20 @@ def poly_spacing(problem):
                 model.Add(usage[(first.node.name, first.net)] == 0)
 
 
-def neighbours(problem):
-    # Pairs of Metal1 choices that are not one wire and its own end
-    resources = problem.grid.resources
-    for index, first in enumerate(resources):
-        for second in resources[index + 1:]:
-            if first.fixed and second.fixed:
-                continue
-            if second.name in first.ends or first.name in second.ends:
-                continue
-            yield first, second
+def neighbours(problem, layer=None):
+    # Pairs of choices on one layer that are not one wire and its own end
+    layers = {}
+    for resource in problem.grid.resources:
+        if layer is None or resource.layer == layer:
+            layers.setdefault(resource.layer, []).append(resource)
+    for resources in layers.values():
+        for index, first in enumerate(resources):
+            for second in resources[index + 1:]:
+                if first.fixed and second.fixed:
+                    continue
+                if second.name in first.ends or first.name in second.ends:
+                    continue
+                yield first, second
 
 
 def no_touching_nets(problem):
@@ -391,41 +445,53 @@ def no_touching_nets(problem):
             problem.model.Add(own + other <= 1)
 
 
-def metal1_spacing(problem):
-    # M1.b between shapes that do not touch. Two such shapes of one net are joined by a wire that
-    # covers the gap, since the rule also applies to notches.
+def spacing(problem, layer, rule):
+    # Space between shapes that do not touch. Two such shapes of one net are joined by a wire
+    # that covers the gap, since the rule also applies to notches.
     used = problem.used
-    space = problem.rules.nm("M1.b")
-    for first, second in neighbours(problem):
+    space = problem.rules.nm(rule)
+    for first, second in neighbours(problem, layer):
         if touches(first.rect, second.rect) or distance(first.rect, second.rect) >= space:
             continue
         box = gap_box(first.rect, second.rect)
-        bridges = [r for r in problem.grid.resources if r is not first and r is not second
+        bridges = [r for r in problem.grid.resources if r is not first and r is not second and r.layer == layer
                    and contains(r.rect, box) and touches(r.rect, first.rect) and touches(r.rect, second.rect)]
         problem.model.Add(used[first.name] + used[second.name] <= 1 + sum(used[r.name] for r in bridges))
 
 
+def metal1_spacing(problem):
+    spacing(problem, "Metal1", "M1.b")
+
+
+def via1_spacing(problem):
+    spacing(problem, "Via1", "V1.b")
+
+
+def metal2_spacing(problem):
+    spacing(problem, "Metal2", "M2.b")
+
+
+def via1_landings(problem):
+    # A via and its two landings carry one net
+    for via, landings in problem.grid.landings.items():
+        for net in problem.routed:
+            cut = problem.usage.get((via, net))
+            for landing in landings:
+                pad = problem.usage.get((landing.name, net))
+                if cut is None or pad is None:
+                    for variable in (cut, pad):
+                        if variable is not None:
+                            problem.model.Add(variable == 0)
+                    continue
+                problem.model.Add(cut == pad)
+
+
 # CONNECTIVITY
 def connectivity(problem):
-    # Each net is a flow from one of its terminals to every Metal1 node that it uses
+    # Each used node of a net but its root takes one parent across a used wire, one level
+    # nearer the root, so every node that a net uses hangs from its root.
     model, grid, usage = problem.model, problem.grid, problem.usage
-    arcs = []
-    for resource in grid.resources:
-        if resource.ends:
-            a, b = resource.ends
-            arcs.append((resource.name, a, b))
-            arcs.append((resource.name, b, a))
-    node_names = [r.name for r in grid.resources if not r.ends]
-    capacity = len(node_names)
     for net in problem.routed:
-        flows = {}
-        for edge, tail, head in arcs:
-            variable = usage.get((edge, net))
-            if variable is None:
-                continue
-            flow = model.NewIntVar(0, capacity, "")
-            model.Add(flow <= capacity * variable)
-            flows[(edge, tail, head)] = flow
         if net in SUPPLIES:
             roots = {f"{net}_rail": 1}
         else:
@@ -439,44 +505,76 @@ def connectivity(problem):
                 roots[name] = model.NewBoolVar("")
                 model.AddImplication(roots[name], usage[(name, net)])
             model.AddExactlyOne(roots.values())
-        for name in node_names:
-            demand = problem.use(name, net)
-            if isinstance(demand, int) and demand == 0 and name not in roots:
+        nodes = [r.name for r in grid.resources if not r.ends and r.kind != "landing"
+                 and ((r.name, net) in usage or r.name in roots)]
+        depth = len(nodes)
+        level = {name: model.NewIntVar(0, depth, "") for name in nodes}
+        parents = {name: [] for name in nodes}
+        for resource in grid.resources:
+            variable = usage.get((resource.name, net))
+            if variable is None or len(resource.ends) != 2:
                 continue
-            inflow = sum(f for (e, t, h), f in flows.items() if h == name)
-            outflow = sum(f for (e, t, h), f in flows.items() if t == name)
-            if name in roots:
-                source = model.NewIntVar(0, capacity, "")
-                if not isinstance(roots[name], int):
-                    model.Add(source <= capacity * roots[name])
-                model.Add(inflow - outflow + source == demand - roots[name])
-            else:
-                model.Add(inflow - outflow == demand)
+            for tail, head in (resource.ends, resource.ends[::-1]):
+                if head not in parents or tail not in level or head in roots and isinstance(roots[head], int):
+                    continue
+                arc = model.NewBoolVar("")
+                model.AddImplication(arc, variable)
+                model.Add(level[head] >= level[tail] + 1).OnlyEnforceIf(arc)
+                parents[head].append(arc)
+        for name in nodes:
+            if name in roots and isinstance(roots[name], int):
+                continue
+            own = usage[(name, net)]
+            root = roots.get(name, 0)
+            model.Add(sum(parents[name]) + root == own)
+
+
+def area(rect):
+    return max(rect[2] - rect[0], 0) * max(rect[3] - rect[1], 0)
+
+
+def overlap(a, b):
+    return (max(a[0], b[0]), max(a[1], b[1]), min(a[2], b[2]), min(a[3], b[3]))
+
+
+def net_area(problem, net, layer):
+    # A net's area is counted as its nodes plus what each edge or landing adds beyond the nodes
+    # that it covers. A net routed in a loop counts some corners twice, so the checker measures
+    # the area rules again.
+    grid = problem.grid
+    landed = {landing.name: end for via, landings in grid.landings.items()
+              for landing, end in zip(landings, grid.by_name[via].ends)}
+    terms = []
+    for resource in grid.resources:
+        variable = problem.usage.get((resource.name, net))
+        if variable is None or resource.layer != layer:
+            continue
+        own = area(resource.rect)
+        covered = list(resource.ends) + ([landed[resource.name]] if resource.name in landed else [])
+        own -= sum(area(overlap(resource.rect, grid.by_name[name].rect)) for name in covered)
+        terms.append((max(own, 0), variable))
+    return terms
 
 
 def metal1_area(problem):
-    # M1.d. A net's area is counted as its nodes plus what each edge adds beyond the two nodes it
-    # joins. A net routed in a loop counts some corners twice, so the checker measures M1.d again.
-    def area(rect):
-        return max(rect[2] - rect[0], 0) * max(rect[3] - rect[1], 0)
-
-    def overlap(a, b):
-        return (max(a[0], b[0]), max(a[1], b[1]), min(a[2], b[2]), min(a[3], b[3]))
-
     least = problem.rules.area_nm2("M1.d")
     for net in problem.routed:
         if net in SUPPLIES:
             continue
-        terms = []
-        for resource in problem.grid.resources:
-            variable = problem.usage.get((resource.name, net))
-            if variable is None:
-                continue
-            own = area(resource.rect)
-            if resource.ends:
-                own -= sum(area(overlap(resource.rect, problem.grid.by_name[end].rect)) for end in resource.ends)
-            terms.append(max(own, 0) * variable)
-        problem.model.Add(sum(terms) >= least)
+        problem.model.Add(sum(size * variable for size, variable in net_area(problem, net, "Metal1")) >= least)
+
+
+def metal2_area(problem):
+    # M2.d, for a net that uses Metal2 at all
+    least = problem.rules.area_nm2("M2.d")
+    for net in problem.routed:
+        terms = net_area(problem, net, "Metal2")
+        if not terms:
+            continue
+        uses = problem.model.NewBoolVar("")
+        for _, variable in terms:
+            problem.model.AddImplication(variable, uses)
+        problem.model.Add(sum(size * variable for size, variable in terms) >= least).OnlyEnforceIf(uses)
 
 
 def pin_cover(problem):
@@ -489,7 +587,7 @@ def pin_cover(problem):
         covered = []
         for x, y in points:
             holders = [problem.usage[(r.name, net)] for r in problem.grid.resources if (r.name, net) in problem.usage
-                       and r.rect[0] <= x <= r.rect[2] and r.rect[1] <= y <= r.rect[3]]
+                       and r.layer == "Metal1" and r.rect[0] <= x <= r.rect[2] and r.rect[1] <= y <= r.rect[3]]
             if not holders:
                 continue
             cover = problem.model.NewBoolVar("")
@@ -503,14 +601,11 @@ def pin_cover(problem):
 
 # SOLVE
 def find_and_trim(problem, limit, seed):
-    # The router has no objective, so that a routing is proven as soon as it is found. Wire that
-    # the routing does not need is then trimmed one dead end at a time, each trim kept only if the
-    # same model still holds with every Metal1 choice fixed.
+    # The first solve has no objective, so that a routing is proven as soon as it is found. The
+    # second keeps every Metal1 choice of the first that it needs and drops the rest, least wire
+    # first, under the same constraints. Where it stops at its limit before proving that, dead ends
+    # are trimmed from its best routing and each trim is kept only if the model still holds.
     model, grid, usage = problem.model, problem.grid, problem.usage
-    incident = {}
-    for resource in grid.resources:
-        for end in resource.ends:
-            incident.setdefault(end, []).append(resource.name)
 
     solver = deterministic(seed, limit)
     status = solver.Solve(model)
@@ -519,36 +614,78 @@ def find_and_trim(problem, limit, seed):
     if status != cp_model.OPTIMAL:
         raise RoutingError(f"routing reached its limit of {limit} deterministic seconds with no routing")
 
-    def snapshot():
-        return {
-            "used": {key for key, variable in usage.items() if solver.Value(variable)},
-            "contacts": [(kind, d, row, net) for (kind, d, row), (literal, net) in problem.contacts.items()
-                         if solver.Value(literal)],
-            "pads": [pad for pad in grid.pads if solver.Value(usage[(pad.node.name, pad.net)])],
-            "pins": {net: [point for point, literal in covered if solver.Value(literal)]
-                     for net, covered in problem.pins.items()},
-        }
-
-    best = snapshot()
-    trimming = True
-    while trimming:
-        trimming = False
-        for name, net in sorted(best["used"]):
-            resource = grid.by_name[name]
-            if resource.kind != "node":
-                continue
-            edges = [(edge, net) for edge in incident.get(name, []) if (edge, net) in best["used"]]
-            if len(edges) != 1:
-                continue
-            trial = best["used"] - {(name, net)} - set(edges)
-            model.ClearAssumptions()
-            model.AddAssumptions([variable if key in trial else variable.Not() for key, variable in usage.items()])
-            if solver.Solve(model) == cp_model.OPTIMAL:
-                best = snapshot()
-                trimming = True
-                break
-    model.ClearAssumptions()
+    first = {key for key, variable in usage.items() if solver.Value(variable)}
+    for key, variable in usage.items():
+        if key in first:
+            model.AddHint(variable, 1)
+        else:
+            model.Add(variable == 0)
+    model.Minimize(sum((1000 * grid.by_name[name].cost + 1) * variable
+                       for (name, _), variable in usage.items() if (name, _) in first))
+    solver = deterministic(seed, limit)
+    status = solver.Solve(model)
+    if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+        raise RoutingError(f"trimming found no routing inside the first one ({solver.StatusName(status)})")
+    best = snapshot(problem, solver)
+    if status != cp_model.OPTIMAL:
+        model.ClearObjective()
+        best = trim_dead_ends(problem, best, limit, seed)
 
     used_nets = {name: net for name, net in best["used"]}
     wire = sum(grid.by_name[name].cost for name in used_nets)
     return Routing(grid, used_nets, best["contacts"], best["pads"], best["pins"], wire)
+
+
+def snapshot(problem, solver):
+    usage, grid = problem.usage, problem.grid
+    return {
+        "used": {key for key, variable in usage.items() if solver.Value(variable)},
+        "contacts": [(kind, d, row, net) for (kind, d, row), (literal, net) in problem.contacts.items()
+                     if solver.Value(literal)],
+        "pads": [pad for pad in grid.pads if solver.Value(usage[(pad.node.name, pad.net)])],
+        "pins": {net: [point for point, literal in covered if solver.Value(literal)]
+                 for net, covered in problem.pins.items()},
+    }
+
+
+def dead_ends(grid, used):
+    # Metal1 nodes with one wire of their own net, each with that wire
+    incident = {}
+    for resource in grid.resources:
+        for end in resource.ends:
+            incident.setdefault(end, []).append(resource.name)
+    for name, net in sorted(used):
+        if grid.by_name[name].kind != "node":
+            continue
+        edges = [(edge, net) for edge in incident.get(name, []) if (edge, net) in used]
+        if len(edges) == 1:
+            yield {(name, net)} | set(edges)
+
+
+def holds(problem, used, limit, seed):
+    model = problem.model
+    model.ClearAssumptions()
+    model.AddAssumptions([variable if key in used else variable.Not() for key, variable in problem.usage.items()])
+    solver = deterministic(seed, limit)
+    solver.parameters.cp_model_presolve = False
+    status = solver.Solve(model)
+    model.ClearAssumptions()
+    return solver if status == cp_model.OPTIMAL else None
+
+
+def trim_dead_ends(problem, best, limit, seed):
+    # Every dead end at once first, then one at a time where that does not hold
+    while True:
+        ends = list(dead_ends(problem.grid, best["used"]))
+        if not ends:
+            return best
+        solver = holds(problem, best["used"] - set().union(*ends), limit, seed)
+        if solver is None:
+            for end in ends:
+                solver = holds(problem, best["used"] - end, limit, seed)
+                if solver is not None:
+                    break
+        if solver is None:
+            return best
+        best = snapshot(problem, solver)
+

@@ -33,7 +33,7 @@ rule_cases = load_case("rule_cases")
 
 # Layer numbers from the kit's layer table, kept apart from the checker's own map
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
-          "NWell": (31, 0), "prBoundary": (189, 4), "Metal1.text": (8, 25)}
+          "NWell": (31, 0), "Via1": (19, 0), "Metal2": (10, 0), "prBoundary": (189, 4), "Metal1.text": (8, 25)}
 
 LINE = re.compile(r"^(\S+): (\S+): measured (-?[0-9.]+) (um2?), needs ([0-9.]+) (um2?) "
                   r"at \((-?[0-9.]+), (-?[0-9.]+)\)$")
@@ -299,17 +299,29 @@ def test_kit_cells_pass(tmp_path, capsys, name):
 
 # ONE RULE AT A TIME
 
-@pytest.mark.parametrize("rule", list(rule_cases.CASES))
-def test_rule_at_limit_passes(tmp_path, rule):
-    case = rule_cases.CASES[rule]
-    assert geometry(tmp_path, case["draw"](case["limit"])) == []
+def drawn(rule, value, side):
+    draw = rule_cases.CASES[rule]["draw"]
+    return draw(value) if side is None else draw(value, side)
 
 
-@pytest.mark.parametrize("rule, value", [(rule, value) for rule, case in rule_cases.CASES.items()
-                                         for value in case["past"]])
-def test_rule_just_past_limit_fails(tmp_path, rule, value):
+def sided(rule, *values):
+    params = []
+    for side in rule_cases.CASES[rule].get("sides", [None]):
+        words = [rule, *map(str, values)] + ([side] if side else [])
+        params.append(pytest.param(rule, *values, side, id="-".join(words)))
+    return params
+
+
+@pytest.mark.parametrize("rule, side", [param for rule in rule_cases.CASES for param in sided(rule)])
+def test_rule_at_limit_passes(tmp_path, rule, side):
+    assert geometry(tmp_path, drawn(rule, rule_cases.CASES[rule]["limit"], side)) == []
+
+
+@pytest.mark.parametrize("rule, value, side", [param for rule, case in rule_cases.CASES.items()
+                                               for value in case["past"] for param in sided(rule, value)])
+def test_rule_just_past_limit_fails(tmp_path, rule, value, side):
     expected = rule_cases.CASES[rule]["past"][value]
-    found = geometry(tmp_path, rule_cases.CASES[rule]["draw"](value))
+    found = geometry(tmp_path, drawn(rule, value, side))
     assert found
     assert {violation.rule for violation in found} == {rule}
     assert [round(violation.measured, 6) for violation in found] == [expected] * len(found)
@@ -432,6 +444,20 @@ def test_metal1_must_cover_cont(tmp_path):
     shapes = [("Activ", -0.1, -0.1, 0.26, 0.26), ("Cont", 0, 0, 0.16, 0.16), ("Metal1", 0.03, -0.1, 0.5, 0.26)]
     found = [violation for violation in geometry(tmp_path, shapes) if violation.rule == "M1.c1"]
     assert [round(violation.measured, 6) for violation in found] == [-0.03]
+
+
+@pytest.mark.parametrize("side", rule_cases.SIDES)
+@pytest.mark.parametrize("metal, rules", [("Metal1", ["V1.c", "V1.c1"]), ("Metal2", ["M2.c", "M2.c1"])])
+def test_via1_sticking_out_of_its_metal(tmp_path, metal, rules, side):
+    found = geometry(tmp_path, rule_cases.via_in_line(metal, 0.05, -0.02, side))
+    assert [(violation.rule, round(violation.measured, 6)) for violation in found] == [(rule, -0.02) for rule in rules]
+
+
+@pytest.mark.parametrize("missing, rule", [("Metal2", "M2.c1"), ("Metal1", "V1.c1")])
+def test_via1_without_one_of_its_metals(tmp_path, missing, rule):
+    shapes = [shape for shape in rule_cases.covered_via(rule_cases.VIA) if shape[0] != missing]
+    found = geometry(tmp_path, shapes)
+    assert [(violation.rule, round(violation.measured, 6)) for violation in found] == [(rule, -0.19)]
 
 
 # BAD INPUTS

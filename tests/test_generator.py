@@ -278,3 +278,139 @@ def test_generate_inverter_is_clean(tmp_path, frame, table):
                             cwd=ROOT, capture_output=True, text=True)
     assert result.stdout.splitlines()[-1:] == ["ibcheck ib_test_inv_1: clean"], result.stdout + result.stderr
     assert result.returncode == 0
+
+
+# BOUNDS AND SECTIONS
+
+def load_fingers(frame, name, folder=CASES):
+    return fold.fold(cell.load(name, folder).devices, frame)
+
+
+@pytest.mark.parametrize("fingers, slots", [
+    (NAND2, 2),
+    (CHAIN, 3),
+    # two strips, one slot apart
+    ([Finger("MN0", "nmos", "A", "a", "b", 500, 130), Finger("MN1", "nmos", "B", "c", "d", 500, 130)], 3),
+    # three gates of one nmos each beside one pmos gate
+    ([Finger("MN0", "nmos", "A", "VSS", "Y", 500, 130), Finger("MN1", "nmos", "A", "VSS", "Y", 500, 130),
+      Finger("MN2", "nmos", "A", "VSS", "Y", 500, 130), Finger("MP0", "pmos", "B", "VDD", "Y", 500, 130)], 4),
+])
+def test_least_slots_by_hand(fingers, slots):
+    assert place.least_slots(fingers) == slots
+
+
+def test_sections_split_at_the_supplies(frame):
+    stages = place.sections(load_fingers(frame, "ib_test_ao2222_2"))
+    assert sorted(len(stage) for stage in stages) == [8, 8, 8]
+    outputs = sorted({net for stage in stages for f in stage for net in (f.left, f.right)} - {"VDD", "VSS"})
+    assert outputs == ["X", "ab", "cd", "na", "nb", "nc", "nd", "nx", "pab", "pcd"]
+
+
+def test_one_stage_is_one_section(frame):
+    assert len(place.sections(load_fingers(frame, "ib_oai222_1", ROOT / "cells"))) == 1
+
+
+# By hand: ib_nand6_1 is a chain of six NMOS under six PMOS in parallel, one gate a column, so
+# six slots and 8 sites. Each AOI22 of ib_test_ao2222_2 fills four slots on one strip a row, and so
+# does its NAND2 of folded fingers; no two sections end on the same nets, so two free slots
+# join them, 14 slots and 16 sites.
+@pytest.mark.parametrize("name, folder, sites", [("ib_nand6_1", ROOT / "cells", 8),
+                                                  ("ib_test_ao2222_2", CASES, 16)])
+def test_place_same_width_in_two_orders(frame, name, folder, sites):
+    fingers = load_fingers(frame, name, folder)
+    shuffled = fingers[1::2] + fingers[0::2]
+    forward = place.solve(fingers, frame, PLACEMENT_LIMIT)
+    other = place.solve(shuffled, frame, PLACEMENT_LIMIT)
+    assert forward.sites == other.sites == sites
+    assert_abutting_fingers_share_nets(forward)
+    assert_abutting_fingers_share_nets(other)
+    assert_columns_share_gates(other)
+
+
+def test_sections_too_narrow_are_infeasible(frame):
+    with pytest.raises(place.PlacementInfeasible, match="do not fit side by side"):
+        place.solve(load_fingers(frame, "ib_test_ao2222_2"), frame, PLACEMENT_LIMIT, sites_fixed=15)
+
+
+@pytest.mark.parametrize("name", ["ib_test_inv_1", "ib_test_ao2222_2"])
+def test_placement_limit_too_low_fails(frame, name):
+    with pytest.raises(place.PlacementError, match="reached its limit of 1e-09 deterministic seconds"):
+        place.solve(load_fingers(frame, name), frame, 1e-9)
+
+
+@pytest.mark.parametrize("option, message", [("--placement-limit", "placement reached its limit"),
+                                             ("--routing-limit", "routing reached its limit")])
+def test_limit_too_low_writes_no_layout(tmp_path, option, message):
+    result = subprocess.run([sys.executable, "-m", "ibgen", "ib_test_inv_1", "--cells", str(CASES),
+                             "--gds", str(tmp_path), "--lef", str(tmp_path), "--jobs", "1", option, "1e-9"],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert message in result.stdout
+    assert list(tmp_path.iterdir()) == []
+
+
+# TRIMMING
+
+def routed_inverter(frame, table):
+    description = cell.load("ib_test_inv_1", CASES)
+    placement, routing = generate.generate(description, frame, table, generate.Limits(), log=lambda line: None)
+    return description, placement, routing
+
+
+def test_trimmed_routing_leaves_no_dead_end_to_trim(frame, table):
+    description, placement, routing = routed_inverter(frame, table)
+    used = {(name, net) for name, net in routing.used.items()}
+    problem = route.build(description, placement, frame, table)
+    assert route.holds(problem, used, 100.0, 1) is not None
+    ends = list(route.dead_ends(problem.grid, used))
+    assert ends
+    assert all(route.holds(problem, used - end, 100.0, 1) is None for end in ends)
+
+
+def test_dead_end_trimming_from_an_untrimmed_routing(frame, table):
+    description, placement, _ = routed_inverter(frame, table)
+    problem = route.build(description, placement, frame, table)
+    solver = route.deterministic(1, 100.0)
+    assert solver.Solve(problem.model) == route.cp_model.OPTIMAL
+    first = route.snapshot(problem, solver)
+    trimmed = route.trim_dead_ends(problem, first, 100.0, 1)
+    assert trimmed["used"] <= first["used"]
+    assert route.holds(problem, trimmed["used"], 100.0, 1) is not None
+    assert all(route.holds(problem, trimmed["used"] - end, 100.0, 1) is None
+               for end in route.dead_ends(problem.grid, trimmed["used"]))
+
+
+# METAL2
+
+def test_metal2_only_where_the_description_allows(frame, table):
+    description, placement, _ = routed_inverter(frame, table)
+    assert {r.layer for r in route.build_grid(description, placement, frame, table).resources} == {"Metal1"}
+    description.metal2 = True
+    layers = {r.layer for r in route.build_grid(description, placement, frame, table).resources}
+    assert layers == {"Metal1", "Via1", "Metal2"}
+
+
+def test_metal2_flag_must_be_a_boolean():
+    with pytest.raises(cell.CellError, match="metal2 must be true or false"):
+        cell.load("ib_test_metal2_1", CASES)
+
+
+# LARGER CASES
+
+# Listed miss: the flip-flop does not route. On Metal1 alone CP-SAT proves each placement
+# infeasible, and with Metal2 on the grid it reaches its limit without a routing. The test runs
+# at a routing limit of 60 so that the miss costs CI minutes, not ten.
+FLIP_FLOP_MISS = pytest.mark.xfail(strict=True, reason="listed miss: ib_test_dff_1 does not route")
+
+
+@pytest.mark.parametrize("name, limit", [("ib_test_ao2222_2", "300"),
+                                         pytest.param("ib_test_dff_1", "60", marks=FLIP_FLOP_MISS)])
+def test_larger_case_generates_clean(tmp_path, name, limit):
+    result = subprocess.run([sys.executable, "-m", "ibgen", name, "--cells", str(CASES), "--gds", str(tmp_path),
+                             "--lef", str(tmp_path), "--jobs", "1", "--routing-limit", limit],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    result = subprocess.run([sys.executable, "-m", "ibcheck", "--rules", str(RULES.relative_to(ROOT)),
+                             "--cdl", str(CASES / f"{name}.cdl"), str(tmp_path / f"{name}.gds")],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.stdout.splitlines()[-1:] == [f"ibcheck {name}: clean"], result.stdout + result.stderr

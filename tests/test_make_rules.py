@@ -122,7 +122,7 @@ def test_good_run_copies_the_deck_values(capsys, tmp_path, deck_values):
     table = json.loads(output.read_text())
     assert table["generated_by"].startswith("tools/make_rules.py")
     assert table["grid_um"] == deck_values["drc_rules"]["grid"]
-    assert set(table["rules"]) == set(make_rules.RULES) | set(make_rules.CONDITIONS)
+    assert set(table["rules"]) == set(make_rules.RULES) | set(make_rules.CONDITIONS) | set(make_rules.STATED)
     for name, (key, _) in make_rules.RULES.items():
         assert table["rules"][name]["value"] == deck_values["drc_rules"][key], name
     assert table["rules"]["M1.d"]["unit"] == "um2"
@@ -161,6 +161,51 @@ def test_garbled_condition_deck(capsys, tmp_path, kit_deck):
     code, error = run(capsys, "--conditions", deck, "--output", tmp_path / "rules.json")
     assert code == 1
     assert "not a DRC deck" in error
+
+
+# RULES STATED IN THE DECK
+
+CONDITION_TEXT = ('end.().output("Cnt.g", "Cont must be within Activ or GatPoly")\n'
+                  'end.().output("Cnt.j", "Cont on GatPoly over Activ is not allowed")\n')
+END_CAP = "Min. Metal2 endcap enclosure of Via1"
+
+
+def write_full_deck(folder, statements):
+    deck = folder / "deck.drc"
+    deck.write_text(CONDITION_TEXT + statements)
+    return deck
+
+
+def test_stated_value_comes_from_the_deck(capsys, tmp_path, kit_deck):
+    deck = write_full_deck(tmp_path, f'end.().output("M2.c1", "{END_CAP} (For vias at corners.) = 0.07")\n')
+    code, error = run(capsys, "--conditions", deck, "--output", tmp_path / "rules.json")
+    assert code == 0, error
+    rules = json.loads((tmp_path / "rules.json").read_text())["rules"]
+    assert rules["M2.c1"] == {"unit": "um", "value": 0.07, "what": END_CAP}
+
+
+def test_kit_deck_states_the_metal2_end_cap(capsys, tmp_path, kit_deck):
+    code, error = run(capsys, "--output", tmp_path / "rules.json")
+    assert code == 0, error
+    rules = json.loads((tmp_path / "rules.json").read_text())["rules"]
+    assert rules["M2.c1"] == {"unit": "um", "value": 0.05, "what": END_CAP}
+
+
+def test_stated_rule_missing_from_the_deck(capsys, tmp_path, kit_deck):
+    deck = write_full_deck(tmp_path, 'end.().output("M2.c", "Min. Metal2 enclosure of Via1 = 0.005")\n')
+    code, error = run(capsys, "--conditions", deck, "--output", tmp_path / "rules.json")
+    assert code == 1
+    assert "rule M2.c1 is not stated in the deck" in error
+    assert not (tmp_path / "rules.json").exists()
+
+
+@pytest.mark.parametrize("ending", ["", " =", " = 0.o5", " = 0,05", " = 0.05 um", " = -0.05", " = 0.05.1"])
+def test_stated_value_that_cannot_be_read(capsys, tmp_path, kit_deck, ending):
+    deck = write_full_deck(tmp_path, f'end.().output("M2.c1", "{END_CAP}{ending}")\n')
+    code, error = run(capsys, "--conditions", deck, "--output", tmp_path / "rules.json")
+    assert code == 1
+    assert "rule M2.c1 states no readable value" in error
+    assert not (tmp_path / "rules.json").exists()
 
 
 def test_changed_deck_value_reaches_the_table(capsys, tmp_path, deck_values):

@@ -29,8 +29,13 @@ RULES = {
     "M1.c1": ("M1_c1", "Min. Metal1 endcap enclosure of Cont"),
     "M1.d": ("M1_d", "Min. Metal1 area (um2)"),
     "V1.a": ("V1_a", "Min. and max. Via1 width"),
+    "V1.b": ("V1_b", "Min. Via1 space"),
     "V1.c": ("V1_c", "Min. Metal1 enclosure of Via1"),
     "V1.c1": ("V1_c1", "Min. Metal1 endcap enclosure of Via1"),
+    "M2.a": ("Mn_a", "Min. Metal2 width"),
+    "M2.b": ("Mn_b", "Min. Metal2 space or notch"),
+    "M2.c": ("Mn_c", "Min. Metal2 enclosure of Via1"),
+    "M2.d": ("Mn_d", "Min. Metal2 area (um2)"),
     "NW.c": ("NW_c", "Min. NWell enclosure of P+Activ"),
     "NW.d": ("NW_d", "Min. NWell space to N+Activ"),
     "NW.e": ("NW_e", "Min. NWell enclosure of NWell tie surrounded entirely by NWell in N+Activ "
@@ -47,7 +52,15 @@ RULES = {
 # The kit's value file has no entry for these. Its full deck states them as conditions, and the
 # table takes their wording from there, so a rule that the deck drops fails here.
 CONDITIONS = ("Cnt.g", "Cnt.j")
+
+# RULES WITH A VALUE IN THE DECK ONLY
+# The value file has no key for these either. The full deck ends each one's text with its value
+# ("... = 0.05"), and the table takes the value from there.
+STATED = {
+    "M2.c1": "Min. Metal2 endcap enclosure of Via1",
+}
 OUTPUT = re.compile(r'\.output\(\s*"([^"]+)"\s*,\s*"([^"]*)"\s*\)')
+STATED_VALUE = re.compile(r"=\s*([0-9]+(?:\.[0-9]+)?)\s*$")
 
 
 class RuleError(Exception):
@@ -68,23 +81,31 @@ def read_deck(path):
     return values
 
 
-def read_conditions(path):
+def read_full_deck(path):
     try:
         text = Path(path).read_text()
     except FileNotFoundError:
         raise RuleError(f"condition deck not found: {path}")
     except UnicodeDecodeError as error:
         raise RuleError(f"{path}: not a DRC deck ({error})")
-    stated = dict(OUTPUT.findall(text))
-    conditions = {}
-    for name in CONDITIONS:
-        if not stated.get(name):
+    statements = dict(OUTPUT.findall(text))
+    for name in (*CONDITIONS, *STATED):
+        if not statements.get(name):
             raise RuleError(f"{path}: rule {name} is not stated in the deck")
-        conditions[name] = {"unit": "condition", "what": stated[name]}
-    return conditions
+    rules = {name: {"unit": "condition", "what": statements[name]} for name in CONDITIONS}
+    for name, what in STATED.items():
+        value = STATED_VALUE.search(statements[name])
+        if value is None:
+            raise RuleError(f"{path}: rule {name} states no readable value: {statements[name]!r}")
+        rules[name] = {"value": float(value.group(1)), "unit": unit(what), "what": what}
+    return rules
 
 
-def build_table(values, source, conditions):
+def unit(what):
+    return "um2" if "area" in what else "um"
+
+
+def build_table(values, source, stated):
     rules = {}
     for name, (key, what) in RULES.items():
         if key not in values:
@@ -92,8 +113,8 @@ def build_table(values, source, conditions):
         value = values[key]
         if not isinstance(value, (int, float)) or isinstance(value, bool) or value < 0:
             raise RuleError(f"{source}: rule {name} ({key}) has no usable value: {value!r}")
-        rules[name] = {"value": value, "unit": "um2" if "area" in what else "um", "what": what}
-    rules.update(conditions)
+        rules[name] = {"value": value, "unit": unit(what), "what": what}
+    rules.update(stated)
     grid = values.get("grid")
     if not isinstance(grid, (int, float)) or grid <= 0:
         raise RuleError(f"{source}: the manufacturing grid is missing")
@@ -124,7 +145,7 @@ def main(argv=None):
     deck = args.deck or os.path.join(root, DECK_JSON)
     conditions = args.conditions or os.path.join(root, CONDITION_DECK)
     try:
-        table = build_table(read_deck(deck), deck, read_conditions(conditions))
+        table = build_table(read_deck(deck), deck, read_full_deck(conditions))
     except RuleError as error:
         print(f"make_rules: {error}", file=sys.stderr)
         return 1

@@ -79,6 +79,63 @@ def metal_area(value):
     return [("Metal1", 0, 0, 0.3, value)]
 
 
+VIA = 0.19
+
+
+def covered_via(size):
+    # Both metals 0.05 um past the Via1 on every side, running on to the right to make their area
+    metal = (-0.05, -0.05, size + 0.35, size + 0.05)
+    return [("Via1", 0, 0, size, size), ("Metal1", *metal), ("Metal2", *metal)]
+
+
+def via_space(value):
+    right = 2 * VIA + value
+    metal = (-0.05, -0.05, right + 0.05, VIA + 0.05)
+    return [("Via1", 0, 0, VIA, VIA), ("Via1", VIA + value, 0, right, VIA), ("Metal1", *metal), ("Metal2", *metal)]
+
+
+def around_via(end, cross, side):
+    # A metal box that ends end past the Via1 on the given side, runs on 0.5 um past it on the opposite
+    # side and is cross past it on the other two
+    low, high = (end, 0.5) if side in ("left", "bottom") else (0.5, end)
+    if side in ("left", "right"):
+        return (-low, -cross, VIA + high, VIA + cross)
+    return (-cross, -low, VIA + cross, VIA + high)
+
+
+def via_in_line(metal, cross, value, side):
+    other = "Metal2" if metal == "Metal1" else "Metal1"
+    return [("Via1", 0, 0, VIA, VIA), (metal, *around_via(value, cross, side)), (other, *around_via(0.05, 0.05, side))]
+
+
+def metal1_over_via(value, side):
+    return via_in_line("Metal1", 0.05, value, side)
+
+
+def metal1_end_cap_over_via(value, side):
+    return via_in_line("Metal1", 0.01, value, side)
+
+
+def metal2_width(value):
+    return [("Metal2", 0, 0, value, 1.0)]
+
+
+def metal2_space(value):
+    return [("Metal2", 0, 0, 0.3, 1.0), ("Metal2", 0.3 + value, 0, 0.6 + value, 1.0)]
+
+
+def metal2_over_via(value, side):
+    return via_in_line("Metal2", 0.05, value, side)
+
+
+def metal2_end_cap_over_via(value, side):
+    return via_in_line("Metal2", 0.005, value, side)
+
+
+def metal2_area(value):
+    return [("Metal2", 0, 0, 0.3, value)]
+
+
 def well_enclosure(value):
     return [("Activ", 0, 0, 0.5, 0.5), ("pSD", -0.18, -0.18, 0.68, 0.68), ("NWell", -value, -0.4, 0.9, 0.9)]
 
@@ -141,8 +198,11 @@ def substrate_tie_reach(value):
     return tie_and_activ("substrate", value)
 
 
+SIDES = ("left", "right", "bottom", "top")
+
 # At "limit" a layout passes every checked rule but the latch-up rules, since it draws no ties; each
-# "past" value fails only its rule and reports the measured value given beside it (um, or um2 for areas)
+# "past" value fails only its rule and reports the measured value given beside it (um, or um2 for areas).
+# Where a case names "sides", it is drawn once for each, with the limit or past value on that side.
 CASES = {
     "Act.a": {"draw": activ_width, "limit": 0.15, "past": {0.145: 0.145}},
     "Act.b": {"draw": activ_space, "limit": 0.21, "past": {0.205: 0.205}},
@@ -162,6 +222,15 @@ CASES = {
     "M1.b": {"draw": metal_space, "limit": 0.18, "past": {0.175: 0.175}},
     "M1.c1": {"draw": metal_end_cap, "limit": 0.05, "past": {0.045: 0.045}},
     "M1.d": {"draw": metal_area, "limit": 0.3, "past": {0.295: 0.0885}},
+    "V1.a": {"draw": covered_via, "limit": 0.19, "past": {0.185: 0.185, 0.195: 0.195}},
+    "V1.b": {"draw": via_space, "limit": 0.22, "past": {0.215: 0.215}},
+    "V1.c": {"draw": metal1_over_via, "limit": 0.01, "past": {0.005: 0.005}, "sides": SIDES},
+    "V1.c1": {"draw": metal1_end_cap_over_via, "limit": 0.05, "past": {0.045: 0.045}, "sides": SIDES},
+    "M2.a": {"draw": metal2_width, "limit": 0.2, "past": {0.195: 0.195}},
+    "M2.b": {"draw": metal2_space, "limit": 0.21, "past": {0.205: 0.205}},
+    "M2.c": {"draw": metal2_over_via, "limit": 0.005, "past": {0: 0}, "sides": SIDES},
+    "M2.c1": {"draw": metal2_end_cap_over_via, "limit": 0.05, "past": {0.045: 0.045}, "sides": SIDES},
+    "M2.d": {"draw": metal2_area, "limit": 0.48, "past": {0.475: 0.1425}},
     "NW.c": {"draw": well_enclosure, "limit": 0.31, "past": {0.305: 0.305}},
     "NW.d": {"draw": well_to_n_activ, "limit": 0.31, "past": {0.305: 0.305}},
     "NW.e": {"draw": well_tie_enclosure, "limit": 0.24, "past": {0.235: 0.235}},
