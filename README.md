@@ -48,14 +48,22 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 
 ## Budget
 
-CI must end within 60 minutes on two cores. The table holds the stage times that `.ci/run` printed for a clean clone of commit 9673582, run as `CI=true taskset -c 0,1 bash .ci/run` with an empty HOME.
+CI must end within 60 minutes on two cores. The table holds the stage times that `.ci/run` printed for a clean clone of commit 91c6655, run as `CI=true taskset -c 0,1 bash .ci/run` with an empty HOME.
 
 | stage | time on two cores |
 |---|---|
-| installs (apt and the Python packages) | 30 s |
-| rule table, absence check, generation and checker of three cells | 91 s |
-| tests | 54 s |
-| `signoff run`, whole, with its three fault copies | 147 s |
-| total | 5 min 22 s |
+| installs (apt and the Python packages) | 32 s |
+| rule table, absence check, generation and checker of three cells | 9 s |
+| tests | 151 s |
+| `signoff run`, whole, with its three fault copies | 87 s |
+| total | 4 min 39 s |
 
-Generation took 40 to 59 s of processor time a cell in that run, two cells at a time. The spacing fault's test generates ib_aoi222_1 twice at once, with and without the patch, and took 46 s when pytest ran it alone. The three fault copies each rebuild ib_aoi222_1 and took 107 s of the sign-off together.
+The generator must build each cell in at most 2 core-minutes. In the same run, `make` generated the cells two at a time and printed each cell's processor time on one core.
+
+| cell | sites | generation on one core |
+|---|---|---|
+| ib_nand6_1 | 8 | 2 s |
+| ib_aoi222_1 | 9 | 3 s |
+| ib_oai222_1 | 9 | 3 s |
+
+Most of the test time goes to the two larger generator test cases, which took 158 s together when pytest ran them alone. The flip-flop case among them is a listed miss that runs to a routing limit of 60 deterministic seconds.
