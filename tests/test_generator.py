@@ -414,3 +414,30 @@ def test_larger_case_generates_clean(tmp_path, name, limit):
                              "--cdl", str(CASES / f"{name}.cdl"), str(tmp_path / f"{name}.gds")],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.stdout.splitlines()[-1:] == [f"ibcheck {name}: clean"], result.stdout + result.stderr
+
+
+# JOINS BETWEEN SECTIONS
+
+def one_slot(nmos=None, pmos=None):
+    fingers = {}
+    if nmos:
+        fingers[Finger("MN", "nmos", "A", *nmos, 500, 130)] = (0, False)
+    if pmos:
+        fingers[Finger("MP", "pmos", "A", *pmos, 500, 130)] = (0, False)
+    return place.Placement(None, 1, fingers, 0)
+
+
+@pytest.mark.parametrize("first, second, free", [
+    (one_slot(("a", "VSS"), ("b", "VDD")), one_slot(("VSS", "c"), ("VDD", "d")), 0),
+    (one_slot(("a", "VSS"), ("b", "VDD")), one_slot(("VSS", "c"), ("Y", "d")), 1),
+    (one_slot(("a", "X")), one_slot(pmos=("Y", "d")), 0),
+])
+def test_sections_join_where_facing_nets_agree(first, second, free):
+    assert place.gap(first, False, second, False) == free
+
+
+def test_mirrored_section_faces_its_other_end():
+    first = one_slot(("a", "VSS"))
+    second = one_slot(("c", "VSS"))
+    assert place.gap(first, False, second, False) == 1
+    assert place.gap(first, False, second, True) == 0

@@ -1,6 +1,9 @@
+from types import SimpleNamespace
+
 import klayout.db as db
 
-from ibgen.lef import polygon_lines
+from ibgen.layout import Shapes
+from ibgen.lef import polygon_lines, write
 
 
 def rectangles(lines):
@@ -30,3 +33,24 @@ def test_l_shape_stays_one_polygon():
     shape.merge()
     lines = polygon_lines(shape, "")
     assert len(lines) == 1 and lines[0].startswith("POLYGON")
+
+
+def obstruction_layers(tmp_path, metal2):
+    shapes = Shapes("ib_test_inv_1", 1440, 3780)
+    shapes.add("Metal1", (0, 0, 160, 260), "A")
+    shapes.add("Metal1", (500, 0, 660, 260), "inner")
+    if metal2:
+        shapes.add("Metal2", (500, 0, 700, 800))
+    cell = SimpleNamespace(pins=["A"], directions={"A": "I"})
+    write(shapes, cell, tmp_path / "cell.lef")
+    text = (tmp_path / "cell.lef").read_text()
+    obstruction = text[text.index("  OBS"):text.index(f"END {shapes.name}")]
+    return [line.split()[1] for line in obstruction.splitlines() if line.strip().startswith("LAYER")]
+
+
+def test_metal2_goes_out_as_obstruction(tmp_path):
+    assert obstruction_layers(tmp_path, True) == ["Metal1", "Metal2"]
+
+
+def test_no_metal2_obstruction_without_metal2(tmp_path):
+    assert obstruction_layers(tmp_path, False) == ["Metal1"]
