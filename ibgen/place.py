@@ -342,8 +342,19 @@ def arrange(stages, template, limit, seed=1, sites_fixed=None, forbid=()):
     model.AddCircuit(arcs)
 
     # WIDTH
+    # Two sections abut without a free slot only at two ends that can face each other, and each end
+    # faces one other section, so the free slots are at least the joins that those ends cannot make.
     width = model.NewIntVar(0, total, "width")
     model.AddMaxEquality(width, [offset[index] + part.slots for index, part in enumerate(placed)])
+    joinable = set()
+    for index, part in enumerate(placed):
+        for other, neighbour in enumerate(placed):
+            for mirrored in (False, True):
+                for other_mirrored in (False, True):
+                    if other != index and not gap(part, mirrored, neighbour, other_mirrored):
+                        joinable.add((index, "left" if mirrored else "right"))
+                        joinable.add((other, "right" if other_mirrored else "left"))
+    model.Add(width >= sum(part.slots for part in placed) + count - 1 - len(joinable) // 2)
     if sites_fixed:
         model.Add(width <= slots_in(sites_fixed, template))
 

@@ -441,3 +441,19 @@ def test_mirrored_section_faces_its_other_end():
     second = one_slot(("c", "VSS"))
     assert place.gap(first, False, second, False) == 1
     assert place.gap(first, False, second, True) == 0
+
+
+def inverter_stage(output):
+    return [Finger(f"MN{output}", "nmos", f"A{output}", "VSS", output, 500, 130),
+            Finger(f"MP{output}", "pmos", f"A{output}", "VDD", output, 800, 130)]
+
+
+def test_stages_that_can_face_each_other_abut(frame):
+    placement = place.arrange([inverter_stage("Y"), inverter_stage("Z")], frame, PLACEMENT_LIMIT)
+    assert placement.slots == 2
+    assert_abutting_fingers_share_nets(placement)
+
+
+def test_stages_that_cannot_face_each_other_keep_a_free_slot(frame):
+    stages = [[Finger("MN0", "nmos", "A", "a", "b", 500, 130)], [Finger("MN1", "nmos", "B", "c", "d", 500, 130)]]
+    assert place.arrange(stages, frame, PLACEMENT_LIMIT).slots == 3
