@@ -67,7 +67,7 @@ Placement
 
 The placer settles the width before the order. It starts from a lower bound and asks, for each width in sites from there, whether the fingers fit on the slots that the width holds. A row of fingers needs one strip of diffusion for every two nets of odd degree in its diffusion graph, and a gate needs as many slots as it has fingers in its fuller row, so the bound is the larger of the two. Once a width is feasible, a second solve minimises the span on it. Fingers that are interchangeable (one kind, one gate, the same pair of nets and size) keep their listed order, and one finger without a twin stays in the left half of the row, since the mirrored row is the same placement.
 
-A cell of more than 16 fingers that falls into several channel-connected stages is placed stage by stage. Each stage gets its least width and span as above, and a third solve orders the stages and mirrors them, with a free slot between two stages whose facing diffusion carries different nets. It minimises the width and then the span of the nets across the stages. Two stages abut without a free slot only at ends that can face each other, so the count of such ends bounds the free slots from below, and the width is usually proven at once. The stages keep their own order of fingers, so such a cell can be wider than a placement of all its fingers at once. The 24-finger two-stage test case takes 16 sites this way. A placement of all its fingers at once proved 15 sites but did not prove its least span within the limit.
+A cell of more than 16 fingers that falls into several channel-connected stages is placed stage by stage. Each stage gets its least width and span as above, and a third solve orders the stages and mirrors them, with a free slot between two stages whose facing diffusion carries different nets. It minimises the width and then the span of the nets across the stages. Two stages abut without a free slot only at ends that can face each other, so the count of such ends bounds the free slots from below, and the width is usually proven at once. The least span over every order and mirroring of up to twelve stages comes from a dynamic programme over the set of stages placed from the left, and it bounds the span from below, since a free slot only lengthens a span. On four copies of the 24-finger test case with their nets renamed apart, 48 fingers a row in twelve stages, the placement proved its optimum in 11 s on one core. Past twelve stages the span has no exact bound. The stages keep their own order of fingers, so such a cell can be wider than a placement of all its fingers at once. The 24-finger two-stage test case takes 16 sites this way. A placement of all its fingers at once proved 15 sites but did not prove its least span within the limit.
 
 Routing
 -------
@@ -89,8 +89,6 @@ In a farm-bench run pinned to one processor, two runs each, the generator took a
 
 Known misses
 ------------
-
-- Stage-by-stage placement proves its optimum on copies of the 24-finger test case with their nets renamed apart, up to three copies (36 fingers a row in nine stages, 18 s on one core). Four copies (48 fingers a row in twelve stages) reached the limit of 20 deterministic seconds before it proved the least span of the stages. These were probe runs and are not tests.
 
 - The 20-device flip-flop test case ib_test_dff_1 does not route. On Metal1 alone CP-SAT proves its placements infeasible within 2 s, since the clock nets and the crossed transmission gates need more tracks than one layer gives. With Metal2 on the grid the first solve reached its limit without a routing at 60 and at 300 deterministic seconds. The test stays in as an expected failure.
 

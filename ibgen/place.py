@@ -310,6 +310,72 @@ def gap(first, first_mirrored, second, second_mirrored):
     return int(any(kind in right and kind in left and right[kind] != left[kind] for kind in KINDS))
 
 
+def least_span(placed):
+    # Exact least span over every order and mirroring of the stages, by dynamic programming over
+    # the set of stages already placed from the left. A free slot only ever lengthens a span, so
+    # this bounds the span on any width from below.
+    count = len(placed)
+    everything = (1 << count) - 1
+    reach = {}
+    fingers = {}
+    for index, part in enumerate(placed):
+        for finger, (slot, _) in part.fingers.items():
+            for net in {finger.gate, finger.left, finger.right}:
+                fingers[net] = fingers.get(net, 0) + 1
+                low, high = reach.setdefault(net, {}).get(index, (slot, slot))
+                reach[net][index] = (min(low, slot), max(high, slot))
+    nets = [(sum(1 << index for index in where), where) for net, where in reach.items() if fingers[net] > 1]
+
+    crossing = {}
+
+    def crossed(left):
+        if left not in crossing:
+            crossing[left] = sum(1 for mask, _ in nets if mask & left and mask & (everything ^ left))
+        return crossing[left]
+
+    inside = {}
+
+    def within(index, mirrored, left):
+        key = (index, mirrored, left)
+        if key not in inside:
+            last = placed[index].slots - 1
+            right = everything ^ left ^ (1 << index)
+            cost = 0
+            for mask, where in nets:
+                on_left, on_right = bool(mask & left), bool(mask & right)
+                if index in where:
+                    low, high = where[index]
+                    if mirrored:
+                        low, high = last - high, last - low
+                    cost += last if on_left and on_right else high if on_left else last - low if on_right else high - low
+                elif on_left and on_right:
+                    cost += last
+            inside[key] = cost
+        return inside[key]
+
+    joins = {(index, mirrored, other, other_mirrored): gap(placed[index], mirrored, placed[other], other_mirrored)
+             for index in range(count) for other in range(count) if index != other
+             for mirrored in (False, True) for other_mirrored in (False, True)}
+    best = {(1 << index, index, mirrored): within(index, mirrored, 0)
+            for index in range(count) for mirrored in (False, True)}
+    for left in sorted(range(1, everything + 1), key=lambda mask: bin(mask).count("1")):
+        for index in range(count):
+            for mirrored in (False, True):
+                cost = best.get((left, index, mirrored))
+                if cost is None:
+                    continue
+                for other in range(count):
+                    if left & (1 << other):
+                        continue
+                    for other_mirrored in (False, True):
+                        step = (joins[(index, mirrored, other, other_mirrored)] + 1) * crossed(left)
+                        total = cost + step + within(other, other_mirrored, left)
+                        key = (left | (1 << other), other, other_mirrored)
+                        if total < best.get(key, total + 1):
+                            best[key] = total
+    return min(cost for (left, _, _), cost in best.items() if left == everything)
+
+
 def arrange(stages, template, limit, seed=1, sites_fixed=None, forbid=()):
     placed = [section(stage, limit, seed) for stage in stages]
     count = len(placed)
@@ -402,6 +468,10 @@ def arrange(stages, template, limit, seed=1, sites_fixed=None, forbid=()):
     sites = sites_fixed or sites_for(solver.Value(width), template)
     model.ClearObjective()
     model.Add(width <= slots_in(sites, template))
+    # The exact bound takes seconds at twelve stages and grows fourfold with each stage beyond,
+    # so past twelve the solver's own proof must do.
+    if count <= 12:
+        model.Add(span >= least_span(placed))
     model.Minimize(span)
     solver = deterministic(seed, limit)
     if solver.Solve(model) != cp_model.OPTIMAL:

@@ -457,3 +457,42 @@ def test_stages_that_can_face_each_other_abut(frame):
 def test_stages_that_cannot_face_each_other_keep_a_free_slot(frame):
     stages = [[Finger("MN0", "nmos", "A", "a", "b", 500, 130)], [Finger("MN1", "nmos", "B", "c", "d", 500, 130)]]
     assert place.arrange(stages, frame, PLACEMENT_LIMIT).slots == 3
+
+
+# LEAST SPAN OF THE STAGES
+
+def chained_inverters():
+    first = [Finger("MN0", "nmos", "A", "VSS", "X", 500, 130), Finger("MP0", "pmos", "A", "VDD", "X", 800, 130)]
+    second = [Finger("MN1", "nmos", "X", "VSS", "Y", 500, 130), Finger("MP1", "pmos", "X", "VDD", "Y", 800, 130)]
+    return first, second
+
+
+# By hand: either inverter turned so that its supplies face the other's abuts it, and X, VDD and
+# VSS each span one slot.
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_least_span_by_hand_in_both_orders(order):
+    stages = chained_inverters()
+    placed = [place.section(stages[index], PLACEMENT_LIMIT, 1) for index in order]
+    assert place.least_span(placed) == 3
+
+
+def test_least_span_meets_the_arranged_span(frame):
+    stages = place.sections(load_fingers(frame, "ib_test_ao2222_2"))
+    placed = [place.section(stage, PLACEMENT_LIMIT, 1) for stage in stages]
+    assert place.least_span(placed) == place.arrange(stages, frame, PLACEMENT_LIMIT).span == 48
+
+
+def test_forty_eight_fingers_a_row_place_with_a_proof(frame):
+    # Four copies of the two-stage case with their nets renamed apart, twelve stages in all
+    base = load_fingers(frame, "ib_test_ao2222_2")
+    fingers = []
+    for copy in range(4):
+        def renamed(net):
+            return net if net in ("VDD", "VSS") else f"{net}_{copy}"
+        fingers += [Finger(f"{f.name}_{copy}", f.kind, renamed(f.gate), renamed(f.left), renamed(f.right),
+                           f.width, f.length) for f in base]
+    placement = place.solve(fingers, frame, PLACEMENT_LIMIT)
+    assert sum(1 for finger in fingers if finger.kind == "nmos") == 48
+    assert (placement.sites, placement.span) == (64, 222)
+    assert_abutting_fingers_share_nets(placement)
+    assert_columns_share_gates(placement)
