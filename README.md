@@ -48,15 +48,15 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 
 ## Budget
 
-CI must end within 60 minutes on two cores. The table holds the stage times that `.ci/run` printed for a clean clone of commit 91c6655, run as `CI=true taskset -c 0,1 bash .ci/run` with an empty HOME.
+CI must end within 60 minutes on two cores. The table holds the stage times that `.ci/run` printed for a clean clone of commit dbd0708, run as `CI=true taskset -c 0,1 bash .ci/run` with an empty HOME.
 
 | stage | time on two cores |
 |---|---|
-| installs (apt and the Python packages) | 32 s |
-| rule table, absence check, generation and checker of three cells | 9 s |
-| tests | 151 s |
-| `signoff run`, whole, with its three fault copies | 87 s |
-| total | 4 min 39 s |
+| installs (apt and the Python packages) | 30 s |
+| rule table, absence check, generation and checker of three cells | 8 s |
+| tests | 186 s |
+| `signoff run`, whole, with its three fault copies | 76 s |
+| total | 5 min 0 s |
 
 The generator must build each cell in at most 2 core-minutes. In the same run, `make` generated the cells two at a time and printed each cell's processor time on one core.
 
