@@ -99,4 +99,4 @@ The checker ibcheck reads only the written GDS, the rule table and the CDL. It m
 
 The extraction traces every bulk terminal through the drawn shapes. A PMOS bulk is its NWell, which reaches VDD through the N+ Activ of the well tie, its Cont and the Metal1 of the rail. An NMOS bulk is the substrate, the cell's box outside the NWell, which reaches VSS the same way through the substrate tie. A bulk that does not reach its rail fails the cell, and the finding names the rail and the tie that is cut off. The latch-up rules LU.a and LU.b count a tie only where a Cont lands on it.
 
-Cnt.g and Cnt.j have no value in the kit's value file. The rule table takes them as conditions from the kit's full DRC deck, and ``make rules`` fails if the deck no longer states them.
+Cnt.g and Cnt.j have no value in the kit's value file. The rule table takes them as conditions from the kit's full DRC deck, and ``make rules`` fails if the deck no longer states them. M2.c1 has no key there either, and the table takes its value from the end of the deck's text for the rule. The checker measures the Via1 and Metal2 rules on every cell, so a cell without Metal2 passes them with nothing to measure.
