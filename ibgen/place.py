@@ -3,10 +3,10 @@ from dataclasses import dataclass
 
 from ortools.sat.python import cp_model
 
+from .route import SUPPLIES
 from .solver import deterministic
 
 KINDS = ("nmos", "pmos")
-SUPPLIES = ("VDD", "VSS")
 
 # A cell of more fingers than this, made of several stages, is placed stage by stage.
 WHOLE_CELL_FINGERS = 16
@@ -46,23 +46,23 @@ class Placement:
 
 
 # BOUNDS
+def root(parent, item):
+    while parent.setdefault(item, item) != item:
+        item = parent[item]
+    return item
+
+
 def trails(fingers):
     # Least number of diffusion strips for one row: each connected group of nets needs one strip
     # for every two nets of odd degree, and at least one.
     parent = {}
-
-    def root(net):
-        while parent.setdefault(net, net) != net:
-            net = parent[net]
-        return net
-
     degree = Counter()
     for finger in fingers:
         degree[finger.left] += 1
         degree[finger.right] += 1
-        parent[root(finger.left)] = root(finger.right)
-    odd = Counter(root(net) for net, count in degree.items() if count % 2)
-    groups = {root(net) for net in degree}
+        parent[root(parent, finger.left)] = root(parent, finger.right)
+    odd = Counter(root(parent, net) for net, count in degree.items() if count % 2)
+    groups = {root(parent, net) for net in degree}
     return sum(max(1, odd[group] // 2) for group in groups)
 
 
@@ -99,7 +99,6 @@ def interchangeable(fingers):
 class Model:
     def __init__(self, fingers, slots):
         self.fingers = fingers
-        self.slots = slots
         model = self.model = cp_model.CpModel()
 
         # CHOICES
@@ -252,25 +251,14 @@ def whole(fingers, template, limit, seed=1, sites_fixed=None, forbid=()):
 # SECTIONS
 def sections(fingers):
     # Channel-connected stages: fingers joined through diffusion of a net that is not a supply
-    parent = list(range(len(fingers)))
-
-    def root(index):
-        while parent[index] != index:
-            index = parent[index]
-        return index
-
-    owner = {}
+    parent = {}
     for index, finger in enumerate(fingers):
         for net in (finger.left, finger.right):
-            if net in SUPPLIES:
-                continue
-            if net in owner:
-                parent[root(index)] = root(owner[net])
-            else:
-                owner[net] = index
+            if net not in SUPPLIES:
+                parent[root(parent, index)] = root(parent, ("net", net))
     groups = {}
     for index, finger in enumerate(fingers):
-        groups.setdefault(root(index), []).append(finger)
+        groups.setdefault(root(parent, index), []).append(finger)
     return list(groups.values())
 
 

@@ -215,7 +215,7 @@ def build_grid(cell, placement, template, rules):
                                       (min(xd, x + jog) - half_wire, row - half_node, max(xd, x + jog) + half_wire, row + half_node),
                                       ends=(node.name, f"n{d}_{row}"), nets=(net,), cost=abs(xd - x - jog), row=row))
 
-    if getattr(cell, "metal2", False):
+    if cell.metal2:
         metal2_grid(grid, template, rules, columns, rows, flat)
     return grid
 
@@ -602,7 +602,7 @@ def pin_cover(problem):
 # SOLVE
 def find_and_trim(problem, limit, seed):
     # The first solve has no objective, so that a routing is proven as soon as it is found. The
-    # second keeps every Metal1 choice of the first that it needs and drops the rest, least wire
+    # second keeps every grid choice of the first that it needs and drops the rest, least wire
     # first, under the same constraints. Where it stops at its limit before proving that, dead ends
     # are trimmed from its best routing and each trim is kept only if the model still holds.
     model, grid, usage = problem.model, problem.grid, problem.usage
@@ -620,8 +620,8 @@ def find_and_trim(problem, limit, seed):
             model.AddHint(variable, 1)
         else:
             model.Add(variable == 0)
-    model.Minimize(sum((1000 * grid.by_name[name].cost + 1) * variable
-                       for (name, _), variable in usage.items() if (name, _) in first))
+    model.Minimize(sum((1000 * grid.by_name[key[0]].cost + 1) * variable
+                       for key, variable in usage.items() if key in first))
     solver = deterministic(seed, limit)
     status = solver.Solve(model)
     if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
@@ -649,7 +649,7 @@ def snapshot(problem, solver):
 
 
 def dead_ends(grid, used):
-    # Metal1 nodes with one wire of their own net, each with that wire
+    # Grid nodes with one wire of their own net, each with that wire
     incident = {}
     for resource in grid.resources:
         for end in resource.ends:
