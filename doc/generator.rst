@@ -80,6 +80,8 @@ The first solve has no objective, so that CP-SAT proves a routing as soon as it 
 
 Metal2 is on the grid only for a cell whose description sets ``metal2 = true``. It runs on the Metal1 grid in both directions and lands through Via1, with a landing on each metal. The library cells leave Metal2 to the block router. The supplies keep to Metal1 in every cell.
 
+A net that changes metal falls into pieces on each metal, and M1.d and M2.d hold for every piece. A via's node and landing alone are smaller than either least area, so a used via takes one more wire of its net on each metal. After each solve the router measures every piece of every net, and a piece that is still too small becomes a cut that asks the next solve for a wire more. Before these rules the Metal2 router drew layouts that the checker rejected. A probe of ib_test_latch_1 routed in 14 s and the checker found seven Metal1 pieces of 0.0609 um2, each a contact node under a via.
+
 The solver runs with one worker, a fixed seed and a limit in deterministic seconds, so a build gives the same layout on every machine. An infeasible model moves the search on, and a limit reached without an answer fails the build and writes no layout.
 
 Run times
@@ -90,7 +92,7 @@ In a farm-bench run pinned to one processor, two runs each, the generator took a
 Known misses
 ------------
 
-- The 20-device flip-flop test case ib_test_dff_1 does not route. On Metal1 alone CP-SAT proves its placements infeasible within 2 s, since the clock nets and the crossed transmission gates need more tracks than one layer gives. With Metal2 on the grid the first solve reached its limit without a routing at 60 and at 300 deterministic seconds. The test stays in as an expected failure.
+- The 20-device flip-flop test case ib_test_dff_1 and the 12-device latch ib_test_latch_1 do not route. On Metal1 alone CP-SAT proves the placements that the generator tries infeasible, the flip-flop's within 2 s each and the latch's 36 in 5 min 35 s. A transmission gate pair on shared gate columns puts its two diffusion nets on opposite corners, so they cross, and one metal between two rails cannot cross them. The kit's flip-flops cross on GatPoly, which our router does not draw. With Metal2 on the grid the first solve for the flip-flop reached its limit without a routing at 60 and at 300 deterministic seconds, and at 600 s with eight workers. The latch routed only while its via pieces were allowed under M1.d. Both tests stay in as expected failures.
 
 Checks
 ------

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 from ortools.sat.python import cp_model
 
-from .route import SUPPLIES
+from .route import SUPPLIES, root
 from .solver import deterministic
 
 KINDS = ("nmos", "pmos")
@@ -46,12 +46,6 @@ class Placement:
 
 
 # BOUNDS
-def root(parent, item):
-    while parent.setdefault(item, item) != item:
-        item = parent[item]
-    return item
-
-
 def trails(fingers):
     # Least number of diffusion strips for one row: each connected group of nets needs one strip
     # for every two nets of odd degree, and at least one.

@@ -292,6 +292,7 @@ def build(cell, placement, template, rules):
     metal1_spacing(problem)
     via1_landings(problem)
     via1_spacing(problem)
+    via1_pieces(problem)
     metal2_spacing(problem)
     connectivity(problem)
     metal1_area(problem)
@@ -486,6 +487,29 @@ def via1_landings(problem):
                 problem.model.Add(cut == pad)
 
 
+def via1_pieces(problem):
+    # A via's node and landing alone are smaller than the least area of their metal, so a used
+    # via takes one more wire of its net on that metal, touching them
+    grid = problem.grid
+    for via, landings in grid.landings.items():
+        for node, landing in zip(grid.by_name[via].ends, landings):
+            own = (grid.by_name[node], landing)
+            least = problem.rules.area_nm2("M1.d" if landing.layer == "Metal1" else "M2.d")
+            if union_area([piece.rect for piece in own]) >= least:
+                continue
+            names = {piece.name for piece in own}
+            touching = [resource for resource in grid.resources
+                        if resource.layer == landing.layer and resource.name not in names
+                        and any(touches(resource.rect, piece.rect) for piece in own)]
+            for net in problem.routed:
+                cut = problem.usage.get((via, net))
+                if cut is None:
+                    continue
+                growth = [problem.usage[(resource.name, net)] for resource in touching
+                          if (resource.name, net) in problem.usage]
+                problem.model.AddBoolOr(growth).OnlyEnforceIf(cut)
+
+
 # CONNECTIVITY
 def connectivity(problem):
     # Each used node of a net but its root takes one parent across a used wire, one level
@@ -599,41 +623,109 @@ def pin_cover(problem):
         problem.pins[net] = covered
 
 
+# ISLANDS
+def union_area(rects):
+    xs = sorted({x for rect in rects for x in (rect[0], rect[2])})
+    ys = sorted({y for rect in rects for y in (rect[1], rect[3])})
+    total = 0
+    for x1, x2 in zip(xs, xs[1:]):
+        for y1, y2 in zip(ys, ys[1:]):
+            if any(r[0] <= x1 and x2 <= r[2] and r[1] <= y1 and y2 <= r[3] for r in rects):
+                total += (x2 - x1) * (y2 - y1)
+    return total
+
+
+def root(parent, item):
+    while parent.setdefault(item, item) != item:
+        item = parent[item]
+    return item
+
+
+def islands(resources):
+    parent = {}
+    for index, first in enumerate(resources):
+        for second in resources[index + 1:]:
+            if touches(first.rect, second.rect):
+                parent[root(parent, first.name)] = root(parent, second.name)
+    groups = {}
+    for resource in resources:
+        groups.setdefault(root(parent, resource.name), []).append(resource)
+    return list(groups.values())
+
+
+def small_islands(problem, used):
+    # A net that changes metal falls into pieces on each metal, and each piece must meet the
+    # least area of its own. The net totals in the model do not see that, so each piece found too
+    # small becomes a cut: the same piece again must grow by a wire that touches it.
+    grid = problem.grid
+    cuts = []
+    for layer, rule in (("Metal1", "M1.d"), ("Metal2", "M2.d")):
+        least = problem.rules.area_nm2(rule)
+        for net in problem.routed:
+            if net in SUPPLIES:
+                continue
+            pieces = [grid.by_name[name] for name, owner in sorted(used)
+                      if owner == net and grid.by_name[name].layer == layer]
+            for island in islands(pieces):
+                if union_area([resource.rect for resource in island]) >= least:
+                    continue
+                members = {resource.name for resource in island}
+                growth = [problem.usage[(resource.name, net)] for resource in grid.resources
+                          if resource.layer == layer and resource.name not in members
+                          and (resource.name, net) in problem.usage
+                          and any(touches(resource.rect, member.rect) for member in island)]
+                cuts.append([problem.usage[(name, net)].Not() for name in sorted(members)] + growth)
+    return cuts
+
+
 # SOLVE
 def find_and_trim(problem, limit, seed):
     # The first solve has no objective, so that a routing is proven as soon as it is found. The
     # second keeps every grid choice of the first that it needs and drops the rest, least wire
     # first, under the same constraints. Where it stops at its limit before proving that, dead ends
     # are trimmed from its best routing and each trim is kept only if the model still holds.
+    # A metal piece found too small after either solve adds its cut, and that solve runs again.
     model, grid, usage = problem.model, problem.grid, problem.usage
 
-    solver = deterministic(seed, limit)
-    status = solver.Solve(model)
-    if status == cp_model.INFEASIBLE:
-        raise RoutingInfeasible("routing is infeasible")
-    if status != cp_model.OPTIMAL:
-        raise RoutingError(f"routing reached its limit of {limit} deterministic seconds with no routing")
+    while True:
+        solver = deterministic(seed, limit)
+        status = solver.Solve(model)
+        if status == cp_model.INFEASIBLE:
+            raise RoutingInfeasible("routing is infeasible")
+        if status != cp_model.OPTIMAL:
+            raise RoutingError(f"routing reached its limit of {limit} deterministic seconds with no routing")
+        first = {key for key, variable in usage.items() if solver.Value(variable)}
+        cuts = small_islands(problem, first)
+        if not cuts:
+            break
+        for cut in cuts:
+            model.AddBoolOr(cut)
 
-    first = {key for key, variable in usage.items() if solver.Value(variable)}
     for key, variable in usage.items():
         if key in first:
             model.AddHint(variable, 1)
         else:
             model.Add(variable == 0)
-    model.Minimize(sum((1000 * grid.by_name[key[0]].cost + 1) * variable
-                       for key, variable in usage.items() if key in first))
-    solver = deterministic(seed, limit)
-    status = solver.Solve(model)
-    if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-        raise RoutingError(f"trimming found no routing inside the first one ({solver.StatusName(status)})")
-    best = snapshot(problem, solver)
-    if status != cp_model.OPTIMAL:
-        model.ClearObjective()
-        best = trim_dead_ends(problem, best, limit, seed)
+    wire = sum((1000 * grid.by_name[key[0]].cost + 1) * variable for key, variable in usage.items() if key in first)
+    while True:
+        model.Minimize(wire)
+        solver = deterministic(seed, limit)
+        status = solver.Solve(model)
+        if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+            raise RoutingError(f"trimming found no routing inside the first one ({solver.StatusName(status)})")
+        best = snapshot(problem, solver)
+        if status != cp_model.OPTIMAL:
+            model.ClearObjective()
+            best = trim_dead_ends(problem, best, limit, seed)
+        cuts = small_islands(problem, best["used"])
+        if not cuts:
+            break
+        for cut in cuts:
+            model.AddBoolOr(cut)
 
     used_nets = {name: net for name, net in best["used"]}
-    wire = sum(grid.by_name[name].cost for name in used_nets)
-    return Routing(grid, used_nets, best["contacts"], best["pads"], best["pins"], wire)
+    length = sum(grid.by_name[name].cost for name in used_nets)
+    return Routing(grid, used_nets, best["contacts"], best["pads"], best["pins"], length)
 
 
 def snapshot(problem, solver):

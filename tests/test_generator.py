@@ -395,16 +395,83 @@ def test_metal2_flag_must_be_a_boolean():
         cell.load("ib_test_metal2_1", CASES)
 
 
+# METAL PIECES
+
+# By hand: a 100 x 100 square and a 100 x 40 bar over its top half-way along make 10000 + 50 x 40.
+@pytest.mark.parametrize("rects, expected", [
+    ([(0, 0, 100, 100), (50, 80, 150, 120)], 10000 + 50 * 40 + 50 * 20),
+    ([(50, 80, 150, 120), (0, 0, 100, 100)], 10000 + 50 * 40 + 50 * 20),
+    ([(0, 0, 100, 100), (20, 20, 40, 40)], 10000),
+    ([(0, 0, 10, 10), (20, 0, 30, 10)], 200),
+])
+def test_union_area_by_hand(rects, expected):
+    assert route.union_area(rects) == expected
+
+
+def metal2_inverter(frame, table):
+    description, placement, _ = routed_inverter(frame, table)
+    description.metal2 = True
+    return route.build(description, placement, frame, table)
+
+
+def via_piece(problem, net):
+    via = next(name for name in problem.grid.landings if (name, net) in problem.usage)
+    node = problem.grid.by_name[via].ends[0]
+    landing = problem.grid.landings[via][0]
+    return {(via, net), (node, net), (landing.name, net)}, [problem.grid.by_name[node].rect, landing.rect]
+
+
+def with_area(table, rule, value):
+    return rules.Rules({**table.table, rule: {**table.table[rule], "value": value / 1e6}}, "changed")
+
+
+@pytest.mark.parametrize("change, small", [(0, False), (1, True)])
+def test_metal1_piece_just_past_the_least_area(frame, table, change, small):
+    problem = metal2_inverter(frame, table)
+    used, rects = via_piece(problem, "A")
+    problem.rules = with_area(table, "M1.d", route.union_area(rects) + change)
+    pieces = route.small_islands(problem, used)
+    assert bool(pieces) == small
+
+
+def test_small_pieces_on_both_metals_each_need_a_wire_more(frame, table):
+    problem = metal2_inverter(frame, table)
+    used, _ = via_piece(problem, "A")
+    via = next(name for name, _ in used if name.startswith("via"))
+    used |= {(problem.grid.landings[via][1].name, "A"), (problem.grid.by_name[via].ends[1], "A")}
+    cuts = route.small_islands(problem, used)
+    assert len(cuts) == 2
+    assert all(len(cut) > 2 for cut in cuts)
+
+
+def test_lone_via_piece_does_not_route(frame, table):
+    problem = metal2_inverter(frame, table)
+    used, _ = via_piece(problem, "A")
+    via = next(name for name, _ in used if name.startswith("via"))
+    node = problem.grid.by_name[via].ends[0]
+    touching = [key for key in problem.usage if key[1] == "A" and key[0] not in {name for name, _ in used}
+                and problem.grid.by_name[key[0]].layer == "Metal1"
+                and route.touches(problem.grid.by_name[key[0]].rect, problem.grid.by_name[node].rect)]
+    assert touching
+    for key in touching:
+        problem.model.Add(problem.usage[key] == 0)
+    problem.model.Add(problem.usage[(via, "A")] == 1)
+    assert route.deterministic(1, 100.0).Solve(problem.model) == route.cp_model.INFEASIBLE
+
+
 # LARGER CASES
 
-# Listed miss: the flip-flop does not route. On Metal1 alone CP-SAT proves each placement
-# infeasible, and with Metal2 on the grid it reaches its limit without a routing. The test runs
-# at a routing limit of 60 so that the miss costs CI minutes, not ten.
+# Listed misses: the flip-flop and the latch do not route. On Metal1 alone CP-SAT proves each
+# placement infeasible, since a transmission gate pair on shared gate columns crosses two
+# diffusion nets. With Metal2 on the grid it reaches its limit without a routing. The tests run at
+# low routing limits so that the misses cost CI minutes, not ten.
 FLIP_FLOP_MISS = pytest.mark.xfail(strict=True, reason="listed miss: ib_test_dff_1 does not route")
+LATCH_MISS = pytest.mark.xfail(strict=True, reason="listed miss: ib_test_latch_1 does not route")
 
 
 @pytest.mark.parametrize("name, limit", [("ib_test_ao2222_2", "300"),
-                                         pytest.param("ib_test_dff_1", "60", marks=FLIP_FLOP_MISS)])
+                                         pytest.param("ib_test_dff_1", "60", marks=FLIP_FLOP_MISS),
+                                         pytest.param("ib_test_latch_1", "10", marks=LATCH_MISS)])
 def test_larger_case_generates_clean(tmp_path, name, limit):
     result = subprocess.run([sys.executable, "-m", "ibgen", name, "--cells", str(CASES), "--gds", str(tmp_path),
                              "--lef", str(tmp_path), "--jobs", "1", "--routing-limit", limit],
