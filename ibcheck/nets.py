@@ -32,6 +32,7 @@ class Schematic:
     netlist: db.Netlist
     circuit: db.Circuit
     spelling: dict
+    supplies: tuple = ()
 
     def name(self, net_name):
         return self.spelling.get(net_name.upper(), net_name)
@@ -73,7 +74,9 @@ def read_cdl(path, cell_name):
 
     # The SPICE reader upper-cases names; messages use the CDL's own spelling
     spelling = {token.upper(): token for token in re.findall(r"[^\s=()]+", text)}
-    return Schematic(netlist, circuit, spelling)
+    supplies = tuple(name for line in text.splitlines() if line.upper().startswith("*.PININFO")
+                     for name, direction in re.findall(r"(\S+):(\S+)", line) if direction.upper() == "B")
+    return Schematic(netlist, circuit, spelling, supplies)
 
 
 # LAYOUT NETLIST
@@ -90,7 +93,7 @@ class Extraction:
     bulks: list
 
 
-def extract(cell_layout):
+def extract(cell_layout, supplies=()):
     layout = cell_layout.layout
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell_layout.cell, []))
 
@@ -144,6 +147,10 @@ def extract(cell_layout):
     l2n.connect(via1, metal2)
     l2n.connect(metal1, labels["Metal1"])
     l2n.connect(metal2, labels["Metal2"])
+    # The outer VSS rails of a double-height cell meet only in the block, on the rows' straps, so
+    # the pieces of a supply that carry its label are one net, as a block's LVS joins them.
+    for name in supplies:
+        l2n.join_net_names(name)
     l2n.extract_netlist()
 
     log = []
@@ -230,7 +237,7 @@ def set_tolerances(netlist):
 
 
 def compare(cell_layout, schematic):
-    extraction = extract(cell_layout)
+    extraction = extract(cell_layout, schematic.supplies)
     findings = []
 
     # LABELS

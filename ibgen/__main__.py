@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import multiprocessing
 import sys
 import time
@@ -20,13 +21,20 @@ def build(job):
             messages.append(text)
             print(text, file=sys.stderr, flush=True)
 
-        placement, routing = generate.generate(description, frame, table, limits, seed=arguments.seed, log=log)
-        shapes = layout.draw(description, placement, routing, frame, table)
+        if description.height == 2:
+            pair, crossings = generate.generate_double(description, frame, table, limits, seed=arguments.seed, log=log)
+            shapes = layout.draw_double(description, pair, crossings, frame, table)
+            placement, routing = pair[0][0], pair[0][1]
+            routing = dataclasses.replace(routing, cost=sum(half.cost for _, half in pair))
+        else:
+            placement, routing = generate.generate(description, frame, table, limits, seed=arguments.seed, log=log)
+            shapes = layout.draw(description, placement, routing, frame, table)
         Path(arguments.gds).mkdir(parents=True, exist_ok=True)
         layout.write_gds(shapes, Path(arguments.gds) / f"{name}.gds")
         if arguments.lef:
             Path(arguments.lef).mkdir(parents=True, exist_ok=True)
-            lef.write(shapes, description, Path(arguments.lef) / f"{name}.lef")
+            site = "ib_DoubleHeightSite" if description.height == 2 else "CoreSite"
+            lef.write(shapes, description, Path(arguments.lef) / f"{name}.lef", site)
     except (rules.RuleTableError, cdl.CdlError, cell.CellError, fold.FoldError, place.PlacementError,
             route.RoutingError, generate.GenerationError, ValueError) as error:
         return name, False, messages + [f"{name}: {error}"]

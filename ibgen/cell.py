@@ -19,6 +19,11 @@ class Cell:
     devices: list
     directions: dict
     metal2: bool = False
+    upper: tuple = ()
+
+
+# A double-height cell is a row with its mirror above, so its rails from the bottom are these
+DOUBLE_HEIGHT_RAILS = ["VSS", "VDD", "VSS"]
 
 
 def load(name, folder="cells"):
@@ -34,11 +39,30 @@ def load(name, folder="cells"):
             raise CellError(f"{path}: no {key}")
     if not isinstance(description.get("metal2", False), bool):
         raise CellError(f"{path}: metal2 must be true or false")
-    if description["height"] != 1:
-        raise CellError(f"{path}: the generator builds single-height cells only")
+    height = description["height"]
+    if height not in (1, 2):
+        raise CellError(f"{path}: height must be 1 or 2 rows, not {height!r}")
     schematic = cdl.read(Path(folder) / f"{name}.cdl", name)
     if sorted(schematic.ports) != sorted(description["pins"]):
         raise CellError(f"{path}: pins {description['pins']} differ from the schematic's ports {schematic.ports}")
-    return Cell(name, description["height"], description["drive"], list(description["pins"]),
+    upper = double_height(path, description, schematic) if height == 2 else ()
+    return Cell(name, height, description["drive"], list(description["pins"]),
                 dict(description["function"]), schematic.devices, schematic.directions,
-                description.get("metal2", False))
+                description.get("metal2", False), upper)
+
+
+def double_height(path, description, schematic):
+    rails = description.get("rails")
+    if rails != DOUBLE_HEIGHT_RAILS:
+        raise CellError(f"{path}: a double-height cell has the rails {', '.join(DOUBLE_HEIGHT_RAILS)} from the "
+                        f"bottom, and the description gives {rails if rails is not None else 'none'}")
+    upper = description.get("upper")
+    names = [device.name for device in schematic.devices]
+    if not isinstance(upper, list) or not upper:
+        raise CellError(f"{path}: a double-height cell lists the devices of its upper half in upper")
+    unknown = [device for device in upper if device not in names]
+    if unknown:
+        raise CellError(f"{path}: upper names devices that the schematic lacks: {', '.join(map(str, unknown))}")
+    if len(set(upper)) == len(names):
+        raise CellError(f"{path}: upper holds every device, so the lower half would be empty")
+    return tuple(upper)

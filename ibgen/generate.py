@@ -1,6 +1,7 @@
+import dataclasses
 from dataclasses import dataclass
 
-from . import fold, place, route
+from . import fold, halves, place, route
 
 
 class GenerationError(Exception):
@@ -34,3 +35,20 @@ def generate(cell, template, rules, limits, seed=1, log=print):
             return placement, routing
     raise GenerationError(f"no placement of up to {first.sites + limits.widening} sites routes "
                           f"({len(tried)} placements tried)")
+
+
+def generate_double(cell, template, rules, limits, seed=1, log=print):
+    # Each half is placed and routed as a row of its own, the upper one in its mirrored frame
+    fingers = fold.fold(cell.devices, template)
+    try:
+        placed, crossings = halves.place_halves(cell, fingers, template, limits.placement, seed)
+    except halves.HalvesError as error:
+        raise GenerationError(str(error))
+    upper = dataclasses.replace(template, track_rows=template.upper_track_rows)
+    routings = []
+    for name, placement, frame in (("lower", placed[0], template), ("upper", placed[1], upper)):
+        try:
+            routings.append(route.solve(cell, placement, frame, rules, limits.routing, seed))
+        except route.RoutingInfeasible:
+            raise GenerationError(f"the {name} half does not route on {placement.sites} sites")
+    return list(zip(placed, routings)), crossings

@@ -1,5 +1,5 @@
 from collections import Counter
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from ortools.sat.python import cp_model
 
@@ -27,6 +27,12 @@ class Placement:
     fingers: dict
     span: int
     arrangement: tuple = ()
+    # One half of a double-height cell: pads with no device for nets that cross to the other
+    # half, gates whose pad lies in the other half, and the slots whose poly runs on to the middle
+    jumpers: dict = field(default_factory=dict)
+    padless: frozenset = frozenset()
+    crossings: dict = field(default_factory=dict)
+    ports: tuple = None
 
     def diffusion(self, kind):
         nets = {}

@@ -193,17 +193,31 @@ def build_grid(cell, placement, template, rules):
                 raise RoutingError(f"{kind} diffusion column {d} is too narrow for a contact")
             grid.contacts[(kind, d)] = (net, options)
 
+    # POLY ON TO THE MIDDLE RAIL
+    # A gate whose pad lies in the other half joins its NMOS and PMOS without a pad between them.
+    for slot in placement.crossings:
+        if slot in gates:
+            x = gate_x(template, slot)
+            start = tops[("pmos", slot)] if "pmos" in gates[slot] else tops[("nmos", slot)]
+            grid.fixed_poly.append((slot, (x - gate_half, start, x + gate_half, template.row_height)))
+            if slot in placement.padless and len(gates[slot]) == 2:
+                grid.fixed_poly.append((slot, (x - gate_half, tops[("nmos", slot)], x + gate_half, bottoms["pmos"])))
+
     # GATE PADS
+    # A jumper's pad takes its poly on to the middle rail, where the other half takes it over.
     pad_half = template.pad_poly // 2
-    for slot, fingers in sorted(gates.items()):
+    padded = {slot: (next(iter(fingers.values())).gate, fingers) for slot, fingers in gates.items()
+              if slot not in placement.padless}
+    padded.update({slot: (net, {}) for slot, net in placement.jumpers.items()})
+    for slot, (net, fingers) in sorted(padded.items()):
         x = gate_x(template, slot)
-        nets = {finger.gate for finger in fingers.values()}
-        net = nets.pop()
         for row in template.pad_rows:
             for jog in template.jogs:
                 node = grid.add(Resource(f"p{slot}_{row}_{jog}", "pad", node_rect(x + jog, row), nets=(net,), row=row))
                 low = min(row, tops[("nmos", slot)]) if "nmos" in fingers else row
                 high = max(row, bottoms["pmos"]) if "pmos" in fingers else row
+                if not fingers:
+                    high = template.row_height
                 poly = [(x + jog - pad_half, row - pad_half, x + jog + pad_half, row + pad_half),
                         (x - gate_half, low, x + gate_half, high)]
                 grid.pads.append(Pad(slot, row, jog, net, node, poly))
@@ -307,11 +321,17 @@ def set_up(cell, placement, template, rules):
 
     groups = {}
     for slot, fingers in placement.gates().items():
+        if slot in placement.padless:
+            continue
         net = next(iter(fingers.values())).gate
+        groups.setdefault(net, []).append(("gate", slot))
+    for slot, net in placement.jumpers.items():
         groups.setdefault(net, []).append(("gate", slot))
     for (kind, d), (net, _) in grid.contacts.items():
         groups.setdefault(net, []).append(("diffusion", kind, d))
     ports = [pin for pin in cell.pins if pin not in SUPPLIES]
+    if placement.ports is not None:
+        ports = [pin for pin in ports if pin in placement.ports]
     routed = sorted(net for net, members in groups.items()
                     if len(members) > 1 or net in ports or net in SUPPLIES)
     for port in ports:

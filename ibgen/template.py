@@ -29,6 +29,7 @@ class Template:
     pad_rows: tuple
     pmos_rows: tuple
     track_rows: tuple
+    upper_track_rows: tuple
     track_pitch: int
     pin_points: int
     edge_margins: dict
@@ -67,6 +68,15 @@ def build(rules):
     node_height = contact + 2 * rules.nm("M1.c1")
     pad_poly = contact + 2 * rules.nm("Cnt.d")
     jogs = (-85, 0, 85)
+
+    # PIN TRACKS
+    # The platform's Metal1 y tracks run every 0.48 um from the cell origin. In the upper half of a
+    # double-height cell, seen from its own mirrored row, they fall elsewhere than in the lower half.
+    track_pitch = 480
+    track_rows = (960, 1440, 1920, 2400, 2880)
+    lowest = rail_half + rules.nm("M1.b") + wire // 2
+    upper_track_rows = tuple(sorted(2 * row_height - track_pitch * j for j in range(1, 2 * row_height // track_pitch)
+                                    if lowest <= 2 * row_height - track_pitch * j <= row_height - lowest))
 
     # BANDS
     pad_rows = (1440, 1920)
@@ -114,8 +124,9 @@ def build(rules):
         nmos_rows=(640, 980),
         pad_rows=pad_rows,
         pmos_rows=(2400, 2880, 3220),
-        track_rows=(960, 1440, 1920, 2400, 2880),
-        track_pitch=480,
+        track_rows=track_rows,
+        upper_track_rows=upper_track_rows,
+        track_pitch=track_pitch,
         pin_points=1,
         edge_margins={
             "Activ": activ_margin,

@@ -580,3 +580,52 @@ def test_command_line_missing_gds(tmp_path):
     assert result.returncode == 2
     assert result.stdout == ""
     assert result.stderr.startswith("ibcheck: error: GDS not found")
+
+
+# DOUBLE HEIGHT
+
+GENERATOR_CASES = ROOT / "tests" / "cases" / "generator"
+DOUBLE = "ib_test_double_1"
+
+
+@pytest.fixture(scope="module")
+def double_height(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("double")
+    subprocess.run([sys.executable, "-m", "ibgen", DOUBLE, "--cells", str(GENERATOR_CASES), "--gds", str(folder),
+                    "--lef", "", "--jobs", "1"], cwd=ROOT, check=True, capture_output=True)
+    return folder / f"{DOUBLE}.gds"
+
+
+def cut_out(source, target, layer, box):
+    layout = db.Layout()
+    layout.read(str(source))
+    cell = layout.top_cell()
+    index = layout.layer(*LAYERS[layer])
+    region = db.Region(cell.shapes(index)) - db.Region(db.Box(*map(nm, box)))
+    cell.shapes(index).clear()
+    cell.shapes(index).insert(region)
+    layout.write(str(target))
+    return target
+
+
+def check_double(capsys, gds):
+    code = main(["--rules", str(RULES), "--cdl", str(GENERATOR_CASES / f"{DOUBLE}.cdl"), str(gds)])
+    return code, capsys.readouterr().out.splitlines()
+
+
+def test_double_height_case_is_clean(capsys, double_height):
+    assert check_double(capsys, double_height) == (0, [f"ibcheck {DOUBLE}: clean"])
+
+
+def test_double_height_without_the_middle_well_tie_fails(tmp_path, capsys, double_height):
+    gds = cut_out(double_height, tmp_path / f"{DOUBLE}.gds", "Activ", (-1, 3.63, 10, 3.93))
+    code, lines = check_double(capsys, gds)
+    assert code == 1
+    assert any(line.startswith(f"{DOUBLE}: bulk: bulk of 2 PMOS does not reach VDD") for line in lines), lines
+
+
+def test_double_height_with_the_crossing_left_open_fails(tmp_path, capsys, double_height):
+    gds = cut_out(double_height, tmp_path / f"{DOUBLE}.gds", "GatPoly", (-1, 3.7, 10, 3.86))
+    code, lines = check_double(capsys, gds)
+    assert code == 1
+    assert f"{DOUBLE}: net: open, n in 2 pieces" in lines, lines

@@ -1,11 +1,12 @@
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-from ibgen import cdl, cell, fold, generate, layout, place, route, rules, template
+from ibgen import cdl, cell, fold, generate, halves, layout, place, route, rules, template
 from ibgen.fold import Finger
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -481,6 +482,83 @@ def test_larger_case_generates_clean(tmp_path, name, limit):
                              "--cdl", str(CASES / f"{name}.cdl"), str(tmp_path / f"{name}.gds")],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.stdout.splitlines()[-1:] == [f"ibcheck {name}: clean"], result.stdout + result.stderr
+
+
+# DOUBLE HEIGHT
+
+def generate_case(tmp_path, name):
+    result = subprocess.run([sys.executable, "-m", "ibgen", name, "--cells", str(CASES), "--gds", str(tmp_path),
+                             "--lef", str(tmp_path), "--jobs", "1"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    result = subprocess.run([sys.executable, "-m", "ibcheck", "--rules", str(RULES.relative_to(ROOT)),
+                             "--cdl", str(CASES / f"{name}.cdl"), str(tmp_path / f"{name}.gds")],
+                            cwd=ROOT, capture_output=True, text=True)
+    return result.stdout.splitlines()
+
+
+def test_double_height_case_generates_clean(tmp_path):
+    assert generate_case(tmp_path, "ib_test_double_1")[-1:] == ["ibcheck ib_test_double_1: clean"]
+    text = (tmp_path / "ib_test_double_1.lef").read_text()
+    assert "SITE ib_DoubleHeightSite ;" in text
+    assert re.search(r"SIZE [0-9.]+ BY 7\.560 ;", text)
+    heights = {}
+    for net in ("VSS", "VDD"):
+        port = text.split(f"PIN {net}\n")[1].split("    END\n")[0]
+        numbers = [float(value) for line in port.splitlines() if line.strip().startswith(("RECT", "POLYGON"))
+                   for value in line.split()[1:-1]]
+        heights[net] = sorted(set(numbers[1::2]))
+    assert heights["VSS"][0] == -0.22 and heights["VSS"][-1] == 7.78
+    assert 3.56 in heights["VDD"] and 4.0 in heights["VDD"]
+    assert all(-0.22 < y < 7.78 for y in heights["VDD"])
+
+
+@pytest.mark.parametrize("name, message", [
+    ("ib_test_double_2", "height must be 1 or 2 rows, not 3"),
+    ("ib_test_double_3", "a double-height cell has the rails VSS, VDD, VSS from the bottom"),
+    ("ib_test_double_4", "upper names devices that the schematic lacks: MP2"),
+])
+def test_garbled_double_height_description(tmp_path, name, message):
+    (tmp_path / f"{name}.toml").write_text((CASES / f"{name}.toml").read_text())
+    (tmp_path / f"{name}.cdl").write_text((CASES / "ib_test_double_1.cdl").read_text().replace("ib_test_double_1", name))
+    with pytest.raises(cell.CellError, match=re.escape(message)):
+        cell.load(name, tmp_path)
+
+
+def inverter_pair(frame, upper):
+    description = cell.load("ib_test_double_1", CASES)
+    description.upper = upper
+    fingers = fold.fold(description.devices, frame)
+    lower_fingers, upper_fingers = halves.split(description, fingers)
+    return (place.solve(lower_fingers, frame, PLACEMENT_LIMIT), place.solve(upper_fingers, frame, PLACEMENT_LIMIT),
+            halves.crossing_nets(lower_fingers, upper_fingers))
+
+
+# By hand: the crossing net n cannot pass the slot of the inverter on A, nor an empty slot beside
+# its PMOS, so the two inverters stand one slot apart and n crosses at the empty end, 3 slots.
+@pytest.mark.parametrize("upper", [("MN1", "MP1"), ("MN0", "MP0")])
+def test_halves_align_at_the_least_width_either_way_up(frame, upper):
+    lower, upper, nets = inverter_pair(frame, upper)
+    assert nets == ["n"]
+    slots, _, _, crossings = halves.align(lower, upper, nets)
+    assert slots == 3
+    assert list(crossings.values()) == ["n"]
+
+
+def finger(name, kind, gate, width=800):
+    return Finger(name, kind, gate, "a", "b", width, 130)
+
+
+@pytest.mark.parametrize("half, slot, passes", [
+    ({0: {"pmos": finger("P", "pmos", "n"), "nmos": finger("N", "nmos", "n")}}, 0, True),
+    ({0: {"pmos": finger("P", "pmos", "m"), "nmos": finger("N", "nmos", "m")}}, 0, False),
+    ({1: {"pmos": finger("P", "pmos", "m")}}, 0, False),
+    ({2: {"pmos": finger("P", "pmos", "m")}}, 0, True),
+    ({0: {"nmos": finger("N", "nmos", "n")}, 1: {"pmos": finger("P", "pmos", "m")}}, 0, False),
+    ({0: {"pmos": finger("P", "pmos", "n", 640)}, 1: {"pmos": finger("Q", "pmos", "m", 800)}}, 0, False),
+    ({0: {"pmos": finger("P", "pmos", "n", 800)}, 1: {"pmos": finger("Q", "pmos", "m", 640)}}, 0, True),
+])
+def test_crossing_poly_passes_only_where_gat_d_holds(half, slot, passes):
+    assert halves.can_cross(half, slot, "n") == passes
 
 
 # JOINS BETWEEN SECTIONS
