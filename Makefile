@@ -2,7 +2,7 @@ PYTHON_BASE ?= python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 JOBS ?= 2
-CELLS := ib_nand6_1 ib_aoi222_1 ib_oai222_1
+CELLS := ib_nand6_1 ib_aoi222_1 ib_oai222_1 ib_ao2222_2
 CELL ?=
 
 .PHONY: all library venv rules gds check lef absence test signoff clean

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture plan found ten failing cases, and each fix is now in the plan. The table below keeps, for each case, the fix and the test or run that covers it. Most of the library is not built yet. Where the covering part is missing, the table names the row of the pending list that stays open until it is built. Rows 11 to 13 are three cases from a second review, for parts not built yet. That review gave no severity, so we rated these three by the harm of a miss. Rows 14 to 18 come from the review of the plan's changes after the first three cells landed. Row 19 is a miss of our own checker, found by planting faults in copies of the built layouts, and we rated it the same way.
+The design review of the architecture plan found ten failing cases, and each fix is now in the plan. The table below keeps, for each case, the fix and the test or run that covers it. Most of the library is not built yet. Where the covering part is missing, the table names the row of the pending list that stays open until it is built. Rows 11 to 13 are three cases from a second review, for parts not built yet. That review gave no severity, so we rated these three by the harm of a miss. Rows 14 to 18 come from the review of the plan's changes after the first three cells landed. Row 19 is a miss of our own checker, found by planting faults in copies of the built layouts, and we rated it the same way. Rows 20 to 22 are our own findings from the Metal2 router and the first double-height cell, rated the same way.
 
 Thesis below means "A 16X16 Basic-Cell High Speed Silicon Germanium Field Programmable Gate Array".
 
@@ -112,3 +112,18 @@ Findings
      - high
      - ibcheck traces every bulk through its well or the substrate, the tie's Activ, Cont and Metal1 to its rail, and names the rail and the tie where the path is cut. It measures the five rules from the rule table.
      - tests/test_checker.py: the four cut ties on the test inverter, a tie on a Metal1 island, an NMOS in the NWell, and each new rule at and just past its limit.
+   * - 20
+     - With Metal2 on the grid, the router held M1.d and M2.d for each net as a whole. A net that changes metal falls into pieces, and a latch test case routed with seven Metal1 pieces of 0.0609 um2, each a contact under a Via1, which ibcheck refused.
+     - medium
+     - A used Via1 takes one more wire of its net on each metal, and after every solve the router measures each piece and cuts a piece that is too small from the next solve.
+     - tests/test_generator.py: the union area by hand, a piece just under and at M1.d, pieces on both metals, and a lone via piece that must not route. No library cell uses Metal2.
+   * - 21
+     - A net that crosses between the halves of a double-height cell on GatPoly through an empty slot beside a PMOS would run 0.04 um from that PMOS's Activ, where Gat.d needs 0.07 um.
+     - high
+     - A crossing slot holds gates of the crossing net or is empty with empty PMOS slots on both sides, and a PMOS gate that crosses has no wider neighbour.
+     - tests/test_generator.py, each case of the crossing rule, and the kit's DRC deck on ib_ao2222_2 in ``signoff run``.
+   * - 22
+     - The two outer VSS rails of a double-height cell meet only in the block, so ibcheck found VSS open in two pieces and the upper half's substrate on a net of its own.
+     - medium
+     - ibcheck joins the labelled pieces of each supply port of the CDL, as the block's LVS joins the rows' rails, and signoff's configuration names VSS as joined for the cell. Any other net in two pieces is still an open.
+     - tests/test_checker.py: the double-height test case is clean, and fails with its middle well tie cut off and with its crossing left open.

@@ -84,6 +84,13 @@ A net that changes metal falls into pieces on each metal, and M1.d and M2.d hold
 
 The solver runs with one worker, a fixed seed and a limit in deterministic seconds, so a build gives the same layout on every machine. An infeasible model moves the search on, and a limit reached without an answer fails the build and writes no layout.
 
+Double height
+-------------
+
+A description with ``height = 2`` names its rails, VSS, VDD and VSS from the bottom, and lists the devices of its upper half in ``upper``. Each half is placed as a row of its own, as above. The upper half is then moved along the lower one, and turned end for end, until every net with terminals in both halves has a slot where it crosses on GatPoly (*Row template*, Crossing between the halves). Each half is routed as a row of its own with the crossing slot as a terminal, a pad in the half where the net has other terminals and none where its gate at that slot is all it has there. The upper half is routed in its own frame, with the pin tracks that the platform's grid gives it, and turned over when it is drawn.
+
+A half that does not route fails the build. The double-height path does not retry other placements or widths, so a cell that needs them fails where a single-height cell would still be searched further. No built cell has needed that.
+
 Run times
 ---------
 

@@ -72,3 +72,49 @@ Wires are 0.16 um wide across the cell and 0.26 um high along it, and every grid
 The platform's Metal1 tracks lie at x = 0.48 i and y = 0.48 j from the cell origin (make_tracks Metal1, pitch 0.48, offset 0). Tracks j = 2 to 6 (y = 0.96 to 2.88 um) are usable. The wire on the grid row y = 0.98 um covers the track y = 0.96 um, with room for a Via1 across it. The track y = 3.36 um is not used, because a wire there ends 0.12 um from the VDD rail where M1.b needs 0.18 um, and the track y = 0.48 um lies within M1.b of the VSS rail.
 
 A signal pin is all the Metal1 of its net, and the solver makes it cover at least one track point. The specification asks for two track points with room for a Via1 landing, which is 0.29 um of horizontal wire along the row (V1.a with V1.c1 at each end) and 0.21 um across it. We ran the generator with that rule in its pin constraint, in a copy that is not kept. With two landings no placement of any of the first three cells routed up to 11 sites, and with one landing ib_nand6_1 did not route up to 10 sites, so signoff/pending keeps that row open.
+
+Double-height cells
+-------------------
+
+A double-height cell is a row with its mirror above it, drawn as one cell on the site ib_DoubleHeightSite of 0.48 x 7.56 um in lef/ib_sites.lef. The lower half is the single-height template. The upper half is the same template mirrored about the middle rail at y = 3.78 um, so the generator places and routes each half as a row of its own and turns the upper one over when it draws it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Item
+     - Value
+     - Reason
+   * - Rails
+     - VSS at y = -0.22 to 0.22 and 7.34 to 7.78, VDD at y = 3.56 to 4.00
+     - Each outer rail meets the VSS rail of the single-height row beside it, and the middle rail is the VDD of both halves.
+   * - Substrate ties
+     - Activ y = -0.15 to 0.15 and 7.41 to 7.71, pSD y = -0.18 to 0.18 and 7.38 to 7.74, Cont at y = 0 and 7.56
+     - Each half's substrate is cut off from the other by the NWell, so each needs its own tie.
+   * - Well tie
+     - Activ y = 3.63 to 3.93 in the middle, Cont at y = 3.78, broken where a net crosses
+     - One tie serves the NWell of both halves.
+   * - NWell
+     - y = 1.75 to 5.81, 0.24 um past each side
+     - One region across the middle, whose upper edge mirrors the lower one.
+   * - pSD over PMOS
+     - y = 1.76 to 3.60 and 3.96 to 5.80
+     - The single-height band and its mirror.
+   * - NMOS and PMOS bands of the upper half
+     - NMOS Activ at most up to y = 7.08 um, PMOS Activ at most up to y = 5.42 um, each growing away from its rail
+     - The mirror of the lower half's bands.
+   * - Metal1 grid rows of the upper half
+     - y = 4.34, 4.68, 5.16, 5.64, 6.12, 6.58 and 6.92 um
+     - The mirror of the lower half's rows.
+   * - Metal1 pin tracks
+     - lower half y = 0.96 to 2.88 um as in a single row, upper half the tracks j = 9 to 14 (y = 4.32 to 6.72 um), of which the grid covers y = 4.32, 5.76 and 6.24 um
+     - The platform's tracks run every 0.48 um from the cell origin, and 7.56 um is not a multiple of 0.48 um, so the upper half's tracks do not mirror the lower half's. The grid covers y = 5.76 and 6.24 um with 0.01 um to spare inside the upright wires of the pad rows.
+
+Crossing between the halves
+---------------------------
+
+A net with terminals in both halves crosses on GatPoly at one gate slot. In each half that slot either holds gates of that net or is empty, and the poly runs on from the gate or from a pad to the middle rail, where it meets the other half's. The middle well tie breaks for it, Gat.d clear of the poly on each side, so the break is 0.27 um wide. Tie contacts within 0.285 um of the crossing are left out, because the break would leave them without Cnt.c.
+
+An empty slot lets the poly through only where the PMOS slots on both sides are empty too, because a neighbouring PMOS Activ ends 0.04 um from the poly where Gat.d needs 0.07 um. A PMOS gate of the crossing net may have a neighbour no wider than itself, for the same reason above its Activ. The generator moves the upper half along the lower one, and turns it end for end, until each crossing net has a slot of its own, and takes the least width and then the least spread of the crossing nets. Slots past both halves always serve, so an alignment always exists, at the cost of width.
+
+We take GatPoly rather than Metal2. On ib_ao2222_2 the crossing of the net cd costs no width. It takes slot 7, where the lower half has a gate of cd and the upper half is empty, and the lower half needs its 11 slots without it. A Metal2 crossing would need a Via1 in each half, each on a Metal1 piece that meets M1.d, and Metal2 over the middle rail from the top grid row of the lower half (y = 3.22 um) to that of the upper half (y = 4.34 um). Declared as OBS, that strap blocks one of the platform's vertical Metal2 tracks (pitch 0.42 um) over about 1.4 um of the cell, where the GatPoly crossing blocks none. Our router also routes the halves one at a time, and has no Metal2 across the rail.

@@ -1,5 +1,6 @@
 import argparse
 import concurrent.futures
+import itertools
 import json
 import math
 import os
@@ -12,6 +13,7 @@ from pathlib import Path
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 BENCHES = REPOSITORY / "benches" / "sizing"
+TOPOLOGY = REPOSITORY / "benches" / "topology"
 BUILD = REPOSITORY / "build"
 
 KIT = "ihp-sg13g2"
@@ -29,6 +31,7 @@ LENGTH_UNITS = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
 MEASURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
 FAILED_LINE = re.compile(r"^\s*\.meas\w*\s+\w+\s+(\w+)\b.*failed!", re.IGNORECASE)
 PLACEHOLDER = re.compile(r"@[A-Z_]+@")
+FIGURES = ("delay", "slew", "fingers")
 
 
 class StudyError(Exception):
@@ -132,6 +135,55 @@ def choose(points, ratio_limit):
     if not balanced:
         raise StudyError(f"no sweep point keeps rise and fall delays within {ratio_limit}x")
     return min(balanced, key=lambda point: (point["fingers"], max(point["rise"], point["fall"])))
+
+
+# CHOICE OF CIRCUIT
+
+def figure(candidate, key):
+    name = candidate.get("name", "unnamed circuit")
+    if key not in candidate:
+        raise StudyError(f"{name}: figure {key} missing")
+    value = candidate[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise StudyError(f"{name}: figure {key} is not a number: {value!r}")
+    if not math.isfinite(value) or value <= 0:
+        raise StudyError(f"{name}: figure {key} is not a positive finite number: {value!r}")
+    return value
+
+
+def pick(candidates, tolerance, figures=FIGURES):
+    if not candidates:
+        raise StudyError("no circuits to pick from")
+    if not 0 <= tolerance < 1:
+        raise StudyError(f"tolerance {tolerance!r} is not a fraction below 1")
+    for candidate in candidates:
+        for key in figures:
+            figure(candidate, key)
+
+    # Figures within the tolerance of the best count as equal and pass the choice to the next figure
+    remaining = list(candidates)
+    for key in figures:
+        best = min(candidate[key] for candidate in remaining)
+        remaining = [candidate for candidate in remaining if candidate[key] <= best * (1 + tolerance)]
+        if len(remaining) == 1:
+            return remaining[0], key
+
+    first = figures[0]
+    best = min(candidate[first] for candidate in remaining)
+    winners = [candidate for candidate in remaining if candidate[first] == best]
+    if len(winners) > 1:
+        names = " and ".join(str(candidate.get("name", "unnamed circuit")) for candidate in winners)
+        raise StudyError(f"{names} cannot be told apart on {', '.join(figures)}")
+    return winners[0], f"{first} within {tolerance:.0%}"
+
+
+def admitted(points, limit, tolerance):
+    kept = [point for point in points if figure(point, "capacitance") <= limit * (1 + tolerance)]
+    if not kept:
+        raise StudyError(
+            f"no sweep point keeps its input capacitance within {limit * 1e15:.2f} fF and {tolerance:.0%}"
+        )
+    return kept
 
 
 # NETLISTS
@@ -353,9 +405,395 @@ class Bench:
         return devices
 
 
+# TOPOLOGY RAMPS
+
+def liberty_attribute(text, name, source="Liberty"):
+    match = re.search(r"\b" + re.escape(name) + r"\s*:\s*([^;]*);", text)
+    if not match:
+        raise StudyError(f"{source}: no {name}")
+    value = match.group(1).strip().strip('"')
+    try:
+        return float(value)
+    except ValueError:
+        raise StudyError(f"{source}: {name} is not a number: {value!r}")
+
+
+def slew_thresholds(text, source="Liberty"):
+    derate = liberty_attribute(text, "slew_derate_from_library", source)
+    thresholds = {}
+    for edge in ("rise", "fall"):
+        lower = liberty_attribute(text, f"slew_lower_threshold_pct_{edge}", source) / 100
+        upper = liberty_attribute(text, f"slew_upper_threshold_pct_{edge}", source) / 100
+        thresholds[edge] = (lower, upper)
+    return thresholds, derate
+
+
+def ramp_time(slew, lower, upper, derate):
+    # A Liberty transition times the derate is the time between the thresholds
+    if not 0 <= lower < upper <= 1:
+        raise StudyError(f"slew thresholds {lower:.0%} and {upper:.0%} are not in order within the supply")
+    if derate <= 0:
+        raise StudyError(f"slew derate {derate!r} is not positive")
+    return slew * derate / (upper - lower)
+
+
+# TOPOLOGY ARCS
+
+def side_states(pairs, pin):
+    owners = [pair for pair in pairs if pin in pair]
+    if len(owners) != 1:
+        raise StudyError(f"input {pin} is in {len(owners)} input pairs, expected one")
+    own = owners[0]
+    partners = [entry for entry in own if entry != pin]
+    choices = []
+    for pair in pairs:
+        if pair is own:
+            continue
+        # A pair with every input high would hold the output by itself
+        choices.append([list(group) for size in range(len(pair)) for group in itertools.combinations(pair, size)])
+    return [partners + [entry for group in combination for entry in group] for combination in itertools.product(*choices)]
+
+
+def pin_arcs(pairs, pin):
+    return [{"input": pin, "high": high} for high in side_states(pairs, pin)]
+
+
+def position(pairs, pin):
+    for pair in pairs:
+        if pin in pair:
+            return pair.index(pin) + 1
+    raise StudyError(f"input {pin} is in no input pair")
+
+
+def arc_names(number):
+    return {
+        "rise": f"rise{number}",
+        "fall": f"fall{number}",
+        "rise_slew": f"rslew{number}",
+        "fall_slew": f"fslew{number}",
+        "charge_rise": f"qrise{number}",
+        "charge_fall": f"qfall{number}",
+    }
+
+
+def edge_waveforms(arcs, inputs, ramps, segment):
+    for arc in arcs:
+        if arc["input"] not in inputs:
+            raise StudyError(f"arc input {arc['input']} is not an input ({' '.join(inputs)})")
+        unknown = [pin for pin in arc.get("high", []) if pin not in inputs or pin == arc["input"]]
+        if unknown:
+            raise StudyError(f"arc {arc['input']}: cannot hold {' '.join(unknown)} high")
+    if SETTLE + max(ramps.values()) >= segment / 2:
+        raise StudyError(f"segment {segment:.3g} s is too short for ramps of {max(ramps.values()):.3g} s")
+
+    def levels(arc):
+        return {pin: 1 if pin in arc.get("high", []) else 0 for pin in inputs}
+
+    current = levels(arcs[0])
+    points = {pin: [(0.0, current[pin])] for pin in inputs}
+    timing = []
+    for number, arc in enumerate(arcs):
+        start = number * segment
+        wanted = levels(arc)
+        for pin in inputs:
+            if wanted[pin] != current[pin]:
+                ramp = ramps["rise"] if wanted[pin] else ramps["fall"]
+                points[pin] += [(start, current[pin]), (start + ramp, wanted[pin])]
+        current = wanted
+
+        rise = start + SETTLE
+        fall = rise + segment / 2
+        points[arc["input"]] += [(rise, 0), (rise + ramps["rise"], 1), (fall, 1), (fall + ramps["fall"], 0)]
+        timing.append((rise, fall, start + segment))
+    return points, timing, len(arcs) * segment
+
+
+def edge_stimulus(arcs, inputs, output, supply, ramps, thresholds, segment, positive):
+    points, timing, stop = edge_waveforms(arcs, inputs, ramps, segment)
+    sources = []
+    for pin in inputs:
+        pairs = " ".join(f"{time:.6g} {level * supply:.6g}" for time, level in points[pin])
+        sources.append(f"VIN_{pin} {pin.lower()} 0 pwl({pairs})")
+
+    half = f"{supply / 2:.6g}"
+    out = output.lower()
+    measures = []
+    for number, (arc, (rise, fall, end)) in enumerate(zip(arcs, timing)):
+        names = arc_names(number)
+        node = arc["input"].lower()
+        for start, input_edge in ((rise, "rise"), (fall, "fall")):
+            output_edge = input_edge if positive else ("fall" if input_edge == "rise" else "rise")
+            lower, upper = thresholds[output_edge]
+            first, second = (lower, upper) if output_edge == "rise" else (upper, lower)
+            measures += [
+                f".meas tran {names[output_edge]} trig v({node}) val={half} {input_edge}=1 td={start:.6g}"
+                f" targ v({out}) val={half} {output_edge}=1 td={start:.6g}",
+                f".meas tran {names[output_edge + '_slew']} trig v({out}) val={first * supply:.6g} {output_edge}=1"
+                f" td={start:.6g} targ v({out}) val={second * supply:.6g} {output_edge}=1 td={start:.6g}",
+            ]
+        measures += [
+            f".meas tran {names['charge_rise']} integ i(vin_{node}) from={rise:.6g} to={fall:.6g}",
+            f".meas tran {names['charge_fall']} integ i(vin_{node}) from={fall:.6g} to={end:.6g}",
+        ]
+    return "\n".join(sources), "\n".join(measures), stop
+
+
+# TOPOLOGY RESULTS
+
+def evaluate_arcs(text, arcs, supply, derate, source="ngspice output"):
+    names = [arc_names(number) for number in range(len(arcs))]
+    values = parse_measures(text, [name for entry in names for name in entry.values()], source)
+    results = []
+    for arc, entry in zip(arcs, names):
+        results.append({
+            "input": arc["input"],
+            "high": list(arc["high"]),
+            "rise": values[entry["rise"]],
+            "fall": values[entry["fall"]],
+            "rise_slew": values[entry["rise_slew"]] / derate,
+            "fall_slew": values[entry["fall_slew"]] / derate,
+            "capacitance": input_capacitance(
+                values[entry["charge_rise"]], values[entry["charge_fall"]], supply, arc["input"]
+            ),
+        })
+    return results
+
+
+def summarise(results, pairs):
+    if not results:
+        raise StudyError("no arcs to summarise")
+
+    def worst(key):
+        arc = max(results, key=lambda entry: entry[key])
+        return {"value": arc[key], "input": arc["input"], "high": arc["high"]}
+
+    summary = {"rise": worst("rise"), "fall": worst("fall")}
+    slews = [dict(worst("rise_slew"), edge="rise"), dict(worst("fall_slew"), edge="fall")]
+    summary["slew_arc"] = max(slews, key=lambda entry: entry["value"])
+    summary["slew"] = summary["slew_arc"]["value"]
+    summary["delay"] = max(summary["rise"]["value"], summary["fall"]["value"])
+    summary["capacitance"] = max(entry["capacitance"] for entry in results)
+
+    positions = {}
+    for entry in results:
+        place = position(pairs, entry["input"])
+        figures = positions.setdefault(place, {"name": place, "delay": 0.0, "slew": 0.0, "capacitance": 0.0})
+        figures["delay"] = max(figures["delay"], entry["rise"], entry["fall"])
+        figures["slew"] = max(figures["slew"], entry["rise_slew"], entry["fall_slew"])
+        figures["capacitance"] = max(figures["capacitance"], entry["capacitance"])
+    summary["positions"] = positions
+    return summary
+
+
+# TOPOLOGY NETLISTS
+
+def subcircuits(text, source):
+    lines = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:]
+        elif stripped and not stripped.startswith("*"):
+            lines.append(stripped)
+    blocks = {}
+    current = None
+    for line in lines:
+        fields = line.split()
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            current = fields[1].lower()
+            blocks[current] = {"ports": fields[2:], "lines": []}
+        elif keyword == ".ends":
+            current = None
+        elif current is not None:
+            blocks[current]["lines"].append(fields)
+    if current is not None:
+        raise StudyError(f"{source}: subcircuit {current} has no .ends")
+    return blocks
+
+
+def count_devices(blocks, name, parameters, source):
+    if name.lower() not in blocks:
+        raise StudyError(f"{source}: no subcircuit {name}")
+    transistors = 0
+    fingers = 0
+    for fields in blocks[name.lower()]["lines"]:
+        if fields[0][0].upper() not in "XM":
+            raise StudyError(f"{source}: unexpected line in {name}: {' '.join(fields)!r}")
+        settings = dict(field.lower().split("=", 1) for field in fields if "=" in field)
+        nets = [field for field in fields[1:] if "=" not in field]
+        if len(nets) == 5 and nets[4] in DEVICE_KINDS:
+            count = settings.get("ng", "1")
+            if count.startswith("{"):
+                key = count.strip("{}")
+                if key not in parameters:
+                    raise StudyError(f"{source}: parameter {key} of {fields[0]} is not set")
+                count = parameters[key]
+            multiple = int(settings.get("m", "1"))
+            transistors += multiple
+            fingers += multiple * int(count)
+        else:
+            inner = count_devices(blocks, nets[-1], parameters, source)
+            transistors += inner[0]
+            fingers += inner[1]
+    return transistors, fingers
+
+
+def cell_devices(devices, text, name, source):
+    # Parallel fingers of one transistor share all four nets
+    blocks = subcircuits(text, source)
+    groups = set()
+    for fields in blocks[name.lower()]["lines"]:
+        drain, gate, source_net, bulk, model = fields[1:6]
+        groups.add((frozenset((drain, source_net)), gate, bulk, model))
+    return len(groups), sum(device["fingers"] for device in devices)
+
+
+def merge_fingers(netlist):
+    # The layout shares the diffusions of fingers on the same nets, which the kit model counts only through ng
+    groups = {}
+    entries = []
+    for line in netlist.splitlines():
+        fields = line.split()
+        if not fields or fields[0][0].upper() != "X":
+            entries.append(line)
+            continue
+        drain, gate, source, bulk, model = fields[1:6]
+        settings = dict(field.split("=", 1) for field in fields[6:])
+        key = (frozenset((drain, source)), gate, bulk, model, settings.get("l"), settings.get("w"))
+        if key not in groups:
+            groups[key] = {"fields": fields[:6], "settings": settings, "count": 0}
+            entries.append(groups[key])
+        groups[key]["count"] += int(settings.get("ng", "1"))
+
+    lines = []
+    for entry in entries:
+        if isinstance(entry, str):
+            lines.append(entry)
+            continue
+        settings = dict(entry["settings"])
+        settings["w"] = f"{parse_length(settings['w']) * entry['count'] * 1e6:.4g}u"
+        settings["ng"] = str(entry["count"])
+        text = " ".join(f"{key}={value}" for key, value in settings.items())
+        lines.append(f"{' '.join(entry['fields'])} {text}")
+    return "\n".join(lines) + "\n"
+
+
+def size_points(sizes):
+    keys = list(sizes)
+    return [dict(zip(keys, values)) for values in itertools.product(*(sizes[key] for key in keys))]
+
+
+def size_label(sizes):
+    return "_".join(f"{key}{label(value)}" for key, value in sizes.items()) or "fixed"
+
+
+# TOPOLOGY BENCH
+
+class TopologyBench:
+    def __init__(self, setup, limits, kit):
+        self.setup = setup
+        self.kit = kit
+        self.limits = limits
+        self.template = (TOPOLOGY / "delay.sp.in").read_text()
+        self.conditions = setup["conditions"]
+        self.study = setup["study"]
+        self.kit_spice = kit / STDCELL_SPICE
+        self.kit_blocks = subcircuits(self.kit_spice.read_text(), STDCELL_SPICE)
+        liberty = (kit / STDCELL_LIBERTY).read_text()
+        self.thresholds, self.derate = slew_thresholds(liberty, STDCELL_LIBERTY)
+        self.ramps = {
+            edge: ramp_time(self.conditions["slew"], *self.thresholds[edge], self.derate)
+            for edge in ("rise", "fall")
+        }
+        self.pins = [pin for pair in self.study["pairs"] for pin in pair]
+
+    def parameters(self, sizes):
+        values = {}
+        for key, width in sizes.items():
+            kind = key.rsplit("_", 1)[-1]
+            if kind not in self.limits:
+                raise StudyError(f"size {key} names no device kind (nmos or pmos)")
+            values[key] = f"{width:.4g}u"
+            values[f"{key}_fingers"] = str(fingers(width * 1e-6, self.limits[kind]))
+        return values
+
+    def circuit(self, name, sizes, folder):
+        configuration = self.setup["configurations"][name]
+        path = REPOSITORY / configuration["netlist"]
+        if not path.is_file():
+            raise StudyError(f"configuration {name}: {configuration['netlist']} not found")
+        text = path.read_text()
+        parameters = self.parameters(sizes)
+        folder.mkdir(parents=True, exist_ok=True)
+        source = configuration["source"]
+        if source == "cell":
+            if sizes:
+                raise StudyError(f"configuration {name}: a cell netlist takes no sizes")
+            netlist, devices = cell_to_spice(text, name, self.limits, source=configuration["netlist"])
+            (folder / "cell.sp").write_text(merge_fingers(netlist))
+            includes = ['.include "cell.sp"']
+            transistors, count = cell_devices(devices, text, name, configuration["netlist"])
+        elif source == "bench":
+            shutil.copyfile(path, folder / "bench.sp")
+            includes = [f'.include "{self.kit_spice}"', '.include "bench.sp"']
+            blocks = dict(self.kit_blocks, **subcircuits(text, configuration["netlist"]))
+            transistors, count = count_devices(blocks, name, parameters, configuration["netlist"])
+        else:
+            raise StudyError(f"configuration {name}: unknown source {source!r}")
+        ports = subckt_ports(text, name, configuration["netlist"])
+        expected = self.pins + [self.study["output"], "VDD", "VSS"]
+        if sorted(port.upper() for port in ports) != sorted(port.upper() for port in expected):
+            raise StudyError(f"configuration {name}: ports {' '.join(ports)} are not {' '.join(expected)}")
+        lines = [f".param {key}={value}" for key, value in parameters.items()]
+        return {"includes": includes, "parameters": lines, "ports": ports,
+                "transistors": transistors, "fingers": count}
+
+    def deck(self, name, sizes, corner_name, pin, folder):
+        corner = self.setup["corners"][corner_name]
+        circuit = self.circuit(name, sizes, folder)
+        arcs = pin_arcs(self.study["pairs"], pin)
+        output = self.study["output"]
+        inputs = [port for port in circuit["ports"] if port in self.pins]
+        sources, measures, stop = edge_stimulus(
+            arcs, inputs, output, corner["supply"], self.ramps, self.thresholds,
+            self.conditions["segment"], positive=True,
+        )
+        deck = fill(self.template, {
+            "TITLE": f"{name} {size_label(sizes)} at {corner_name}, input {pin}",
+            "MODELS": self.kit / MODELS,
+            "CORNER": corner["library"],
+            "PARAMETERS": "\n".join(circuit["parameters"]),
+            "INCLUDES": "\n".join(circuit["includes"]),
+            "TEMPERATURE": corner["temperature"],
+            "SUPPLY": corner["supply"],
+            "SOURCES": sources,
+            "PORTS": " ".join(port.lower() for port in circuit["ports"]),
+            "SUBCKT": name,
+            "OUTPUT": output.lower(),
+            "LOAD": f"{self.conditions['load']:.6g}",
+            "STEP": TIME_STEP,
+            "STOP": f"{stop:.6g}",
+            "MEASURES": measures,
+        })
+        (folder / "deck.sp").write_text(deck)
+        shutil.copyfile(self.kit / SPICEINIT, folder / ".spiceinit")
+        return arcs, circuit
+
+
 # RUNS
 
 def run_deck(folder, arcs, supply):
+    place = folder.relative_to(REPOSITORY)
+    return evaluate(run_ngspice(folder), arcs, supply, f"{place}/deck.log")
+
+
+def run_arcs(folder, arcs, supply, derate):
+    place = folder.relative_to(REPOSITORY)
+    return evaluate_arcs(run_ngspice(folder), arcs, supply, derate, f"{place}/deck.log")
+
+
+def run_ngspice(folder):
     # The kit's .spiceinit loads the OSDI models from $PDK_ROOT/$PDK, and $PDK may name another kit here
     environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
     place = folder.relative_to(REPOSITORY)
@@ -374,14 +812,14 @@ def run_deck(folder, arcs, supply):
         text = line.strip().lower()
         if text.startswith("error") and not text.startswith("error: measure"):
             raise StudyError(f"{place}: ngspice reported {line.strip()!r}")
-    return evaluate(log, arcs, supply, f"{place}/deck.log")
+    return log
 
 
-def run_all(jobs):
+def run_all(jobs, runner=run_deck):
     results = {}
     errors = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
-        futures = {pool.submit(run_deck, *job["run"]): key for key, job in jobs.items()}
+        futures = {pool.submit(runner, *job["run"]): key for key, job in jobs.items()}
         for future in concurrent.futures.as_completed(futures):
             key = futures[future]
             try:
@@ -550,17 +988,172 @@ def command_study(setup, kit):
     print(table(header, rows))
 
 
+def load_topology():
+    with open(TOPOLOGY / "topology.toml", "rb") as handle:
+        return tomllib.load(handle)
+
+
+def arc_text(entry):
+    return f"{entry['input']}, {' '.join(entry['high'])} high"
+
+
+def topology_jobs(bench, runs, folder):
+    jobs = {}
+    for name, sizes, corner_name in runs:
+        supply = bench.setup["corners"][corner_name]["supply"]
+        for pin in bench.pins:
+            place = folder / corner_name / name / size_label(sizes) / pin
+            arcs, circuit = bench.deck(name, sizes, corner_name, pin, place)
+            key = (name, size_label(sizes), corner_name, pin)
+            jobs[key] = {"run": (place, arcs, supply, bench.derate), "circuit": circuit}
+    return jobs
+
+
+def collect(bench, jobs, results, run):
+    name, sizes, corner_name = run
+    arcs = []
+    for pin in bench.pins:
+        arcs += results[(name, size_label(sizes), corner_name, pin)]
+    circuit = jobs[(name, size_label(sizes), corner_name, bench.pins[0])]["circuit"]
+    summary = summarise(arcs, bench.study["pairs"])
+    summary.update({
+        "name": name, "sizes": sizes, "corner": corner_name, "arcs": arcs,
+        "transistors": circuit["transistors"], "fingers": circuit["fingers"],
+    })
+    return summary
+
+
+def differences(first, second, tolerance, figures=FIGURES):
+    return [
+        key for key in figures
+        if abs(figure(first, key) - figure(second, key)) > tolerance * min(first[key], second[key])
+    ]
+
+
+def command_topology(setup, kit):
+    topology = load_topology()
+    limits = {
+        "nmos": setup["conditions"]["finger_limit_nmos"],
+        "pmos": setup["conditions"]["finger_limit_pmos"],
+    }
+    bench = TopologyBench(topology, limits, kit)
+    study = topology["study"]
+    configurations = topology["configurations"]
+    tolerance = topology["conditions"]["tolerance"]
+    sizing_corner = study["sizing_corner"]
+    fixed = [study["reference"], study["cell"]]
+    folder = BUILD / "topology"
+
+    # SWEEP AT THE SIZING CORNER
+    runs = [(name, {}, sizing_corner) for name in fixed]
+    for name in study["candidates"]:
+        runs += [(name, sizes, sizing_corner) for sizes in size_points(configurations[name].get("sizes", {}))]
+    jobs = topology_jobs(bench, runs, folder)
+    results = run_all(jobs, run_arcs)
+    summaries = {(run[0], size_label(run[1]), run[2]): collect(bench, jobs, results, run) for run in runs}
+
+    # SIZES WITHIN THE REFERENCE'S INPUT CAPACITANCE
+    limit = summaries[(study["reference"], size_label({}), sizing_corner)]["capacitance"]
+    keys = list(dict.fromkeys(key for name in study["candidates"] for key in configurations[name].get("sizes", {})))
+    chosen_sizes = {}
+    sweep_rows = []
+    for name in study["candidates"]:
+        points = [summaries[(name, size_label(sizes), sizing_corner)]
+                  for sizes in size_points(configurations[name].get("sizes", {}))]
+        for point in points:
+            point["name"] = f"{name} {size_label(point['sizes'])}"
+        kept = admitted(points, limit, tolerance)
+        winner, reason = pick(kept, tolerance)
+        chosen_sizes[name] = winner["sizes"]
+        for point in points:
+            mark = "chosen on " + reason if point is winner else ("" if point in kept else "over the limit")
+            sweep_rows.append(
+                [name] + [f"{point['sizes'][key]:.2f}" if key in point["sizes"] else "" for key in keys] + [
+                    picoseconds(point["rise"]["value"]), picoseconds(point["fall"]["value"]),
+                    picoseconds(point["slew"]), femtofarads(point["capacitance"]), point["fingers"], mark,
+                ]
+            )
+
+    # OTHER CORNERS
+    others = [corner for corner in study["corners"] if corner != sizing_corner]
+    runs = [(name, {}, corner) for corner in others for name in fixed]
+    runs += [(name, chosen_sizes[name], corner) for corner in others for name in study["candidates"]]
+    jobs = topology_jobs(bench, runs, folder)
+    results = run_all(jobs, run_arcs)
+    for run in runs:
+        summaries[(run[0], size_label(run[1]), run[2])] = collect(bench, jobs, results, run)
+
+    # CHOICE AND PIN ASSIGNMENT PER CORNER
+    rows = []
+    notes = []
+    choices = {}
+    report = {"ramps": bench.ramps, "capacitance_limit": limit, "sizes": chosen_sizes, "choices": choices, "runs": {}}
+    for corner in study["corners"]:
+        corner_setup = topology["corners"][corner]
+        compared = {}
+        for name in study["candidates"] + fixed:
+            summary = summaries[(name, size_label(chosen_sizes.get(name, {})), corner)]
+            summary["name"] = name
+            positions = list(summary["positions"].values())
+            data, data_reason = pick(positions, tolerance, ("delay", "slew"))
+            select = [entry for entry in positions if entry is not data]
+            if len(select) != 1:
+                raise StudyError(f"{name}: pairs of {len(positions)} inputs, expected two")
+            select = select[0]
+            summary["data_position"] = data["name"]
+            notes.append(f"{corner} {name}: data on pin {data['name']} of each pair, chosen on {data_reason}")
+            compared[name] = summary
+            report["runs"][f"{corner} {name}"] = summary
+            rows.append([
+                name, f"{corner} {corner_setup['supply']:.2f} V {corner_setup['temperature']} C",
+                f"{picoseconds(summary['rise']['value'])} ({arc_text(summary['rise'])})",
+                f"{picoseconds(summary['fall']['value'])} ({arc_text(summary['fall'])})",
+                f"{picoseconds(summary['slew'])} ({summary['slew_arc']['edge']}, {summary['slew_arc']['input']})",
+                f"pin {data['name']}",
+                f"{picoseconds(data['delay'])} / {picoseconds(select['delay'])}",
+                f"{femtofarads(data['capacitance'])} / {femtofarads(select['capacitance'])}",
+                summary["transistors"], summary["fingers"],
+            ])
+        winner, reason = pick([compared[name] for name in study["candidates"]], tolerance)
+        choices[corner] = {"choice": winner["name"], "on": reason}
+        notes.append(f"{corner}: {winner['name']} chosen on {reason}")
+        apart = differences(compared[study["cell"]], winner, tolerance)
+        if apart:
+            raise StudyError(
+                f"{configurations[study['cell']]['netlist']} differs from {winner['name']} at {corner} "
+                f"by more than {tolerance:.0%} in {', '.join(apart)}"
+            )
+
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "results.json").write_text(json.dumps(report, indent=1, default=str) + "\n")
+    header = ["configuration"] + [f"{key} um" for key in keys] + [
+        "rise ps", "fall ps", "slew ps", "Cin fF", "fingers", "choice"]
+    sweep = table(header, sweep_rows)
+    header = ["configuration", "corner", "worst rise ps", "worst fall ps", "worst slew ps", "data",
+              "delay data / select ps", "Cin data / select fF", "transistors", "fingers"]
+    comparison = table(header, rows)
+    text = f"{sweep}\n\n{comparison}\n\n" + "\n".join(notes) + "\n"
+    (folder / "topology.txt").write_text(text)
+    print(text, end="")
+    if len({choice["choice"] for choice in choices.values()}) > 1:
+        raise StudyError("the corners choose different topologies")
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Delay benches for the sizing sweep and the NAND6 stage study.")
-    parser.add_argument("command", choices=["sizing", "study"])
+    parser = argparse.ArgumentParser(
+        description="Delay benches for the sizing sweep, the NAND6 stage study and the AO2222 topology study."
+    )
+    parser.add_argument("command", choices=["sizing", "study", "topology"])
     arguments = parser.parse_args(argv)
     try:
         setup = load_setup()
         kit = kit_root()
         if arguments.command == "sizing":
             command_sizing(setup, kit)
-        else:
+        elif arguments.command == "study":
             command_study(setup, kit)
+        else:
+            command_topology(setup, kit)
     except StudyError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
