@@ -267,32 +267,8 @@ def liberty_area(text, cell, source="Liberty"):
 # DECKS
 
 def waveforms(arcs, inputs, slew, segment):
-    for arc in arcs:
-        if arc["input"] not in inputs:
-            raise StudyError(f"arc input {arc['input']} is not an input ({' '.join(inputs)})")
-        unknown = [pin for pin in arc.get("high", []) if pin not in inputs or pin == arc["input"]]
-        if unknown:
-            raise StudyError(f"arc {arc['input']}: cannot hold {' '.join(unknown)} high")
-
-    def levels(arc):
-        return {pin: 1 if pin in arc.get("high", []) else 0 for pin in inputs}
-
-    current = levels(arcs[0])
-    points = {pin: [(0.0, current[pin])] for pin in inputs}
-    timing = []
-    for number, arc in enumerate(arcs):
-        start = number * segment
-        wanted = levels(arc)
-        for pin in inputs:
-            if wanted[pin] != current[pin]:
-                points[pin] += [(start, current[pin]), (start + slew, wanted[pin])]
-        current = wanted
-
-        rise = start + SETTLE
-        fall = rise + segment / 2
-        points[arc["input"]] += [(rise, 0), (rise + slew, 1), (fall, 1), (fall + slew, 0)]
-        timing.append((arc["input"], rise, fall, start + segment))
-    return points, timing, len(arcs) * segment
+    points, timing, stop = edge_waveforms(arcs, inputs, {"rise": slew, "fall": slew}, segment)
+    return points, [(arc["input"],) + times for arc, times in zip(arcs, timing)], stop
 
 
 def stimulus(arcs, inputs, output, supply, slew, segment):
