@@ -50,22 +50,23 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 
 ## Budget
 
-CI must end within 60 minutes on two cores. The table holds the stage times that `.ci/run` printed for a clean clone of commit dbd0708, run as `CI=true taskset -c 0,1 bash .ci/run` with an empty HOME.
+CI must end within 60 minutes on two cores. The table holds the stage times that `.ci/run` printed for a clean clone of commit abaac32, run as `CI=true taskset -c 0,1 bash .ci/run` with an empty HOME.
 
 | stage | time on two cores |
 |---|---|
-| installs (apt and the Python packages) | 30 s |
-| rule table, absence check, generation and checker of three cells | 8 s |
-| tests | 186 s |
-| `signoff run`, whole, with its three fault copies | 76 s |
-| total | 5 min 0 s |
+| installs (apt and the Python packages) | 25 s |
+| rule table, absence check, generation and checker of four cells | 9 s |
+| tests | 170 s |
+| `signoff run`, whole, with its three fault copies and the select-off bench | 112 s |
+| total | 5 min 16 s |
 
 The generator must build each cell in at most 2 core-minutes. In the same run, `make` generated the cells two at a time and printed each cell's processor time on one core.
 
 | cell | sites | generation on one core |
 |---|---|---|
-| ib_nand6_1 | 8 | 2 s |
-| ib_aoi222_1 | 9 | 3 s |
-| ib_oai222_1 | 9 | 3 s |
+| ib_nand6_1 | 8 | 1 s |
+| ib_aoi222_1 | 9 | 2 s |
+| ib_oai222_1 | 9 | 2 s |
+| ib_ao2222_2 | 13, double height | 4 s |
 
-Most of the test time goes to the two larger generator test cases, which took 158 s together when pytest ran them alone. The flip-flop case among them is a listed miss that runs to a routing limit of 60 deterministic seconds.
+Most of the test time goes to the larger generator test cases. The flip-flop and the latch among them are listed misses that run to routing limits of 60 and 10 deterministic seconds.
