@@ -271,12 +271,16 @@ def waveforms(arcs, inputs, slew, segment):
     return points, [(arc["input"],) + times for arc, times in zip(arcs, timing)], stop
 
 
-def stimulus(arcs, inputs, output, supply, slew, segment):
-    points, timing, stop = waveforms(arcs, inputs, slew, segment)
-    sources = []
+def pwl_sources(points, inputs, supply):
+    lines = []
     for pin in inputs:
         pairs = " ".join(f"{time:.6g} {level * supply:.6g}" for time, level in points[pin])
-        sources.append(f"VIN_{pin} {pin.lower()} 0 pwl({pairs})")
+        lines.append(f"VIN_{pin} {pin.lower()} 0 pwl({pairs})")
+    return lines
+
+
+def stimulus(arcs, inputs, output, supply, slew, segment):
+    points, timing, stop = waveforms(arcs, inputs, slew, segment)
 
     half = f"{supply / 2:.6g}"
     out = output.lower()
@@ -292,7 +296,7 @@ def stimulus(arcs, inputs, output, supply, slew, segment):
             f".meas tran {names['charge_rise']} integ i(vin_{node}) from={rise:.6g} to={fall:.6g}",
             f".meas tran {names['charge_fall']} integ i(vin_{node}) from={fall:.6g} to={end:.6g}",
         ]
-    return "\n".join(sources), "\n".join(measures), stop
+    return "\n".join(pwl_sources(points, inputs, supply)), "\n".join(measures), stop
 
 
 def fill(template, values):
@@ -486,10 +490,6 @@ def edge_waveforms(arcs, inputs, ramps, segment):
 
 def edge_stimulus(arcs, inputs, output, supply, ramps, thresholds, segment, positive):
     points, timing, stop = edge_waveforms(arcs, inputs, ramps, segment)
-    sources = []
-    for pin in inputs:
-        pairs = " ".join(f"{time:.6g} {level * supply:.6g}" for time, level in points[pin])
-        sources.append(f"VIN_{pin} {pin.lower()} 0 pwl({pairs})")
 
     half = f"{supply / 2:.6g}"
     out = output.lower()
@@ -511,7 +511,7 @@ def edge_stimulus(arcs, inputs, output, supply, ramps, thresholds, segment, posi
             f".meas tran {names['charge_rise']} integ i(vin_{node}) from={rise:.6g} to={fall:.6g}",
             f".meas tran {names['charge_fall']} integ i(vin_{node}) from={fall:.6g} to={end:.6g}",
         ]
-    return "\n".join(sources), "\n".join(measures), stop
+    return "\n".join(pwl_sources(points, inputs, supply)), "\n".join(measures), stop
 
 
 # TOPOLOGY RESULTS
