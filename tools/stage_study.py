@@ -299,6 +299,13 @@ def stimulus(arcs, inputs, output, supply, slew, segment):
     return "\n".join(pwl_sources(points, inputs, supply)), "\n".join(measures), stop
 
 
+def write_deck(folder, template, kit, corner, fields):
+    deck = fill(template, {"MODELS": kit / MODELS, "CORNER": corner["library"], "TEMPERATURE": corner["temperature"],
+                           "SUPPLY": corner["supply"], "STEP": TIME_STEP, **fields})
+    (folder / "deck.sp").write_text(deck)
+    shutil.copyfile(kit / SPICEINIT, folder / ".spiceinit")
+
+
 def fill(template, values):
     text = template
     for key, value in values.items():
@@ -364,24 +371,17 @@ class Bench:
             configuration["arcs"], inputs, output, corner["supply"],
             self.conditions["slew"], self.conditions["segment"],
         )
-        deck = fill(self.template, {
+        write_deck(folder, self.template, self.kit, corner, {
             "TITLE": f"{name} at {corner_name}",
-            "MODELS": self.kit / MODELS,
-            "CORNER": corner["library"],
             "INCLUDES": "\n".join(includes),
-            "TEMPERATURE": corner["temperature"],
-            "SUPPLY": corner["supply"],
             "SOURCES": sources,
             "PORTS": " ".join(port.lower() for port in ports),
             "SUBCKT": name,
             "OUTPUT": output.lower(),
             "LOAD": f"{self.conditions['load']:.6g}",
-            "STEP": TIME_STEP,
             "STOP": f"{stop:.6g}",
             "MEASURES": measures,
         })
-        (folder / "deck.sp").write_text(deck)
-        shutil.copyfile(self.kit / SPICEINIT, folder / ".spiceinit")
         return devices
 
 
@@ -735,25 +735,18 @@ class TopologyBench:
             arcs, inputs, output, corner["supply"], self.ramps, self.thresholds,
             self.conditions["segment"], positive=True,
         )
-        deck = fill(self.template, {
+        write_deck(folder, self.template, self.kit, corner, {
             "TITLE": f"{name} {size_label(sizes)} at {corner_name}, input {pin}",
-            "MODELS": self.kit / MODELS,
-            "CORNER": corner["library"],
             "PARAMETERS": "\n".join(circuit["parameters"]),
             "INCLUDES": "\n".join(circuit["includes"]),
-            "TEMPERATURE": corner["temperature"],
-            "SUPPLY": corner["supply"],
             "SOURCES": sources,
             "PORTS": " ".join(port.lower() for port in circuit["ports"]),
             "SUBCKT": name,
             "OUTPUT": output.lower(),
             "LOAD": f"{self.conditions['load']:.6g}",
-            "STEP": TIME_STEP,
             "STOP": f"{stop:.6g}",
             "MEASURES": measures,
         })
-        (folder / "deck.sp").write_text(deck)
-        shutil.copyfile(self.kit / SPICEINIT, folder / ".spiceinit")
         return arcs, circuit
 
 
