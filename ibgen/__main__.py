@@ -1,5 +1,4 @@
 import argparse
-import dataclasses
 import multiprocessing
 import sys
 import time
@@ -24,11 +23,11 @@ def build(job):
         if description.height == 2:
             pair, crossings = generate.generate_double(description, frame, table, limits, seed=arguments.seed, log=log)
             shapes = layout.draw_double(description, pair, crossings, frame, table)
-            placement, routing = pair[0][0], pair[0][1]
-            routing = dataclasses.replace(routing, cost=sum(half.cost for _, half in pair))
+            sites, wire = pair[0][0].sites, sum(routing.cost for _, routing in pair)
         else:
             placement, routing = generate.generate(description, frame, table, limits, seed=arguments.seed, log=log)
             shapes = layout.draw(description, placement, routing, frame, table)
+            sites, wire = placement.sites, routing.cost
         Path(arguments.gds).mkdir(parents=True, exist_ok=True)
         layout.write_gds(shapes, Path(arguments.gds) / f"{name}.gds")
         if arguments.lef:
@@ -39,7 +38,7 @@ def build(job):
             route.RoutingError, generate.GenerationError, ValueError) as error:
         return name, False, messages + [f"{name}: {error}"]
     seconds = time.process_time() - started
-    messages.append(f"{name}: {placement.sites} sites, {routing.cost} nm of grid wire, {seconds:.0f} s")
+    messages.append(f"{name}: {sites} sites, {wire} nm of grid wire, {seconds:.0f} s")
     return name, True, messages
 
 

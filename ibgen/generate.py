@@ -1,5 +1,4 @@
-import dataclasses
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from . import fold, halves, place, route
 
@@ -44,7 +43,7 @@ def generate_double(cell, template, rules, limits, seed=1, log=print):
         placed, crossings = halves.place_halves(cell, fingers, template, limits.placement, seed)
     except halves.HalvesError as error:
         raise GenerationError(str(error))
-    upper = dataclasses.replace(template, track_rows=template.upper_track_rows)
+    upper = replace(template, track_rows=template.upper_track_rows)
     routings = []
     for name, placement, frame in (("lower", placed[0], template), ("upper", placed[1], upper)):
         try:
