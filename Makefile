@@ -45,6 +45,10 @@ lef:
 absence: venv
 	$(PYTHON) tools/absence.py $(addprefix cells/,$(addsuffix .toml,$(CELLS)))
 
+# VERILOG MODELS
+specify: venv
+	$(PYTHON) tools/specify.py --liberty lib/ibcells_typ_1p20V_27C.lib $(addprefix cells/,$(addsuffix .v,$(CELLS)))
+
 # TESTS AND SIGN-OFF
 test: venv
 	$(PYTHON) -m pytest -q tests

@@ -1,5 +1,5 @@
 // Six-input NAND gate.
-`timescale 1ns/10ps
+`timescale 1ns/1ps
 `celldefine
 module ib_nand6_1 (A, B, C, D, E, F, Y);
   input A, B, C, D, E, F;

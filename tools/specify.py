@@ -1,0 +1,338 @@
+import argparse
+import bisect
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from liberty.parser import ExceptionWithLineNum, LibertyParser, LibertyParserError
+
+ROOT = Path(__file__).resolve().parents[1]
+GENERATOR = "tools/specify.py"
+
+# COMPARISON POINT
+INPUT_SLEW = 0.0966  # ns
+OUTPUT_LOAD = 0.0115  # pF
+
+SLEW_VARIABLES = {"input_net_transition", "input_transition_time"}
+LOAD_VARIABLES = {"total_output_net_capacitance"}
+DELAY_TABLES = ("cell_rise", "cell_fall")
+
+START_COMMENT = re.compile(r"^[ \t]*// SPECIFY\b.*\n", re.M)
+END_COMMENT = re.compile(r"^[ \t]*// END SPECIFY\b.*(?:\n|\Z)", re.M)
+ENDMODULE = re.compile(r"^[ \t]*endmodule\b", re.M)
+TIMESCALE = re.compile(r"^[ \t]*`timescale[ \t]+(1|10|100)[ \t]*([munpf]?s)[ \t]*/[ \t]*((1|10|100)[ \t]*([munpf]?s))", re.M)
+FEMTOSECONDS = {"s": 10**15, "ms": 10**12, "us": 10**9, "ns": 10**6, "ps": 10**3, "fs": 1}
+IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_$]*")
+
+
+class SpecifyError(Exception):
+    pass
+
+
+@dataclass
+class Arc:
+    related: str
+    output: str
+    rise: float
+    fall: float
+
+
+def plain(value):
+    return str(getattr(value, "value", value)).strip()
+
+
+def display_path(path):
+    try:
+        return Path(path).resolve().relative_to(ROOT).as_posix()
+    except ValueError:
+        return str(path)
+
+
+# LIBERTY
+
+def read_liberty(path, cell_names):
+    try:
+        with open(path, encoding="utf-8") as stream:
+            text = stream.read()
+    except FileNotFoundError:
+        raise SpecifyError(f"Liberty file {path} does not exist")
+    except (OSError, UnicodeDecodeError) as error:
+        raise SpecifyError(f"cannot read Liberty file {path}: {error}")
+    parser = LibertyParser()
+    parser.set_cell_name_filter(lambda name: plain(name) in cell_names)
+    try:
+        library = parser.parse_liberty(text)
+    except LibertyParserError as error:
+        if isinstance(error, ExceptionWithLineNum):
+            # The parser counts lines from 0 and stops a token or so past the fault.
+            raise SpecifyError(f"garbled Liberty file {path}: parse stopped near line {error.line_num + 1}: {error.e!r}")
+        raise SpecifyError(f"garbled Liberty file {path}: {error}")
+    if library.group_name != "library":
+        raise SpecifyError(f"{path} holds a {library.group_name} group, not a Liberty library")
+    check_units(library, path)
+    return library
+
+
+def check_units(library, path):
+    time_unit = library.get("time_unit")
+    if time_unit is None or plain(time_unit).replace(" ", "") != "1ns":
+        found = plain(time_unit) if time_unit is not None else "not given"
+        raise SpecifyError(f"{path}: time_unit is {found}, the comparison point is in 1ns")
+    load_unit = library.get("capacitive_load_unit")
+    try:
+        matches = len(load_unit) == 2 and float(plain(load_unit[0])) == 1 and plain(load_unit[1]).lower() == "pf"
+    except (TypeError, ValueError):
+        matches = False
+    if not matches:
+        found = ", ".join(plain(value) for value in load_unit) if isinstance(load_unit, list) else "not given"
+        raise SpecifyError(f"{path}: capacitive_load_unit is ({found}), the comparison point is in (1, pf)")
+
+
+def read_templates(library):
+    templates = {}
+    for template in library.get_groups("lu_table_template"):
+        if template.args:
+            templates[plain(template.args[0])] = (plain(template.get("variable_1", "")), plain(template.get("variable_2", "")))
+    return templates
+
+
+def numbers(value, where):
+    items = value if isinstance(value, list) else [value]
+    result = []
+    for item in items:
+        if isinstance(item, (int, float)):
+            result.append(float(item))
+            continue
+        for token in plain(item).replace("\\\n", "").split(","):
+            try:
+                result.append(float(token))
+            except ValueError:
+                raise SpecifyError(f"{where} holds {token.strip()!r}, not a number")
+    return result
+
+
+# TABLES
+
+def axis_roles(table, templates, where):
+    template = plain(table.args[0]) if table.args else ""
+    if template not in templates:
+        raise SpecifyError(f"{where}: template {template or '(none)'} is not an lu_table_template of the library")
+    variables = templates[template]
+    if variables[0] in SLEW_VARIABLES and variables[1] in LOAD_VARIABLES:
+        return "slew", "load"
+    if variables[0] in LOAD_VARIABLES and variables[1] in SLEW_VARIABLES:
+        return "load", "slew"
+    raise SpecifyError(f"{where}: template {template} has variables {variables[0] or '(none)'} and {variables[1] or '(none)'}, not an input slew and an output load")
+
+
+def read_table(timing, kind, templates, where):
+    tables = timing.get_groups(kind)
+    if not tables:
+        raise SpecifyError(f"{where}: no {kind} table")
+    table = tables[0]
+    where = f"{where}: {kind}"
+    roles = axis_roles(table, templates, where)
+    indexes = []
+    for key in ("index_1", "index_2"):
+        value = table.get(key)
+        if value is None:
+            raise SpecifyError(f"{where} has no {key}")
+        index = numbers(value, f"{where} {key}")
+        if not index:
+            raise SpecifyError(f"{where} {key} is empty")
+        if any(lower >= upper for lower, upper in zip(index, index[1:])):
+            raise SpecifyError(f"{where} {key} is not increasing")
+        indexes.append(index)
+    value = table.get("values")
+    if value is None:
+        raise SpecifyError(f"{where} has no values")
+    rows = [numbers(row, f"{where} values") for row in (value if isinstance(value, list) else [value])]
+    if len(rows) != len(indexes[0]) or any(len(row) != len(indexes[1]) for row in rows):
+        lengths = ", ".join(str(len(row)) for row in rows)
+        raise SpecifyError(f"{where} values have rows of {lengths} numbers, index_1 and index_2 call for {len(indexes[0])} rows of {len(indexes[1])}")
+    points = {"slew": (INPUT_SLEW, "input slew", "ns"), "load": (OUTPUT_LOAD, "load", "pF")}
+    for key, role, index in zip(("index_1", "index_2"), roles, indexes):
+        point, name, unit = points[role]
+        if not index[0] <= point <= index[-1]:
+            raise SpecifyError(f"{where} {name} {point:g} {unit} lies outside its {key} range {index[0]:g} to {index[-1]:g} {unit}")
+    return interpolate(indexes[0], indexes[1], rows, points[roles[0]][0], points[roles[1]][0])
+
+
+# INTERPOLATION
+
+def bracket(index, point):
+    if len(index) == 1:
+        return 0, 0, 0.0
+    lower = min(max(bisect.bisect_right(index, point) - 1, 0), len(index) - 2)
+    return lower, lower + 1, (point - index[lower]) / (index[lower + 1] - index[lower])
+
+
+def interpolate(index_1, index_2, rows, point_1, point_2):
+    low_1, high_1, fraction_1 = bracket(index_1, point_1)
+    low_2, high_2, fraction_2 = bracket(index_2, point_2)
+    return ((1 - fraction_1) * (1 - fraction_2) * rows[low_1][low_2]
+            + fraction_1 * (1 - fraction_2) * rows[high_1][low_2]
+            + (1 - fraction_1) * fraction_2 * rows[low_1][high_2]
+            + fraction_1 * fraction_2 * rows[high_1][high_2])
+
+
+# ARCS
+
+def cell_arcs(library, templates, cell_name, liberty_path):
+    cells = library.get_groups("cell", cell_name)
+    if not cells:
+        raise SpecifyError(f"cell {cell_name} is not in {liberty_path}")
+    arcs = []
+    conditional = set()
+    for pin in cells[0].get_groups("pin"):
+        for output in (plain(name) for name in pin.args):
+            for timing in pin.get_groups("timing"):
+                related_pin = timing.get("related_pin")
+                if related_pin is None:
+                    raise SpecifyError(f"{cell_name} pin {output}: timing group without related_pin")
+                related_pins = plain(related_pin).split()
+                if timing.get("when") is not None:
+                    conditional.update((related, output) for related in related_pins)
+                    continue
+                where = f"{cell_name} pin {output} from {' '.join(related_pins)}"
+                rise, fall = (read_table(timing, kind, templates, where) for kind in DELAY_TABLES)
+                arcs.extend(Arc(related, output, rise, fall) for related in related_pins)
+    pairs = set()
+    for arc in arcs:
+        if (arc.related, arc.output) in pairs:
+            raise SpecifyError(f"{cell_name} pin {arc.output} has more than one unconditional timing group from {arc.related}")
+        pairs.add((arc.related, arc.output))
+    missing = sorted(conditional - pairs)
+    if missing:
+        related, output = missing[0]
+        raise SpecifyError(f"{cell_name} pin {output} has only conditional timing groups from {related}")
+    if not arcs:
+        raise SpecifyError(f"cell {cell_name} has no timing groups in {liberty_path}")
+    return arcs
+
+
+# VERILOG
+
+def delay(value):
+    text = f"{value:.3f}"
+    return "0.000" if text == "-0.000" else text
+
+
+def specify_block(arcs, liberty_name):
+    lines = [f"  // SPECIFY, written by {GENERATOR} from {liberty_name} at input slew {INPUT_SLEW:g} ns and load {OUTPUT_LOAD * 1000:g} fF",
+             "  specify"]
+    lines += [f"    ({arc.related} => {arc.output}) = ({delay(arc.rise)}, {delay(arc.fall)});" for arc in arcs]
+    lines += ["  endspecify", "  // END SPECIFY"]
+    return "\n".join(lines) + "\n"
+
+
+def port_names(text):
+    text = re.sub(r"//[^\n]*|/\*.*?\*/", " ", text, flags=re.S)
+    ports = []
+    for piece in text.split(","):
+        names = IDENTIFIER.findall(piece)
+        if names:
+            ports.append(names[-1])
+    return ports
+
+
+def rewrite_model(text, name, arcs, liberty_name, path):
+    module = re.search(rf"^[ \t]*module[ \t]+{re.escape(name)}\b\s*\((.*?)\)\s*;", text, re.M | re.S)
+    if not module:
+        raise SpecifyError(f"{path} has no module {name}")
+    endmodule = ENDMODULE.search(text, module.end())
+    if not endmodule:
+        raise SpecifyError(f"{path}: module {name} has no endmodule")
+    ports = port_names(module.group(1))
+    for arc in arcs:
+        for pin in (arc.related, arc.output):
+            if pin not in ports:
+                raise SpecifyError(f"{path}: pin {pin} of cell {name} is not a port of module {name}")
+    arcs = sorted(arcs, key=lambda arc: (ports.index(arc.output), ports.index(arc.related)))
+    block = specify_block(arcs, liberty_name)
+
+    # specify block
+    starts = list(START_COMMENT.finditer(text, module.end(), endmodule.start()))
+    if len(starts) > 1:
+        raise SpecifyError(f"{path}: module {name} has {len(starts)} // SPECIFY comments")
+    if starts:
+        end = END_COMMENT.search(text, starts[0].end(), endmodule.start())
+        if not end:
+            raise SpecifyError(f"{path}: the // SPECIFY comment of module {name} has no // END SPECIFY after it")
+        text = text[:starts[0].start()] + block + text[end.end():]
+    else:
+        if END_COMMENT.search(text, module.end(), endmodule.start()):
+            raise SpecifyError(f"{path}: module {name} has an // END SPECIFY comment without a // SPECIFY comment")
+        separator = "" if text[:endmodule.start()].endswith("\n\n") else "\n"
+        text = text[:endmodule.start()] + separator + block + text[endmodule.start():]
+
+    # timescale
+    timescales = list(TIMESCALE.finditer(text, 0, module.start()))
+    if not timescales:
+        raise SpecifyError(f"{path} has no `timescale before module {name}")
+    timescale = timescales[-1]
+    if timescale.group(1) != "1" or timescale.group(2) != "ns":
+        raise SpecifyError(f"{path}: `timescale unit is {timescale.group(1)}{timescale.group(2)}, the delays are written in 1ns")
+    if int(timescale.group(4)) * FEMTOSECONDS[timescale.group(5)] > FEMTOSECONDS["ps"]:
+        text = text[:timescale.start(3)] + "1ps" + text[timescale.end(3):]
+    return text
+
+
+def read_model(path):
+    try:
+        with open(path, encoding="utf-8", newline="") as stream:
+            return stream.read()
+    except FileNotFoundError:
+        raise SpecifyError(f"Verilog model {path} does not exist")
+    except (OSError, UnicodeDecodeError) as error:
+        raise SpecifyError(f"cannot read Verilog model {path}: {error}")
+
+
+def plan(liberty_path, model_paths):
+    cell_names = {Path(path).stem for path in model_paths}
+    library = read_liberty(liberty_path, cell_names)
+    templates = read_templates(library)
+    liberty_name = display_path(liberty_path)
+    updates = []
+    for path in model_paths:
+        name = Path(path).stem
+        text = read_model(path)
+        arcs = cell_arcs(library, templates, name, liberty_path)
+        updates.append((path, text, rewrite_model(text, name, arcs, liberty_name, path)))
+    return updates
+
+
+# COMMAND LINE
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="specify.py",
+        description="Write the specify block of each cell's Verilog model from the delays of the typical Liberty "
+                    f"at input slew {INPUT_SLEW:g} ns and load {OUTPUT_LOAD * 1000:g} fF.",
+    )
+    parser.add_argument("--liberty", required=True, metavar="FILE", help="typical Liberty file of the cells")
+    parser.add_argument("--check", action="store_true", help="write nothing; exit 1 naming each model that differs")
+    parser.add_argument("models", nargs="+", metavar="MODEL", help="Verilog model cells/NAME.v of cell NAME")
+    args = parser.parse_args(argv)
+
+    try:
+        updates = plan(args.liberty, args.models)
+    except SpecifyError as error:
+        print(f"specify: error: {error}", file=sys.stderr)
+        return 2
+
+    stale = [(path, text) for path, old, text in updates if text != old]
+    if args.check:
+        for path, _ in stale:
+            print(f"{path}: differs from what {GENERATOR} writes from {args.liberty}; run make specify")
+        return 1 if stale else 0
+    for path, text in stale:
+        with open(path, "w", encoding="utf-8", newline="") as stream:
+            stream.write(text)
+        print(f"{path}: written")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
