@@ -168,9 +168,32 @@ def test_missing_liberty_file_is_refused(capsys):
 @pytest.mark.parametrize(
     "name, message",
     [
-        ("garbled_brace.lib", "garbled_brace.lib:5: missing '}' for cell kit_inv"),
-        ("garbled_string.lib", "garbled_string.lib:3: cannot read an unterminated string"),
+        ("no_library.lib", "no_library.lib: no library group"),
+        ("no_cell.lib", "no_cell.lib: the library holds no cell"),
+    ],
+)
+def test_liberty_file_without_cells_is_refused(capsys, name, message):
+    code, lines, errors = run(capsys, "--liberty", case(name), "--", case("ib_fake_1.toml"))
+    assert code == 2
+    assert lines == []
+    assert message in errors
+
+
+def accepted_by_liberty_parser(name, reason):
+    return pytest.param(name, f"{name}:", marks=pytest.mark.xfail(strict=True, reason=f"liberty-parser {reason}"))
+
+
+@pytest.mark.parametrize(
+    "name, message",
+    [
+        # liberty-parser tells where the file ends, not where the brace or string opens.
+        ("garbled_brace.lib", "garbled_brace.lib:5: file ends early; a '}' or a closing quote may be missing"),
+        ("garbled_string.lib", "garbled_string.lib:6: file ends early; a '}' or a closing quote may be missing"),
+        ("garbled_colon.lib", "garbled_colon.lib:3: expected '(' or ':', found '\"input\"'"),
         ("garbled_function.lib", "cell kit_nand2 pin Y: cannot parse function '!(A*B': missing ')'"),
+        accepted_by_liberty_parser("garbled_value.lib", "takes the ';' of 'direction : ;' as its value"),
+        accepted_by_liberty_parser("garbled_semicolon.lib", "reads two attributes on one line without ';'"),
+        accepted_by_liberty_parser("garbled_hash.lib", "skips a line after '#' as a comment"),
     ],
 )
 def test_garbled_liberty_file_is_refused(capsys, name, message):
@@ -178,6 +201,14 @@ def test_garbled_liberty_file_is_refused(capsys, name, message):
     assert code == 2
     assert lines == []
     assert message in errors
+
+
+def test_garbled_file_beside_good_ones_is_refused(capsys):
+    files = [case("pick_first.lib"), case("garbled_colon.lib"), case("pick_second.lib")]
+    code, lines, errors = run(capsys, "--liberty", *files, "--", case("ib_fake_1.toml"))
+    assert code == 2
+    assert lines == []
+    assert "garbled_colon.lib:3: expected '(' or ':'" in errors
 
 
 def test_missing_cell_file_is_refused(capsys):

@@ -3,9 +3,13 @@ import os
 import re
 import sys
 import tomllib
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
-from functools import lru_cache
 from pathlib import Path
+
+from liberty.parser import ExceptionWithLineNum, LibertyParserError, parse_liberty
+from liberty.tokenized import UnexpectedEndOfFile, UnexpectedToken
+from liberty.types import ArithExpression, EscapedString
 
 KITS = {"ihp-sg13g2": "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"}
 SUPPLIES = {"VDD", "VSS"}
@@ -255,125 +259,89 @@ def find_bijection(ours, theirs, count, counter=None):
 
 # LIBERTY FILES
 
-LIBERTY_TOKEN = re.compile(
-    r'(?P<space>[^\S\n]*\n\s*|[^\S\n]+|\\\r?\n)'
-    r'|(?P<comment>/\*.*?\*/|//[^\n]*)'
-    r'|(?P<string>"[^"\\]*(?:\\.[^"\\]*)*")'
-    r'|(?P<punct>[(){}:;,])'
-    r'|(?P<word>[^\s(){}:;,"\\]+)'
-    r'|(?P<bad>.)',
-    re.S,
-)
+CONTINUATION = re.compile(r"\\\r?\n")
+
+
+def liberty_text(value):
+    # liberty-parser keeps the line continuations of a quoted string, and the quotes of one inside an unquoted expression.
+    if isinstance(value, list):
+        return tuple(liberty_text(item) for item in value)
+    if isinstance(value, ArithExpression):
+        text = value.value.replace('"', "")
+    elif isinstance(value, EscapedString):
+        text = value.value
+    else:
+        text = str(value)
+    if len(text) > 1 and text[0] == text[-1] == '"':
+        text = text[1:-1]
+    return CONTINUATION.sub("", text)
+
+
+def liberty_error(path, error):
+    reason = error.e
+    if isinstance(reason, UnexpectedEndOfFile) or (isinstance(reason, UnexpectedToken) and not reason.actual):
+        message = "file ends early; a '}' or a closing quote may be missing"
+    elif isinstance(reason, UnexpectedToken):
+        expected = reason.expected
+        expected = expected.replace(" | ", " or ") if isinstance(expected, str) else repr("".join(expected))
+        message = f"expected {expected}, found {''.join(reason.actual)!r}"
+    else:
+        message = f"cannot read: {type(reason).__name__}: {reason}"
+    return CheckError(f"{path}:{error.line_num + 1}: {message}")
 
 
 @dataclass
-class Group:
-    kind: str
-    names: list
-    attributes: dict = field(default_factory=dict)
-    groups: list = field(default_factory=list)
+class KitCell:
+    name: str
+    pins: dict
 
 
-class LibertyParser:
-    def __init__(self, path, text):
-        self.path = path
-        self.text = text
-        self.tokens = []
-        newline = False
-        for match in LIBERTY_TOKEN.finditer(text):
-            kind = match.lastgroup
-            value = match.group()
-            if kind == "space" or kind == "comment":
-                newline = newline or ("\n" in value and not value.startswith("\\"))
-                continue
-            if kind == "bad":
-                what = "an unterminated string" if value == '"' else f"{value!r}"
-                raise self.error(match.start(), f"cannot read {what}")
-            if kind == "string":
-                value = value[1:-1].replace("\\\r\n", "").replace("\\\n", "")
-            self.tokens.append((kind, value, match.start(), newline))
-            newline = False
-        self.position = 0
+def kit_cell(path, cell):
+    names = [liberty_text(name) for name in cell.args]
+    if len(names) != 1:
+        raise CheckError(f"{path}: a cell group needs one name, found {len(names)}")
+    pins = {}
+    for group in cell.get_groups("pin"):
+        attributes = {attribute.name: liberty_text(attribute.value) for attribute in group.attributes}
+        for pin in group.args:
+            pins[liberty_text(pin)] = attributes
+    return KitCell(names[0], pins)
 
-    def error(self, offset, message):
-        line = self.text.count("\n", 0, offset) + 1
-        return CheckError(f"{self.path}:{line}: {message}")
 
-    def at_end(self):
-        return self.position >= len(self.tokens)
+def parse_liberty_file(path):
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise CheckError(f"cannot read Liberty file {path}: {error.strerror}")
+    try:
+        library = parse_liberty(text)
+    except ExceptionWithLineNum as error:
+        raise liberty_error(path, error)
+    except LibertyParserError:
+        raise CheckError(f"{path}: more than one top-level group; a Liberty file holds one library")
+    if library.group_name != "library":
+        raise CheckError(f"{path}: no library group")
+    cells = library.get_groups("cell")
+    if not cells:
+        raise CheckError(f"{path}: the library holds no cell")
+    return [kit_cell(path, cell) for cell in cells]
 
-    def peek(self):
-        return self.tokens[self.position]
 
-    def next_is(self, symbol):
-        return not self.at_end() and self.tokens[self.position][:2] == ("punct", symbol)
+# Per-process cache of parsed files
+PARSED = {}
 
-    def take(self, expected):
-        if self.at_end():
-            raise self.error(len(self.text), f"file ends where {expected} is expected")
-        token = self.tokens[self.position]
-        self.position += 1
-        return token
 
-    def parse(self):
-        top = Group("file", [])
-        self.parse_body(top, closed=False)
-        return top
-
-    def parse_body(self, group, closed):
-        while True:
-            if self.at_end():
-                if closed:
-                    raise self.error(len(self.text), f"missing '}}' for {group.kind} {' '.join(group.names)}".rstrip())
-                return
-            kind, value, offset, _ = self.peek()
-            if kind == "punct" and value == "}":
-                if not closed:
-                    raise self.error(offset, "unmatched '}'")
-                self.position += 1
-                return
-            if kind != "word":
-                raise self.error(offset, f"expected an attribute or group name, found {value!r}")
-            self.position += 1
-            self.parse_statement(group, value)
-
-    def parse_statement(self, group, name):
-        kind, value, offset, _ = self.take("':' or '('")
-        if kind == "punct" and value == ":":
-            words = []
-            while not self.at_end():
-                kind, value, offset, newline = self.peek()
-                if kind == "punct" or (newline and words):
-                    break
-                words.append(value)
-                self.position += 1
-            if not words:
-                raise self.error(offset, f"attribute {name} has no value")
-            if self.next_is(";"):
-                self.position += 1
-            group.attributes[name] = " ".join(words)
-            return
-        if kind == "punct" and value == "(":
-            arguments = []
-            while True:
-                kind, value, offset, _ = self.take("')'")
-                if kind == "punct" and value == ")":
-                    break
-                if kind == "punct" and value != ",":
-                    raise self.error(offset, f"unexpected {value!r} in the arguments of {name}")
-                if kind != "punct":
-                    arguments.append(value)
-            if self.next_is("{"):
-                self.position += 1
-                child = Group(name, arguments)
-                self.parse_body(child, closed=True)
-                group.groups.append(child)
-                return
-            if self.next_is(";"):
-                self.position += 1
-            group.attributes[name] = tuple(arguments)
-            return
-        raise self.error(offset, f"expected ':' or '(' after {name}, found {value!r}")
+def parse_liberty_files(files):
+    missing = [file for file in dict.fromkeys(files) if file not in PARSED]
+    paths = [path for path, _ in missing]
+    # liberty-parser reads one character at a time, so a kit's files are parsed side by side.
+    if len(missing) > 1:
+        with ProcessPoolExecutor(min(len(missing), os.cpu_count() or 1)) as pool:
+            parsed = list(pool.map(parse_liberty_file, paths))
+    else:
+        parsed = [parse_liberty_file(path) for path in paths]
+    PARSED.update(zip(missing, parsed))
+    return [PARSED[file] for file in files]
 
 
 # KIT CONTENTS
@@ -409,14 +377,7 @@ def add_note(notes, cell, kind, pin, nodes=()):
 
 
 def read_cell_group(path, cell, kit):
-    if len(cell.names) != 1:
-        raise CheckError(f"{path}: a cell group needs one name, found {len(cell.names)}")
-    name = cell.names[0]
-    pins = {}
-    for group in cell.groups:
-        if group.kind == "pin":
-            for pin in group.names:
-                pins[pin] = group.attributes
+    name, pins = cell.name, cell.pins
     inputs = tuple(sorted(pin for pin, attributes in pins.items() if attributes.get("direction") == "input"))
 
     for pin in sorted(pins):
@@ -444,24 +405,9 @@ def read_cell_group(path, cell, kit):
     kit.cells.add(name)
 
 
-@lru_cache(maxsize=None)
-def parse_liberty_file(path, stamp):
-    try:
-        text = Path(path).read_text(errors="replace")
-    except OSError as error:
-        raise CheckError(f"cannot read Liberty file {path}: {error.strerror}")
-    tree = LibertyParser(path, text).parse()
-    libraries = [group for group in tree.groups if group.kind == "library"]
-    if not libraries:
-        raise CheckError(f"{path}: no library group")
-    cells = [group for library in libraries for group in library.groups if group.kind == "cell"]
-    if not cells:
-        raise CheckError(f"{path}: the library holds no cell")
-    return path, cells
-
-
 def read_kit(paths):
     kit = Kit()
+    files = []
     for path in paths:
         try:
             stat = Path(path).stat()
@@ -469,7 +415,8 @@ def read_kit(paths):
             raise CheckError(f"Liberty file not found: {path}")
         if not Path(path).is_file():
             raise CheckError(f"Liberty path is not a file: {path}")
-        _, cells = parse_liberty_file(str(path), (stat.st_mtime_ns, stat.st_size))
+        files.append((str(path), (stat.st_mtime_ns, stat.st_size)))
+    for path, cells in zip(paths, parse_liberty_files(files)):
         for cell in cells:
             read_cell_group(path, cell, kit)
         kit.files += 1

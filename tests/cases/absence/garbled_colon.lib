@@ -1,0 +1,6 @@
+library (garbled_colon) {
+  cell (kit_inv) {
+    pin (A) { direction "input"; }
+    pin (Y) { direction : "output"; function : "!A"; }
+  }
+}

@@ -1,0 +1,4 @@
+cell (kit_inv) {
+  pin (A) { direction : "input"; }
+  pin (Y) { direction : "output"; function : "!A"; }
+}
