@@ -1,0 +1,2 @@
+class CharacterisationError(Exception):
+    pass

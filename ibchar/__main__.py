@@ -1,0 +1,5 @@
+import sys
+
+from ibchar.cli import main
+
+sys.exit(main())

@@ -1,0 +1,4 @@
+pins = ["A", "B", "Y", "VDD", "VSS"]
+
+[function]
+Y = "A ^ B"

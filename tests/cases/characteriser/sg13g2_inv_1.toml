@@ -1,0 +1,4 @@
+pins = ["Y", "A", "VDD", "VSS"]
+
+[function]
+Y = "!A"
