@@ -4,8 +4,11 @@ PYTHON := $(VENV)/bin/python
 JOBS ?= 2
 CELLS := ib_nand6_1 ib_aoi222_1 ib_oai222_1 ib_ao2222_2
 CELL ?=
+CORNERS := typ_1p20V_27C slow_1p08V_125C
+GRID ?= 5
+FAST_GRID ?= 4
 
-.PHONY: all library venv rules gds check lef absence test signoff clean
+.PHONY: all library venv rules gds check lef absence extract liberty lib specify corners test signoff clean
 
 all: library
 
@@ -33,6 +36,7 @@ gds: venv
 library: rules absence
 	$(PYTHON) -m ibgen $(CELLS) --jobs $(JOBS) --lef build/lef
 	$(MAKE) check
+	$(MAKE) liberty
 
 check: venv
 	@status=0; for cell in $(CELLS); do \
@@ -44,6 +48,19 @@ lef:
 
 absence: venv
 	$(PYTHON) tools/absence.py $(addprefix cells/,$(addsuffix .toml,$(CELLS)))
+
+# CHARACTERISATION
+extract:
+	signoff extract signoff/ibcells.toml $(CELLS)
+
+liberty: venv extract
+	@for corner in $(CORNERS); do \
+		$(PYTHON) -m ibchar --corner $$corner --grid $(GRID) --fast-grid $(FAST_GRID) --jobs $(JOBS) \
+			--output build/lib/ibcells_$$corner.lib $(CELLS) || exit 1; \
+	done
+
+lib:
+	cp $(foreach corner,$(CORNERS),build/lib/ibcells_$(corner).lib) lib/
 
 # VERILOG MODELS
 specify: venv

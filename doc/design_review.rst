@@ -76,7 +76,7 @@ Findings
      - Arcs taken only in the slowest sensitising side state make hold analysis optimistic, because a faster side state gives a shorter delay.
      - medium
      - Characterisation also sweeps the fastest sensitising side state and writes conditional arcs, so that hold analysis uses the lesser delay.
-     - Not built yet. The row ``open:characterisation:fastest_side_state`` stays open until it is.
+     - signoff's arcs check simulates each conditional arc in the state that its ``when`` names. tests/test_liberty.py has OpenSTA time ib_aoi222_1 from A1 and finds the least delay at least 5 % below the greatest.
    * - 13
      - A test of the functions of Table 2.2 alone leaves select codes and enables of Tables 4.5 to 4.9 of the thesis untried, and a pattern that cannot tell two sources apart hides a wrong select.
      - medium
