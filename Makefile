@@ -5,10 +5,11 @@ JOBS ?= 2
 CELLS := ib_nand6_1 ib_aoi222_1 ib_oai222_1 ib_ao2222_2
 CELL ?=
 CORNERS := typ_1p20V_27C slow_1p08V_125C
+QUALIFICATION_CORNERS := fast_1p32V_m40C slow_1p08V_150C
 GRID ?= 5
 FAST_GRID ?= 4
 
-.PHONY: all library venv rules gds check lef absence extract liberty lib specify corners test signoff clean
+.PHONY: all library venv rules gds check lef absence extract liberty lib corners specify test signoff clean
 
 all: library
 
@@ -61,6 +62,13 @@ liberty: venv extract
 
 lib:
 	cp $(foreach corner,$(CORNERS),build/lib/ibcells_$(corner).lib) lib/
+
+corners: library
+	@for corner in $(QUALIFICATION_CORNERS); do \
+		$(PYTHON) -m ibchar --corner $$corner --grid $(GRID) --fast-grid $(FAST_GRID) --jobs $(JOBS) \
+			--output build/lib/ibcells_$$corner.lib $(CELLS) || exit 1; \
+	done
+	signoff run signoff/ibcells_qual.toml
 
 # VERILOG MODELS
 specify: venv

@@ -99,7 +99,7 @@ def test_equal_delays_keep_the_first_state():
 
 @pytest.fixture
 def inverter_log():
-    return (CASES / "inverter_point.log").read_text()
+    return (CASES / "inverter_point.txt").read_text()
 
 
 def inverter_sweep(conventions, points, resistance=decks.DRIVE_RESISTANCE):
@@ -113,7 +113,7 @@ def replace_line(text, name, line):
 
 def test_reads_a_point(conventions, inverter_log):
     sweep = inverter_sweep(conventions, [Point(0.0966, 0.0234, {})])
-    result, = sweep_results(sweep, inverter_log, "inverter_point.log")
+    result, = sweep_results(sweep, inverter_log, "inverter_point.txt")
     assert result.delay["fall"] == pytest.approx(0.1025918)
     assert result.slew["rise"] == pytest.approx(0.1028788)
     assert result.capacitance["rise"] == pytest.approx(3.70272e-15 / 1.2 * 1e12)
@@ -121,7 +121,7 @@ def test_reads_a_point(conventions, inverter_log):
 
 def test_energy_by_hand(conventions, inverter_log):
     sweep = inverter_sweep(conventions, [Point(0.0966, 0.0234, {})])
-    result, = sweep_results(sweep, inverter_log, "inverter_point.log")
+    result, = sweep_results(sweep, inverter_log, "inverter_point.txt")
     # Window 4.937 ns; VDD charge, less leakage over the window, times 1.2 V, less C V^2 on the rise
     window = 4.98700e-09 - 5e-11
     rise = 1.2 * (3.12105e-14 - 3.123436e-11 * window) - 0.0234e-12 * 1.2 ** 2
@@ -136,47 +136,47 @@ def test_missing_measure_fails(conventions, inverter_log):
     text = replace_line(inverter_log, "s_rise_0", "")
     with pytest.raises(CharacterisationError, match="sg13g2_inv_1 .*arc A to Y.*slew 0.0966 ns, load 0.0234 pF.*"
                                                     "measure s_rise_0 missing"):
-        sweep_results(sweep, text, "inverter_point.log")
+        sweep_results(sweep, text, "inverter_point.txt")
 
 
 def test_garbled_line_fails(conventions, inverter_log):
     sweep = inverter_sweep(conventions, [Point(0.0966, 0.0234, {})])
     text = replace_line(inverter_log, "d_fall_0", "d_fall_0            =  1.02x5918e-10 targ=  2.330918e-10")
     with pytest.raises(CharacterisationError, match="garbled line for d_fall_0"):
-        sweep_results(sweep, text, "inverter_point.log")
+        sweep_results(sweep, text, "inverter_point.txt")
 
 
 def test_failed_measure_fails(conventions, inverter_log):
     sweep = inverter_sweep(conventions, [Point(0.0966, 0.0234, {})])
     text = replace_line(inverter_log, "d_rise_0", " meas tran d_rise_0 trig v(a) val=0.6 fall=1 targ v(y) val=0.6 rise=1 failed!")
     with pytest.raises(CharacterisationError, match="measure d_rise_0 failed"):
-        sweep_results(sweep, text, "inverter_point.log")
+        sweep_results(sweep, text, "inverter_point.txt")
 
 
 def test_run_that_does_not_converge_fails(conventions, inverter_log):
     sweep = inverter_sweep(conventions, [Point(0.0966, 0.0234, {})])
     text = inverter_log.replace("No. of Data Rows : 332", "doAnalyses: TRAN:  Timestep too small; time = 1e-10", 1)
     with pytest.raises(CharacterisationError, match="did not converge"):
-        sweep_results(sweep, text, "inverter_point.log")
+        sweep_results(sweep, text, "inverter_point.txt")
 
 
 def test_output_that_stops_early_fails(conventions, inverter_log):
     sweep = inverter_sweep(conventions, [Point(0.0966, 0.0234, {}), Point(0.0966, 0.0648, {})])
     with pytest.raises(CharacterisationError, match="no output for point 1"):
-        sweep_results(sweep, inverter_log, "inverter_point.log")
+        sweep_results(sweep, inverter_log, "inverter_point.txt")
 
 
 def test_edge_that_has_not_settled_fails(conventions, inverter_log):
     sweep = inverter_sweep(conventions, [Point(0.0966, 0.0234, {})])
     text = replace_line(inverter_log, "v_rise_0", "v_rise_0            =  1.186000e+00")
     with pytest.raises(CharacterisationError, match="the window is too short"):
-        sweep_results(sweep, text, "inverter_point.log")
+        sweep_results(sweep, text, "inverter_point.txt")
 
 
 def test_edge_just_inside_the_settling_band_is_read(conventions, inverter_log):
     sweep = inverter_sweep(conventions, [Point(0.0966, 0.0234, {})])
     text = replace_line(inverter_log, "v_rise_0", "v_rise_0            =  1.189000e+00")
-    assert sweep_results(sweep, text, "inverter_point.log")
+    assert sweep_results(sweep, text, "inverter_point.txt")
 
 
 def test_duplicate_point_marker_fails():
