@@ -6,7 +6,7 @@ CELLS := ib_nand6_1 ib_aoi222_1 ib_oai222_1 ib_ao2222_2
 CELL ?=
 CORNERS := typ_1p20V_27C slow_1p08V_125C
 QUALIFICATION_CORNERS := fast_1p32V_m40C slow_1p08V_150C
-GRID ?= 5
+GRID ?= 4
 FAST_GRID ?= 4
 
 .PHONY: all library venv rules gds check lef absence extract liberty lib corners specify test signoff clean
@@ -66,7 +66,7 @@ lib:
 corners: library
 	@for corner in $(QUALIFICATION_CORNERS); do \
 		$(PYTHON) -m ibchar --corner $$corner --grid $(GRID) --fast-grid $(FAST_GRID) --jobs $(JOBS) \
-			--output build/lib/ibcells_$$corner.lib $(CELLS) || exit 1; \
+			--output build/qualification/ibcells_$$corner.lib $(CELLS) || exit 1; \
 	done
 	signoff run signoff/ibcells_qual.toml
 

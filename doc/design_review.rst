@@ -26,7 +26,7 @@ Findings
      - A configuration with only the fast and 150 C corners is refused, so those two Liberty files would never be simulated again.
      - high
      - The qualification configuration names all four corners and includes its locked limits.
-     - ``signoff validate`` was run on both configurations and passes. ``make corners`` characterises the fast and 150 C corners into build/lib and runs the qualification configuration. Its liberty and arcs checks passed on the four files of commit fa166b1, the fast and 150 C ones written by ibchar into build/lib.
+     - ``signoff validate`` was run on both configurations and passes. ``make corners`` characterises the fast and 150 C corners into build/qualification and runs the qualification configuration. Its liberty and arcs checks passed on the four files of commit fa166b1, with the fast and 150 C ones written by its characteriser on 5 x 5 tables.
    * - 3
      - Characterisation takes 27 to 42 min on two cores at 6,860 grid runs and about 1,650 side-state runs per corner, against a budget of 15 to 20 min.
      - high

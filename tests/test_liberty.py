@@ -162,8 +162,9 @@ def test_leakage_of_a_state_by_a_second_simulation(typical, tmp_path):
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_energy_and_capacitance_of_pin_c_by_a_second_simulation(typical, tmp_path, edge):
-    # Slew 0.3294 ns and load 0.0648 pF, each edge from its operating point in a fixed 12 ns window
-    slew, load, start, window = 0.3294, 0.0648, 0.1e-9, 12e-9
+    # Slew 0.0966 ns and load 0.0234 pF, points of every grid, each edge from its operating point
+    # in a fixed 12 ns window
+    slew, load, start, window = 0.0966, 0.0234, 0.1e-9, 12e-9
     ramp = slew * 1e-9 / 0.6
     low, high = (0, SUPPLY) if edge == "rise" else (SUPPLY, 0)
     body = [f"V{pin} {pin} 0 {SUPPLY}" for pin in "abdef"]

@@ -26,7 +26,7 @@ Two commands do all the set-up and the checks on a fresh machine:
     make            # builds the library: rule table check, absence check, layouts, LEF, checker, extraction, Liberty
     make test       # runs the tests
 
-`make gds CELL=NAME` writes one cell's layout and LEF under build/ without running the checker. `make lef` copies the built LEF into lef/ and `make lib` the built Liberty into lib/, where both are committed. `make specify` writes the specify blocks of the Verilog models from the committed typical Liberty. `make liberty GRID=7` characterises on another grid of the kit's indices. `make corners` also characterises the fast and 150 C corners into build/lib and runs the qualification configuration, signoff/ibcells_qual.toml, which CI does not run.
+`make gds CELL=NAME` writes one cell's layout and LEF under build/ without running the checker. `make lef` copies the built LEF into lef/ and `make lib` the built Liberty into lib/, where both are committed. `make specify` writes the specify blocks of the Verilog models from the committed typical Liberty. `make liberty GRID=7` characterises on another grid of the kit's indices. `make corners` also characterises the fast and 150 C corners into build/qualification and runs the qualification configuration, signoff/ibcells_qual.toml, which CI does not run.
 
 Liberty is read and written through the PyPI package liberty-parser, by the characteriser and by the absence check, which reads the kit's six standard-cell files. The package reads every kit file and writes every group of ours. It accepts three kinds of garbled file that our own reader refused before (an attribute with no value before its semicolon, two attributes on one line, a line that starts with #), and tests/test_absence.py keeps them as listed misses.
 
@@ -56,23 +56,39 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 
 ## Budget
 
-CI must end within 60 minutes on two cores. The table holds the stage times that `.ci/run` printed for a clean clone of commit abaac32, run as `CI=true taskset -c 0,1 bash .ci/run` with an empty HOME.
+CI must end within 60 minutes on two cores. The table holds the stage times that `.ci/run` printed for a clean clone of commit e3f7d8b, run as `CI=true taskset -c 0,1 bash .ci/run` with an empty HOME.
 
 | stage | time on two cores |
 |---|---|
-| installs (apt and the Python packages) | 25 s |
-| rule table, absence check, generation and checker of four cells | 9 s |
-| tests | 170 s |
-| `signoff run`, whole, with its three fault copies and the select-off bench | 112 s |
-| total | 5 min 16 s |
+| installs (apt and the Python packages) | 58 s |
+| rule table, absence check, generation, checker, extraction and characterisation of four cells at two corners | 638 s |
+| tests | 296 s |
+| `signoff run`, whole, with its four fault copies and the select-off bench | 830 s |
+| total | 30 min 22 s |
+
+That run characterised on the 5 x 5 grid, in 606 s of its library stage. On the 4 x 4 grid that the Makefile now sets, `make liberty`, pinned to two cores in the same way, took 470 s for the two corners.
 
 The generator must build each cell in at most 2 core-minutes. In the same run, `make` generated the cells two at a time and printed each cell's processor time on one core.
 
 | cell | sites | generation on one core |
 |---|---|---|
-| ib_nand6_1 | 8 | 1 s |
-| ib_aoi222_1 | 9 | 2 s |
-| ib_oai222_1 | 9 | 2 s |
-| ib_ao2222_2 | 13, double height | 4 s |
+| ib_nand6_1 | 8 | 3 s |
+| ib_aoi222_1 | 9 | 4 s |
+| ib_oai222_1 | 9 | 4 s |
+| ib_ao2222_2 | 13, double height | 6 s |
 
 Most of the test time goes to the larger generator test cases. The flip-flop and the latch among them are listed misses that run to routing limits of 60 and 10 deterministic seconds.
+
+### Characterisation grid
+
+We chose the grid from the clean two-core CI run of commit e3f7d8b, which characterised the four cells with 5 x 5 unconditional and 4 x 4 fastest-state tables. Its two corners took 606 s on two workers for 7,578 transients and 896 operating points. That is 12.5 transients a second on two cores, or 0.16 core-seconds a transient. Each grid point takes two transients, one for each input edge.
+
+| unconditional grid | transients for eleven cells at two corners | core-minutes |
+|---|---|---|
+| 7 x 7 | 28,600 | 76 |
+| 5 x 5 | 19,576 | 52 |
+| 4 x 4 | 16,192 | 43 |
+
+The counts take each input's probe and search, a sweep of the grid for each slowest state and a 4 x 4 sweep for each fastest state. For the four built cells they take the states that the run found. For the cells to come they take the states of their functions, with two slowest and two fastest states for an input that has more than one, and 400 points for ib_cfgbit_1.
+
+The other stages of an eleven-cell CI come to 73 to 83 core-minutes. Installs take 2, generation, check and extraction about 5 (1 measured for four cells, with ib_cfgbit_1 at its cap of 2), and the tests 10 (measured). `signoff run` takes 40 to 50 by the plan's estimate, where four cells measured 28, and the routed block with its Icarus test 16 by the plan's estimate. That leaves 37 to 47 core-minutes for characterisation, so the unconditional tables use 4 x 4 (`GRID = 4` in the Makefile), which fits at the lower end. At the upper end CI would take about 126 core-minutes, 6 over the budget. The levers that are left are the tests on both cores, and sweeping only the edge that is needed where an input's slowest rise and fall states differ.
