@@ -13,8 +13,8 @@ def build(job):
     messages = []
     try:
         table = rules.load(arguments.rules)
-        frame = template.build(table)
         description = cell.load(name, arguments.cells)
+        frame = template.build(table, template.check_lengths(description.devices, table))
         limits = generate.Limits(placement=arguments.placement_limit, routing=arguments.routing_limit)
         def log(text):
             messages.append(text)

@@ -85,7 +85,7 @@ def frame(shapes, template, rules, rows, breaks=()):
     # TIES
     # A net that crosses between the halves does so on GatPoly through a break in the middle well
     # tie, Gat.d clear of the poly on each side.
-    clear = rules.nm("Gat.a") // 2 + rules.nm("Gat.d")
+    clear = template.gate_length // 2 + rules.nm("Gat.d")
     reach = clear + rules.nm("Cnt.c") + half
     for row in range(rows + 1):
         y = row * height

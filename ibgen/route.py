@@ -112,6 +112,14 @@ def gate_x(template, slot):
     return diffusion_x(template, slot) + template.column_pitch
 
 
+def step_reach(template, rules, finger, neighbour, reach):
+    # Where the neighbour that shares a column is narrower, the step in this finger's Activ edge
+    # stands Gat.d clear of the neighbour's gate, which runs on past its own Activ.
+    if neighbour is None or neighbour.width >= finger.width:
+        return reach
+    return min(reach, template.column_pitch - neighbour.length // 2 - rules.nm("Gat.d"))
+
+
 def build_grid(cell, placement, template, rules):
     width = placement.sites * template.site_width
     grid = Grid(width)
@@ -165,7 +173,8 @@ def build_grid(cell, placement, template, rules):
     # ACTIV AND FIXED POLY
     gates = placement.gates()
     reach = rules.nm("Cnt.c") + rules.nm("Cnt.a") // 2
-    gate_half = rules.nm("Gat.a") // 2
+    # Poly that meets a finger's Activ is as long as that finger's gate, so none spills beside it
+    gate_halves = {slot: min(finger.length for finger in fingers.values()) // 2 for slot, fingers in gates.items()}
     bottoms = {"nmos": template.nmos_bottom, "pmos": template.pmos_bottom}
     tops = {}
     for slot, fingers in gates.items():
@@ -174,23 +183,25 @@ def build_grid(cell, placement, template, rules):
             bottom = bottoms[kind]
             top = bottom + finger.width
             tops[(kind, slot)] = top
-            grid.activ.append((kind, (diffusion_x(template, slot) - reach, bottom,
-                                      diffusion_x(template, slot + 1) + reach, top)))
+            left, right = (step_reach(template, rules, finger, gates.get(side, {}).get(kind), reach)
+                           for side in (slot - 1, slot + 1))
+            grid.activ.append((kind, (diffusion_x(template, slot) - left, bottom,
+                                      diffusion_x(template, slot + 1) + right, top)))
+            half = finger.length // 2
             if kind == "nmos":
-                grid.fixed_poly.append((slot, (x - gate_half, bottom - rules.nm("Gat.c"), x + gate_half, top)))
+                grid.fixed_poly.append((slot, (x - half, bottom - rules.nm("Gat.c"), x + half, top)))
             else:
-                grid.fixed_poly.append((slot, (x - gate_half, bottom, x + gate_half, top + rules.nm("Gat.c"))))
+                grid.fixed_poly.append((slot, (x - half, bottom, x + half, top + rules.nm("Gat.c"))))
 
     # DIFFUSION CONTACTS
+    # A column between fingers of two widths holds its contacts within the narrower one.
     contact_half = rules.nm("Cnt.a") // 2
     enclosure = rules.nm("Cnt.c")
     for kind, band_rows in (("nmos", template.nmos_rows), ("pmos", template.pmos_rows)):
         for d, net in placement.diffusion(kind).items():
-            top = max(tops.get((kind, slot), 0) for slot in (d - 1, d))
+            top = min(tops[(kind, slot)] for slot in (d - 1, d) if (kind, slot) in tops)
             options = [row for row in band_rows
                        if row - contact_half - enclosure >= bottoms[kind] and row + contact_half + enclosure <= top]
-            if not options:
-                raise RoutingError(f"{kind} diffusion column {d} is too narrow for a contact")
             grid.contacts[(kind, d)] = (net, options)
 
     # POLY ON TO THE MIDDLE RAIL
@@ -198,10 +209,13 @@ def build_grid(cell, placement, template, rules):
     for slot in placement.crossings:
         if slot in gates:
             x = gate_x(template, slot)
-            start = tops[("pmos", slot)] if "pmos" in gates[slot] else tops[("nmos", slot)]
-            grid.fixed_poly.append((slot, (x - gate_half, start, x + gate_half, template.row_height)))
+            kind = "pmos" if "pmos" in gates[slot] else "nmos"
+            start = tops[(kind, slot)]
+            half = gates[slot][kind].length // 2
+            grid.fixed_poly.append((slot, (x - half, start, x + half, template.row_height)))
             if slot in placement.padless and len(gates[slot]) == 2:
-                grid.fixed_poly.append((slot, (x - gate_half, tops[("nmos", slot)], x + gate_half, bottoms["pmos"])))
+                half = gate_halves[slot]
+                grid.fixed_poly.append((slot, (x - half, tops[("nmos", slot)], x + half, bottoms["pmos"])))
 
     # GATE PADS
     # A jumper's pad takes its poly on to the middle rail, where the other half takes it over.
@@ -214,12 +228,16 @@ def build_grid(cell, placement, template, rules):
         for row in template.pad_rows:
             for jog in template.jogs:
                 node = grid.add(Resource(f"p{slot}_{row}_{jog}", "pad", node_rect(x + jog, row), nets=(net,), row=row))
-                low = min(row, tops[("nmos", slot)]) if "nmos" in fingers else row
-                high = max(row, bottoms["pmos"]) if "pmos" in fingers else row
+                poly = [(x + jog - pad_half, row - pad_half, x + jog + pad_half, row + pad_half)]
+                if "nmos" in fingers:
+                    half = fingers["nmos"].length // 2
+                    poly.append((x - half, min(row, tops[("nmos", slot)]), x + half, row))
+                if "pmos" in fingers:
+                    half = fingers["pmos"].length // 2
+                    poly.append((x - half, row, x + half, max(row, bottoms["pmos"])))
                 if not fingers:
-                    high = template.row_height
-                poly = [(x + jog - pad_half, row - pad_half, x + jog + pad_half, row + pad_half),
-                        (x - gate_half, low, x + gate_half, high)]
+                    half = rules.nm("Gat.a") // 2
+                    poly.append((x - half, row, x + half, template.row_height))
                 grid.pads.append(Pad(slot, row, jog, net, node, poly))
                 for d in (slot, slot + 1):
                     if d not in columns:
@@ -403,6 +421,8 @@ def diffusion_contacts(problem):
     for (kind, d), (net, options) in problem.grid.contacts.items():
         if net not in problem.routed:
             continue
+        if not options:
+            raise RoutingError(f"{kind} diffusion column {d} of net {net} is too narrow for a contact")
         literals = []
         for row in options:
             literal = model.NewBoolVar(f"c_{kind}_{d}_{row}")

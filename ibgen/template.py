@@ -33,11 +33,27 @@ class Template:
     track_pitch: int
     pin_points: int
     edge_margins: dict
+    gate_length: int
 
 
-def build(rules):
+class LengthError(ValueError):
+    pass
+
+
+def check_lengths(devices, rules):
+    # A gate is drawn symmetric about its column on the 5 nm grid, so its length is a multiple of 10 nm
+    shortest = rules.nm("Gat.a")
+    for device in devices:
+        if device.length < shortest:
+            raise LengthError(f"device {device.name}: gate length {device.length} nm is below Gat.a, {shortest} nm")
+        if device.length % 10:
+            raise LengthError(f"device {device.name}: gate length {device.length} nm is not a multiple of 10 nm")
+    return max((device.length for device in devices), default=shortest)
+
+
+def build(rules, gate_length=None):
     contact = rules.nm("Cnt.a")
-    gate = rules.nm("Gat.a")
+    gate = max(rules.nm("Gat.a"), gate_length or 0)
 
     # KIT FRAME
     # Read off the kit's sg13g2_inv_1 and sg13g2_nand2_1 so that our rails, ties, wells and
@@ -57,7 +73,7 @@ def build(rules):
     well_tie_bottom = row_height - tie_half
 
     # COLUMNS
-    # Cnt.f sets the contacted gate pitch. Activ keeps half of Act.b from the side, or more where
+    # Cnt.f sets the contacted gate pitch, for the cell's longest gate. Activ keeps half of Act.b from the side, or more where
     # pSD.c needs it inside the pSD that ends just past the side.
     column_pitch = contact // 2 + rules.nm("Cnt.f") + gate // 2
     activ_margin = max(rules.nm("Act.b") // 2, rules.nm("pSD.c") - select_overhang)
@@ -133,4 +149,5 @@ def build(rules):
             "GatPoly": rules.nm("Gat.b") // 2,
             "Metal1": rules.nm("M1.b") // 2,
         },
+        gate_length=gate,
     )

@@ -281,6 +281,92 @@ def test_generate_inverter_is_clean(tmp_path, frame, table):
     assert result.returncode == 0
 
 
+# WIDTH STEPS AND GATE LENGTHS
+
+def check(tmp_path, description, frame, table, limits=None):
+    placement, routing = generate.generate(description, frame, table, limits or generate.Limits(), log=lambda line: None)
+    gds = tmp_path / f"{description.name}.gds"
+    layout.write_gds(layout.draw(description, placement, routing, frame, table), gds)
+    result = subprocess.run([sys.executable, "-m", "ibcheck", "--rules", str(RULES.relative_to(ROOT)),
+                             "--cdl", str(CASES / f"{description.name}.cdl"), str(gds)],
+                            cwd=ROOT, capture_output=True, text=True)
+    return placement, result.stdout.splitlines()
+
+
+@pytest.mark.parametrize("name", ["ib_test_step_1", "ib_test_step_2", "ib_test_length_1"])
+def test_unequal_widths_and_longer_gates_generate_clean(tmp_path, table, name):
+    description = cell.load(name, CASES)
+    frame = template.build(table, template.check_lengths(description.devices, table))
+    _, lines = check(tmp_path, description, frame, table)
+    assert lines[-1:] == [f"ibcheck {name}: clean"], "\n".join(lines)
+
+
+@pytest.mark.parametrize("clearance, clean", [(60, False), (70, True)])
+def test_activ_step_beside_a_gate_at_and_just_inside_gat_d(tmp_path, monkeypatch, frame, table, clearance, clean):
+    # Steps are drawn at the given distance from the narrower neighbour's gate in place of Gat.d
+    def step_reach(template, rules, finger, neighbour, reach):
+        if neighbour is None or neighbour.width >= finger.width:
+            return reach
+        return min(reach, template.column_pitch - neighbour.length // 2 - clearance)
+
+    monkeypatch.setattr(route, "step_reach", step_reach)
+    _, lines = check(tmp_path, cell.load("ib_test_step_1", CASES), frame, table)
+    if clean:
+        assert lines[-1:] == ["ibcheck ib_test_step_1: clean"], "\n".join(lines)
+    else:
+        assert any(line.startswith("ib_test_step_1: Gat.d: measured 0.06 um, needs 0.07 um") for line in lines), \
+            "\n".join(lines)
+
+
+def test_least_width_with_a_width_step_in_both_orders(frame, table):
+    # Two inverters of unequal widths share their supply columns in 2 slots: 2 * 0.26 + 2 * 0.51 um
+    # = 1.54 um, which takes 4 sites of 0.48 um
+    fingers = load_fingers(frame, "ib_test_step_1")
+    for order in (fingers, list(reversed(fingers))):
+        placement = place.solve(order, frame, PLACEMENT_LIMIT)
+        assert (placement.slots, placement.sites) == (2, 4)
+        widths = {kind: {finger.width for finger in placement.fingers if finger.kind == kind} for kind in ("nmos", "pmos")}
+        assert widths == {"nmos": {420, 740}, "pmos": {640, 1120}}
+        assert_abutting_fingers_share_nets(placement)
+
+
+def test_contacts_between_unequal_widths_stay_within_the_narrower(frame, table):
+    description = cell.load("ib_test_step_1", CASES)
+    placement = place.solve(fold.fold(description.devices, frame), frame, PLACEMENT_LIMIT)
+    grid = route.build_grid(description, placement, frame, table)
+    shared = [d for d, net in placement.diffusion("pmos").items() if net == "VDD"]
+    assert len(shared) == 1
+    _, options = grid.contacts[("pmos", shared[0])]
+    # 0.64 um of PMOS from y = 2.14 um holds a contact at 2.40 um and not at 2.88 um
+    assert options == [2400]
+
+
+def test_pitch_follows_the_longest_gate(table):
+    assert template.build(table).column_pitch == 80 + 110 + 65
+    assert template.build(table, 150).column_pitch == 80 + 110 + 75
+
+
+@pytest.mark.parametrize("length, message", [
+    (120, "device MN0: gate length 120 nm is below Gat.a, 130 nm"),
+    (135, "device MN0: gate length 135 nm is not a multiple of 10 nm"),
+])
+def test_gate_length_that_cannot_be_drawn_is_refused(table, length, message):
+    devices = [cdl.Device("MN0", "nmos", "Y", "A", "VSS", "VSS", 500, length)]
+    with pytest.raises(template.LengthError, match=message):
+        template.check_lengths(devices, table)
+
+
+def test_short_gate_fails_before_any_solve(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "ibgen", "ib_test_short_1", "--cells", str(CASES),
+                             "--gds", str(tmp_path), "--lef", str(tmp_path), "--jobs", "1"],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1
+    output = result.stdout + result.stderr
+    assert "ib_test_short_1: device MN0: gate length 120 nm is below Gat.a, 130 nm" in output
+    assert "placement" not in output
+    assert not (tmp_path / "ib_test_short_1.gds").exists()
+
+
 # BOUNDS AND SECTIONS
 
 def load_fingers(frame, name, folder=CASES):
