@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture plan found ten failing cases, and each fix is now in the plan. The table below keeps, for each case, the fix and the test or run that covers it. Most of the library is not built yet. Where the covering part is missing, the table names the row of the pending list that stays open until it is built. Rows 11 to 13 are three cases from a second review, for parts not built yet. That review gave no severity, so we rated these three by the harm of a miss. Rows 14 to 18 come from the review of the plan's changes after the first three cells landed. Row 19 is a miss of our own checker, found by planting faults in copies of the built layouts, and we rated it the same way. Rows 20 to 22 are our own findings from the Metal2 router and the first double-height cell, rated the same way.
+The design review of the architecture plan found ten failing cases, and each fix is now in the plan. The table below keeps, for each case, the fix and the test or run that covers it. Most of the library is not built yet. Where the covering part is missing, the table names the row of the pending list that stays open until it is built. Rows 11 to 13 are three cases from a second review, for parts not built yet. That review gave no severity, so we rated these three by the harm of a miss. Rows 14 to 18 come from the review of the plan's changes after the first three cells landed. Row 19 is a miss of our own checker, found by planting faults in copies of the built layouts, and we rated it the same way. Rows 20 to 22 are our own findings from the Metal2 router and the first double-height cell, and rows 23 and 24 from cells written for a probe with unequal finger widths and longer gates, rated the same way.
 
 Thesis below means "A 16X16 Basic-Cell High Speed Silicon Germanium Field Programmable Gate Array".
 
@@ -127,3 +127,13 @@ Findings
      - medium
      - ibcheck joins the labelled pieces of each supply port of the CDL, as the block's LVS joins the rows' rails, and signoff's configuration names VSS as joined for the cell. Any other net in two pieces is still an open.
      - tests/test_checker.py: the double-height test case is clean, and fails with its middle well tie cut off and with its crossing left open.
+   * - 23
+     - Where two fingers that share a diffusion column differ in width, the wider finger's Activ reached 0.15 um past the column and stood 0.04 um from the narrower finger's gate poly, where Gat.d needs 0.07 um. ib_test_step_1 and ib_test_step_2 failed ibcheck there with the generator of commit e3f7d8b, and four of five cells written for an earlier probe on commit d012a51 failed ibcheck and the kit's DRC.
+     - high
+     - The wider finger's Activ reaches 0.12 um past a shared column beside a narrower finger, Gat.d from its gate, and the column's contacts stay within the narrower finger.
+     - tests/test_generator.py: ib_test_step_1 and ib_test_step_2 generate clean, the least width of ib_test_step_1 in both orders of its devices, its shared column's contact rows, and a step drawn at 0.06 um failing with Gat.d where one at 0.07 um passes.
+   * - 24
+     - The generator drew every gate at Gat.a whatever length the CDL gave, so a cell with l=0.15u failed the device comparison, and nothing said that the length had been ignored.
+     - medium
+     - Each gate is drawn at its CDL length, the column pitch follows the cell's longest gate, and a length the template cannot draw stops the generator with the device's name before any solve.
+     - tests/test_generator.py: ib_test_length_1 generates clean, the pitch at 0.13 and 0.15 um, and lengths of 120 nm and 135 nm refused.

@@ -15,7 +15,7 @@ Stages
      - Work
    * - Read
      - cdl, cell
-     - Reads the CDL subcircuit (MOS devices only, each written once with its total width) and the description (height, drive, pins, function). The pins must equal the subcircuit's ports.
+     - Reads the CDL subcircuit (MOS devices only, each written once with its total width) and the description (height, drive, pins, function). The pins must equal the subcircuit's ports. Each gate length must be one that the template can draw, and the longest sets the column pitch.
    * - Fold
      - fold
      - Splits a device wider than its band into the fewest equal fingers on the 5 nm grid.

@@ -47,7 +47,7 @@ Devices
      - Reason
    * - Column pitch
      - 0.255 um, gates and diffusion contacts alternating, first diffusion column at x = 0.26 um
-     - Cnt.a / 2 + Cnt.f + Gat.a / 2 between a gate and its contact, and the Activ margin + Cnt.c + Cnt.a / 2 from the side.
+     - Cnt.a / 2 + Cnt.f + L / 2 between a gate and its contact, where L is the cell's longest gate, Gat.a at least, and the Activ margin + Cnt.c + Cnt.a / 2 from the side. A cell with a gate of 0.15 um has a pitch of 0.265 um.
    * - NMOS band
      - Activ from y = 0.48 um, at most 0.74 um wide per finger
      - pSD.j from the substrate tie's pSD at the bottom. At the top, Cnt.e from the gate contacts of the lower pad row.
@@ -56,13 +56,22 @@ Devices
      - Cnt.e from the gate contacts of the upper pad row at the bottom. At the top, pSD.i inside the pSD that ends at y = 3.60 um.
    * - Diffusion contacts
      - rows y = 0.64 and 0.98 um (NMOS) and 2.40 and 2.88 um (PMOS), where Cnt.c allows
-     - Cnt.b between contacts of one column. Only the rows that the finger's width encloses are offered.
+     - Cnt.b between contacts of one column. Only the rows that the finger's width encloses are offered, and in a column between fingers of two widths only those that the narrower one encloses.
    * - Gate pads
      - rows y = 1.44 and 1.92 um, GatPoly 0.30 um square, moved by up to 0.085 um to either side of the gate
      - Cnt.d around the contact. The shift lets a Metal1 wire pass the neighbouring diffusion column at M1.b.
    * - Diffusion break
      - one free gate slot
      - Two Activ islands whose facing terminals differ stay Act.b apart.
+
+The NMOS band cannot take a finger of 0.77 um without moving the pad rows. Its bottom, y = 0.48 um, is pSD.j (0.30 um) above the substrate tie's pSD, which ends at y = 0.18 um as the kit's cells draw it. Gat.c and Gat.d from the tie's Activ would allow y = 0.40 um, so pSD.j binds. Its top, y = 1.22 um, is Cnt.e (0.14 um) below the gate contacts of the lower pad row at y = 1.44 um. A device of 0.77 um of NMOS is therefore folded into two fingers of 0.385 um.
+
+Gates and width steps
+---------------------
+
+Each gate is drawn at the length that the CDL gives. A length below Gat.a, or one that is not a multiple of 10 nm, so that the gate would not sit symmetric about its column on the 5 nm grid, stops the generator with the device's name before any solve. The column pitch follows the cell's longest gate. Poly that meets a finger's Activ is as long as that finger's gate, so a longer gate beside a shorter one in the same column does not spill over the shorter one's Activ.
+
+Two fingers that share a diffusion column may differ in width. Each finger's Activ reaches Cnt.c + Cnt.a / 2 (0.15 um) past the column, but the narrower finger's gate poly runs on past its own Activ, to the pads for an NMOS and by Gat.c for a PMOS. The wider finger's Activ therefore reaches only 0.12 um past the shared column, Gat.d from the narrower finger's gate, and the column's contacts stay within the narrower finger. The step can always be drawn this way, so the placer needs no new condition and its least width stands. What the step costs is contact rows. ib_test_step_1, an inverter of 0.42 and 0.64 um driving one of 0.74 and 1.12 um, places in 4 sites but does not route there, because its shared VDD column keeps only the contact row at y = 2.40 um. It routes in 5 sites. The generator of commit e3f7d8b, before this rule, wrote it in 4 sites with Gat.d short by 0.03 um.
 
 Metal1
 ------

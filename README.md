@@ -56,17 +56,15 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 
 ## Budget
 
-CI must end within 60 minutes on two cores. The table holds the stage times that `.ci/run` printed for a clean clone of commit e3f7d8b, run as `CI=true taskset -c 0,1 bash .ci/run` with an empty HOME.
+CI must end within 60 minutes on two cores. The table holds the stage times that `.ci/run` printed for a clean clone of commit 100a2d2, run as `CI=true taskset -c 0,1 bash .ci/run` with an empty HOME.
 
 | stage | time on two cores |
 |---|---|
-| installs (apt and the Python packages) | 58 s |
-| rule table, absence check, generation, checker, extraction and characterisation of four cells at two corners | 638 s |
-| tests | 296 s |
-| `signoff run`, whole, with its four fault copies and the select-off bench | 830 s |
-| total | 30 min 22 s |
-
-That run characterised on the 5 x 5 grid, in 606 s of its library stage. On the 4 x 4 grid that the Makefile now sets, `make liberty`, pinned to two cores in the same way, took 470 s for the two corners.
+| installs (apt and the Python packages) | 52 s |
+| rule table, absence check, generation, checker, extraction and characterisation of four cells at two corners | 453 s |
+| tests | 300 s |
+| `signoff run`, whole, with its four fault copies and the select-off bench | 1290 s, 1074 s of it in the fault copies |
+| total | 34 min 55 s |
 
 The generator must build each cell in at most 2 core-minutes. In the same run, `make` generated the cells two at a time and printed each cell's processor time on one core.
 
@@ -74,7 +72,7 @@ The generator must build each cell in at most 2 core-minutes. In the same run, `
 |---|---|---|
 | ib_nand6_1 | 8 | 3 s |
 | ib_aoi222_1 | 9 | 4 s |
-| ib_oai222_1 | 9 | 4 s |
+| ib_oai222_1 | 9 | 3 s |
 | ib_ao2222_2 | 13, double height | 6 s |
 
 Most of the test time goes to the larger generator test cases. The flip-flop and the latch among them are listed misses that run to routing limits of 60 and 10 deterministic seconds.
@@ -91,4 +89,6 @@ We chose the grid from the clean two-core CI run of commit e3f7d8b, which charac
 
 The counts take each input's probe and search, a sweep of the grid for each slowest state and a 4 x 4 sweep for each fastest state. For the four built cells they take the states that the run found. For the cells to come they take the states of their functions, with two slowest and two fastest states for an input that has more than one, and 400 points for ib_cfgbit_1.
 
-The other stages of an eleven-cell CI come to 73 to 83 core-minutes. Installs take 2, generation, check and extraction about 5 (1 measured for four cells, with ib_cfgbit_1 at its cap of 2), and the tests 10 (measured). `signoff run` takes 40 to 50 by the plan's estimate, where four cells measured 28, and the routed block with its Icarus test 16 by the plan's estimate. That leaves 37 to 47 core-minutes for characterisation, so the unconditional tables use 4 x 4 (`GRID = 4` in the Makefile), which fits at the lower end. At the upper end CI would take about 126 core-minutes, 6 over the budget. The levers that are left are the tests on both cores, and sweeping only the edge that is needed where an input's slowest rise and fall states differ.
+The other stages of an eleven-cell CI come to 73 to 83 core-minutes. Installs take 2, generation, check and extraction about 5 (1 measured for four cells, with ib_cfgbit_1 at its cap of 2), and the tests 10 (measured). `signoff run` takes 40 to 50 by the plan's estimate, where four cells measured 28 in the e3f7d8b run, and the routed block with its Icarus test 16 by the plan's estimate. That leaves 37 to 47 core-minutes for characterisation, so the unconditional tables use 4 x 4 (`GRID = 4` in the Makefile), which fits at the lower end. At the upper end CI would take about 126 core-minutes, 6 over the budget.
+
+CI does not fit yet with eleven cells. The 100a2d2 run took 43 core-minutes in `signoff run` for four cells, most of it in the fault copies, which is already the plan's estimate for eleven. The levers that are left are the tests on both cores, and sweeping only the edge that is needed where an input's slowest rise and fall states differ.
