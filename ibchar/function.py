@@ -1,12 +1,9 @@
 import itertools
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from ibchar import CharacterisationError
-from tools.absence import ExpressionError, expression_names, parse_toml_function
-
-SUPPLIES = ("VDD", "VSS")
+from tools import absence
 
 
 @dataclass
@@ -19,33 +16,17 @@ class Cell:
 
 
 def read_cell(path):
-    path = Path(path)
     try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise CharacterisationError(f"cell description not found: {path}")
-    except tomllib.TOMLDecodeError as error:
-        raise CharacterisationError(f"{path}: cannot read TOML: {error}")
-
-    pins = data.get("pins")
-    functions = data.get("function")
-    if not isinstance(pins, list) or not all(isinstance(pin, str) for pin in pins):
-        raise CharacterisationError(f"{path}: 'pins' must be a list of pin names")
-    if not isinstance(functions, dict) or len(functions) != 1:
+        description = absence.read_cell(path)
+    except absence.CheckError as error:
+        raise CharacterisationError(str(error))
+    if len(description.functions) != 1:
         raise CharacterisationError(f"{path}: the characteriser takes cells with one output in [function]")
 
-    (output, text), = functions.items()
-    if output not in pins:
-        raise CharacterisationError(f"{path}: function output {output} is not in 'pins'")
-    inputs = tuple(pin for pin in pins if pin != output and pin not in SUPPLIES)
-    try:
-        node = parse_toml_function(text)
-    except ExpressionError as error:
-        raise CharacterisationError(f"{path}: cannot parse function {output} = {text!r}: {error}")
-    unknown = expression_names(node) - set(inputs)
-    if unknown:
-        raise CharacterisationError(f"{path}: function {output} names {', '.join(sorted(unknown))}, not an input pin")
-    return Cell(path.stem, inputs, output, text, node)
+    # Inputs keep the order of the description's pins, which the Liberty follows
+    (output, node), = description.functions.items()
+    inputs = tuple(pin for pin in description.pins if pin in description.inputs)
+    return Cell(Path(path).stem, inputs, output, description.texts[output], node)
 
 
 # EVALUATION

@@ -78,7 +78,7 @@ def test_cell_description_with_two_outputs_is_refused(tmp_path):
 
 
 def test_missing_cell_description_is_refused(tmp_path):
-    with pytest.raises(CharacterisationError, match="cell description not found"):
+    with pytest.raises(CharacterisationError, match="cell file not found"):
         read_cell(tmp_path / "ib_none_1.toml")
 
 

@@ -459,6 +459,8 @@ class Cell:
     name: str
     inputs: tuple
     functions: dict
+    pins: tuple = ()
+    texts: dict = field(default_factory=dict)
 
 
 def read_cell(path):
@@ -495,7 +497,7 @@ def read_cell(path):
         unknown = expression_names(nodes[output]) - set(inputs)
         if unknown:
             raise CheckError(f"{path}: function {output} names {', '.join(sorted(unknown))}, not an input pin")
-    return Cell(path.stem, inputs, nodes)
+    return Cell(path.stem, inputs, nodes, tuple(pins), dict(functions))
 
 
 # COMPARISON
