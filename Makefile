@@ -9,7 +9,7 @@ QUALIFICATION_CORNERS := fast_1p32V_m40C slow_1p08V_150C
 GRID ?= 4
 FAST_GRID ?= 4
 
-.PHONY: all library venv rules gds check lef absence extract liberty lib corners specify test signoff clean
+.PHONY: all library venv rules gds check lef absence extract liberty lib corners specify greedy test signoff clean
 
 all: library
 
@@ -69,6 +69,11 @@ corners: library
 			--output build/qualification/ibcells_$$corner.lib $(CELLS) || exit 1; \
 	done
 	signoff run signoff/ibcells_qual.toml
+
+# AREA STUDY
+# The greedy baseline against the committed LEF of the solver's placements
+greedy: venv
+	$(PYTHON) tools/greedy_study.py $(CELLS) --solver-lef lef --jobs $(JOBS)
 
 # VERILOG MODELS
 specify: venv

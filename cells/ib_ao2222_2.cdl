@@ -22,8 +22,6 @@ MN6 cd D1 nd VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
 MN7 nd D2 VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
 MN8 X ab nx VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
 MN9 X ab nx VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
-MN10 X ab nx VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MN10 nx cd VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
 MN11 nx cd VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
-MN12 nx cd VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
-MN13 nx cd VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
 .ENDS

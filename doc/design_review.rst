@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture plan found ten failing cases, and each fix is now in the plan. The table below keeps, for each case, the fix and the test or run that covers it. Most of the library is not built yet. Where the covering part is missing, the table names the row of the pending list that stays open until it is built. Rows 11 to 13 are three cases from a second review, for parts not built yet. That review gave no severity, so we rated these three by the harm of a miss. Rows 14 to 18 come from the review of the plan's changes after the first three cells landed. Row 19 is a miss of our own checker, found by planting faults in copies of the built layouts, and we rated it the same way. Rows 20 to 22 are our own findings from the Metal2 router and the first double-height cell, and rows 23 and 24 from cells written for a probe with unequal finger widths and longer gates, rated the same way.
+The design review of the architecture plan found ten failing cases, and each fix is now in the plan. The table below keeps, for each case, the fix and the test or run that covers it. Most of the library is not built yet. Where the covering part is missing, the table names the row of the pending list that stays open until it is built. Rows 11 to 13 are three cases from a second review, for parts not built yet. That review gave no severity, so we rated these three by the harm of a miss. Rows 14 to 18 come from the review of the plan's changes after the first three cells landed. Row 19 is a miss of our own checker, found by planting faults in copies of the built layouts, and we rated it the same way. Rows 20 to 22 are our own findings from the Metal2 router and the first double-height cell, and rows 23 and 24 from cells written for a probe with unequal finger widths and longer gates, rated the same way. Rows 25 and 26 come from the review of the plan's changes after the four central cells were drawn.
 
 Thesis below means "A 16X16 Basic-Cell High Speed Silicon Germanium Field Programmable Gate Array".
 
@@ -137,3 +137,8 @@ Findings
      - medium
      - Each gate is drawn at its CDL length, the column pitch follows the cell's longest gate, and a length the template cannot draw stops the generator with the device's name before any solve.
      - tests/test_generator.py: ib_test_length_1 generates clean, the pitch at 0.13 and 0.15 um, and lengths of 120 nm and 135 nm refused.
+   * - 25
+     - Splitting ib_ao2222_2's NAND2 across the halves makes four nets cross (ab, cd, X, nx). X and nx have no gate, so they cross only through empty slots at the end of the row. Two 7-slot halves put them at slots 7 and 8, which leaves a middle tie piece of 0.072 um2 between the breaks, under Act.d (0.122 um2), and a crossing at slot 0 leaves 0.114 um2. Act.d was not in our rule table, so ibcheck passed such pieces. The halves were also aligned after each was placed, so the crossing slots were not part of the width that the placer proved.
+     - high
+     - Act.d is in the rule table and ibcheck. A tie piece under Act.d is left out, and ibcheck's LU.a and LU.b judge the ties that remain. The placer chooses every finger's half with the crossing slots inside the width it proves, and takes the fewest crossing nets on that width, so a gate net carries a join where it can.
+     - tests/test_checker.py: a tie piece just under and at Act.d. tests/test_generator.py: the least width of sixteen inverter fingers by hand in both orders, a row kept whole where it fits, crossings that need more slots than the row has, and tie pieces just under and at Act.d left out and kept.

@@ -87,14 +87,27 @@ The solver runs with one worker, a fixed seed and a limit in deterministic secon
 Double height
 -------------
 
-A description with ``height = 2`` names its rails, VSS, VDD and VSS from the bottom, and lists the devices of its upper half in ``upper``. Each half is placed as a row of its own, as above. The upper half is then moved along the lower one, and turned end for end, until every net with terminals in both halves has a slot where it crosses on GatPoly (*Row template*, Crossing between the halves). Each half is routed as a row of its own with the crossing slot as a terminal, a pad in the half where the net has other terminals and none where its gate at that slot is all it has there. The upper half is routed in its own frame, with the pin tracks that the platform's grid gives it, and turned over when it is drawn.
+A description with ``height = 2`` names its rails, VSS, VDD and VSS from the bottom. The placer chooses the half of every finger as part of the placement, so parallel fingers of one device may sit in both halves. A description that still lists an ``upper`` half is refused, because a split written by hand cannot be shown to be the least.
 
-A half that does not route fails the build. The double-height path does not retry other placements or widths, so a cell that needs them fails where a single-height cell would still be searched further. No built cell has needed that.
+The model gives each finger a half, a slot and a flip, with the rules of a single row in each half. A net with terminals in both halves crosses on GatPoly at a slot of its own (*Row template*, Crossing between the halves). At that slot every gate in either half is the net's own, and a PMOS slot that the crossing passes empty has no PMOS beside it, since that Activ would sit closer than Gat.d to the poly. A net with no gate, such as X or an inner node of a stack, therefore crosses only at a slot that is empty in both halves. The width is the wider half together with the crossing slots, so a crossing past the end of the fingers widens the cell.
+
+The placer first proves the least width over every split. From the lower bound up, each width in sites is solved for the fewest crossing nets, and the first width that has an answer is the least. The bound is half the fingers of the fuller kind, or half the gate columns that the gates need, whichever is larger. The halves may swap and the row may be read from the right, so one finger without a twin stays in the lower half and in the left half of the used slots. Redundant counts let the solver prove a narrow width infeasible sooner. Each half must hold the columns that its gates need, one empty column for each crossing of a net with no gate, and for the PMOS one more slot left empty beside such a crossing. A second solve then minimises the span of the nets on that width, for the split that the first solve gave. The span here is that of each net across both halves, with its crossing slot as one of its terminals.
+
+For ib_ao2222_2 the bound is 6 slots. In single runs on one core the solver proved 6, 7 and 8 slots infeasible in 0.5, 0.8 and 12 s, found the fewest crossings on 9 slots in 5 s, and proved the least span for that split in 42 s. On the earlier circuit of 26 fingers, which the sizing walk has since replaced, the proof at 9 slots took 50 s without the redundant counts and 29 s with them, and over every split the span was not proven within 120 deterministic seconds, about nine minutes. That is why the second solve keeps the split.
+
+Each half is routed as a row of its own with the crossing slot as a terminal, a pad in the half where the net has other terminals and none where its gate at that slot is all it has there. A PMOS gate fed from the middle rail with no NMOS below it keeps its Gat.c end cap below. The upper half is routed in its own frame, with the pin tracks that the platform's grid gives it, and turned over when it is drawn. Where a half does not route, the generator tries the next placement and then a wider cell, as for a single row.
+
+Each crossing breaks the middle well tie for 0.27 um. A piece of tie that is left under Act.d (0.122 um2, 0.41 um at the strip's 0.30 um height) is left out, and a contact goes only where it lies Cnt.c inside a piece that remains. The checker's LU.a and LU.b then judge the ties that remain.
+
+Greedy baseline
+---------------
+
+``--placer greedy`` places a cell with the greedy left-to-right placer of the area study instead of the solver and routes it with the same router. It takes the fingers in netlist order and puts each in the first slot past the last finger of its row, flipped to share diffusion with its left neighbour where it can, and one slot further where it cannot or where the column already holds another gate. In a double-height cell each finger goes to the half where it lands further left, the lower one on a tie, and each crossing net then takes the first slot from the left that lets it through both halves. A placement that does not route is given the same two extra sites on the right as the solver's. ``make greedy`` runs the study of doc/studies/greedy_area.rst.
 
 Run times
 ---------
 
-In a farm-bench run pinned to one processor, two runs each, the generator took a median of 8.1 s of processor time for the three library cells together, against 146 s for the generator of commit 0f4cbb9. The 24-finger test case generated in 7 s in a single run.
+In a farm-bench run pinned to one processor, two runs each, the generator took a median of 8.1 s of processor time for the three library cells together, against 146 s for the generator of commit 0f4cbb9. The 24-finger test case generated in 7 s in a single run. ib_ao2222_2 took 64 s in ``make library``, almost all of it in the placement of the halves.
 
 Known misses
 ------------

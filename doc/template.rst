@@ -122,8 +122,10 @@ A double-height cell is a row with its mirror above it, drawn as one cell on the
 Crossing between the halves
 ---------------------------
 
-A net with terminals in both halves crosses on GatPoly at one gate slot. In each half that slot either holds gates of that net or is empty, and the poly runs on from the gate or from a pad to the middle rail, where it meets the other half's. The middle well tie breaks for it, Gat.d clear of the poly on each side, so the break is 0.27 um wide. Tie contacts within 0.285 um of the crossing are left out, because the break would leave them without Cnt.c.
+A net with terminals in both halves crosses on GatPoly at one gate slot. In each half that slot either holds gates of that net or is empty, and the poly runs on from the gate or from a pad to the middle rail, where it meets the other half's. The middle well tie breaks for it, Gat.d clear of the poly on each side, so the break is 0.27 um wide.
 
-An empty slot lets the poly through only where the PMOS slots on both sides are empty too, because a neighbouring PMOS Activ ends 0.04 um from the poly where Gat.d needs 0.07 um. A PMOS gate of the crossing net may have a neighbour no wider than itself, for the same reason above its Activ. The generator moves the upper half along the lower one, and turns it end for end, until each crossing net has a slot of its own, and takes the least width and then the least spread of the crossing nets. Slots past both halves always serve, so an alignment always exists, at the cost of width.
+An empty slot lets the poly through only where the PMOS slots on both sides are empty too, because a neighbouring PMOS Activ ends 0.04 um from the poly where Gat.d needs 0.07 um. A PMOS gate of the crossing net may have a neighbour no wider than itself, for the same reason above its Activ. The placer chooses the halves and the crossing slots together (*Cell generator*, Double height), and the crossing slots count in the width.
 
-We take GatPoly rather than Metal2. On ib_ao2222_2 the crossing of the net cd costs no width. It takes slot 7, where the lower half has a gate of cd and the upper half is empty, and the lower half needs its 11 slots without it. A Metal2 crossing would need a Via1 in each half, each on a Metal1 piece that meets M1.d, and Metal2 over the middle rail from the top grid row of the lower half (y = 3.22 um) to that of the upper half (y = 4.34 um). Declared as OBS, that strap blocks one of the platform's vertical Metal2 tracks (pitch 0.42 um) over about 1.4 um of the cell, where the GatPoly crossing blocks none. Our router also routes the halves one at a time, and has no Metal2 across the rail.
+The pieces of tie between breaks must meet Act.d, 0.122 um2, which is 0.41 um of the 0.30 um strip. Two crossings in neighbouring slots leave 0.24 um between their breaks, and a crossing at slot 0 leaves 0.38 um at the cell side. Such a piece is left out rather than drawn under Act.d, and a tie contact goes only where it sits Cnt.c inside a piece that remains. The tie at the cell side runs on into the neighbour at abutment, but a lone cell must pass the kit's DRC, so the side piece is judged alone. What remains must still hold LU.a and LU.b, which the checker measures. In the library's ib_ao2222_2 one crossing remains and every piece meets Act.d.
+
+We take GatPoly rather than Metal2. A Metal2 crossing would need a Via1 in each half, each on a Metal1 piece that meets M1.d, and Metal2 over the middle rail from the top grid row of the lower half (y = 3.22 um) to that of the upper half (y = 4.34 um). Declared as OBS, that strap blocks one of the platform's vertical Metal2 tracks (pitch 0.42 um) over about 1.4 um of the cell, where the GatPoly crossing blocks none. Our router also routes the halves one at a time, and has no Metal2 across the rail.

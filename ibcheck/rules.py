@@ -12,6 +12,7 @@ CHECKED = {
     "Act.a": "um",
     "Act.b": "um",
     "Act.c": "um",
+    "Act.d": "um2",
     "Gat.a": "um",
     "Gat.b": "um",
     "Gat.c": "um",
@@ -192,6 +193,7 @@ def check_geometry(cell_layout, rules):
     measure.edge_pairs("Act.a", activ.width_check(measure.limit("Act.a"), metrics=EUCLIDEAN))
     measure.edge_pairs("Act.b", activ.space_check(measure.limit("Act.b"), metrics=EUCLIDEAN))
     measure.edge_pairs("Act.c", poly.enclosed_check(activ, measure.limit("Act.c"), metrics=PROJECTION))
+    measure.areas("Act.d", activ)
 
     # GATPOLY
     measure.edge_pairs("Gat.a", poly.width_check(measure.limit("Gat.a"), metrics=EUCLIDEAN))

@@ -20,14 +20,17 @@ def build(job):
             messages.append(text)
             print(text, file=sys.stderr, flush=True)
 
-        if description.height == 2:
+        if arguments.placer == "greedy":
+            pair, crossings = generate.generate_greedy(description, frame, table, limits, seed=arguments.seed, log=log)
+        elif description.height == 2:
             pair, crossings = generate.generate_double(description, frame, table, limits, seed=arguments.seed, log=log)
-            shapes = layout.draw_double(description, pair, crossings, frame, table)
-            sites, wire = pair[0][0].sites, sum(routing.cost for _, routing in pair)
         else:
-            placement, routing = generate.generate(description, frame, table, limits, seed=arguments.seed, log=log)
-            shapes = layout.draw(description, placement, routing, frame, table)
-            sites, wire = placement.sites, routing.cost
+            pair, crossings = [generate.generate(description, frame, table, limits, seed=arguments.seed, log=log)], {}
+        if description.height == 2:
+            shapes = layout.draw_double(description, pair, crossings, frame, table)
+        else:
+            shapes = layout.draw(description, *pair[0], frame, table)
+        sites, wire = pair[0][0].sites, sum(routing.cost for _, routing in pair)
         Path(arguments.gds).mkdir(parents=True, exist_ok=True)
         layout.write_gds(shapes, Path(arguments.gds) / f"{name}.gds")
         if arguments.lef:
@@ -51,7 +54,9 @@ def main(argv=None):
     parser.add_argument("--lef", default="lef", help="folder for the LEF; empty for none")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--seed", type=int, default=1)
-    parser.add_argument("--placement-limit", type=float, default=20.0)
+    parser.add_argument("--placer", choices=("solver", "greedy"), default="solver",
+                        help="greedy is the baseline of the area study")
+    parser.add_argument("--placement-limit", type=float, default=60.0)
     parser.add_argument("--routing-limit", type=float, default=300.0)
     arguments = parser.parse_args(argv)
 

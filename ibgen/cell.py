@@ -19,7 +19,6 @@ class Cell:
     devices: list
     directions: dict
     metal2: bool = False
-    upper: tuple = ()
 
 
 # A double-height cell is a row with its mirror above, so its rails from the bottom are these
@@ -45,24 +44,19 @@ def load(name, folder="cells"):
     schematic = cdl.read(Path(folder) / f"{name}.cdl", name)
     if sorted(schematic.ports) != sorted(description["pins"]):
         raise CellError(f"{path}: pins {description['pins']} differ from the schematic's ports {schematic.ports}")
-    upper = double_height(path, description, schematic) if height == 2 else ()
+    if height == 2:
+        double_height(path, description)
     return Cell(name, height, description["drive"], list(description["pins"]),
                 dict(description["function"]), schematic.devices, schematic.directions,
-                description.get("metal2", False), upper)
+                description.get("metal2", False))
 
 
-def double_height(path, description, schematic):
+def double_height(path, description):
     rails = description.get("rails")
     if rails != DOUBLE_HEIGHT_RAILS:
         raise CellError(f"{path}: a double-height cell has the rails {', '.join(DOUBLE_HEIGHT_RAILS)} from the "
                         f"bottom, and the description gives {rails if rails is not None else 'none'}")
-    upper = description.get("upper")
-    names = [device.name for device in schematic.devices]
-    if not isinstance(upper, list) or not upper:
-        raise CellError(f"{path}: a double-height cell lists the devices of its upper half in upper")
-    unknown = [device for device in upper if device not in names]
-    if unknown:
-        raise CellError(f"{path}: upper names devices that the schematic lacks: {', '.join(map(str, unknown))}")
-    if len(set(upper)) == len(names):
-        raise CellError(f"{path}: upper holds every device, so the lower half would be empty")
-    return tuple(upper)
+    # A hand-written split cannot be shown least, so a description that still gives one is refused
+    # rather than silently overruled.
+    if "upper" in description:
+        raise CellError(f"{path}: upper is not read, since the placer chooses the halves")

@@ -84,23 +84,28 @@ def frame(shapes, template, rules, rows, breaks=()):
 
     # TIES
     # A net that crosses between the halves does so on GatPoly through a break in the middle well
-    # tie, Gat.d clear of the poly on each side.
+    # tie, Gat.d clear of the poly on each side. A piece of tie left under Act.d is left out, and
+    # the checker's LU.a and LU.b then judge the ties that remain.
     clear = template.gate_length // 2 + rules.nm("Gat.d")
-    reach = clear + rules.nm("Cnt.c") + half
+    least = rules.area_nm2("Act.d")
     for row in range(rows + 1):
         y = row * height
         cuts = [(x - clear, x + clear) for x in breaks] if 0 < row < rows else []
         edges = [0] + [edge for cut in sorted(cuts) for edge in cut] + [width]
-        for left, right in zip(edges[::2], edges[1::2]):
+        pieces = [(left, right) for left, right in zip(edges[::2], edges[1::2])
+                  if not cuts or (right - left) * 2 * template.tie_half >= least]
+        for left, right in pieces:
             shapes.add("Activ", (left, y - template.tie_half, right, y + template.tie_half))
         if row % 2 == 0:
             shapes.add("pSD", (-template.select_overhang, y - template.tie_select_half,
                                width + template.select_overhang, y + template.tie_select_half))
+        inside = rules.nm("Cnt.c") + half
         for site in range(width // template.site_width):
             x = site * template.site_width + template.tie_contact_offset
-            if 0 < row < rows and any(abs(x - crossing) < reach for crossing in breaks):
-                continue
-            shapes.add("Cont", (x - half, y - half, x + half, y + half))
+            # A contact at a cell side reaches past no Activ, since the strip runs on into the neighbour.
+            if any((left == 0 or x - inside >= left) and (right == width or x + inside <= right)
+                   and left <= x <= right for left, right in pieces):
+                shapes.add("Cont", (x - half, y - half, x + half, y + half))
 
 
 def body(shapes, placement, routing, template, rules, mirror=None):

@@ -216,6 +216,10 @@ def build_grid(cell, placement, template, rules):
             if slot in placement.padless and len(gates[slot]) == 2:
                 half = gate_halves[slot]
                 grid.fixed_poly.append((slot, (x - half, tops[("nmos", slot)], x + half, bottoms["pmos"])))
+            elif slot in placement.padless and kind == "pmos":
+                # A PMOS alone, fed from the middle rail, still needs its end cap below.
+                bottom = bottoms["pmos"]
+                grid.fixed_poly.append((slot, (x - half, bottom - rules.nm("Gat.c"), x + half, bottom)))
 
     # GATE PADS
     # A jumper's pad takes its poly on to the middle rail, where the other half takes it over.

@@ -353,13 +353,14 @@ def test_cont_on_nothing_fails_only_cnt_g(tmp_path):
 
 
 def two_well_ties(left, right):
-    # A P+Activ 0.3 um long between two contacted NWell ties, left and right of it by the given spaces
+    # A P+Activ 0.3 um long between two contacted NWell ties 0.3 um long, left and right of it by the given
+    # spaces, all three 0.42 um high
     start, end = 0.3 + left, 0.6 + left
     far = end + right
-    return [("Activ", 0, 0, 0.3, 0.3), ("Cont", 0.07, 0.07, 0.23, 0.23), ("Metal1", 0, 0, 0.3, 0.3),
-            ("Activ", far, 0, far + 0.3, 0.3), ("Cont", far + 0.07, 0.07, far + 0.23, 0.23),
-            ("Metal1", far, 0, far + 0.3, 0.3), ("Activ", start, 0, end, 0.3),
-            ("pSD", start - 0.18, -0.18, end + 0.18, 0.48), ("NWell", -0.24, -0.31, far + 0.54, 0.61)]
+    return [("Activ", 0, 0, 0.3, 0.42), ("Cont", 0.07, 0.07, 0.23, 0.23), ("Metal1", 0, 0, 0.3, 0.3),
+            ("Activ", far, 0, far + 0.3, 0.42), ("Cont", far + 0.07, 0.07, far + 0.23, 0.23),
+            ("Metal1", far, 0, far + 0.3, 0.3), ("Activ", start, 0, end, 0.42),
+            ("pSD", start - 0.18, -0.18, end + 0.18, 0.6), ("NWell", -0.24, -0.31, far + 0.54, 0.73)]
 
 
 @pytest.mark.parametrize("left, right", [(19.0, 20.5), (20.5, 19.0)])
@@ -381,6 +382,25 @@ def test_metal1_cover_takes_the_better_pair(tmp_path, sides):
               ("Metal1", -left, -bottom, 0.16 + right, 0.16 + top)]
     found = [violation for violation in geometry(tmp_path, shapes) if violation.rule == "M1.c1"]
     assert [round(violation.measured, 6) for violation in found] == [0.04]
+
+
+# ACTIV AREA
+
+@pytest.mark.parametrize("kind", ["substrate", "NWell"])
+@pytest.mark.parametrize("length, failing", [(0.395, True), (0.4, False)])
+def test_tie_piece_area(tmp_path, kind, length, failing):
+    found = geometry(tmp_path, rule_cases.tie_piece(kind, length))
+    if failing:
+        assert [(violation.rule, round(violation.measured, 6)) for violation in found] == [("Act.d", 0.120475)]
+        assert found[0].line("case") == "case: Act.d: measured 0.120475 um2, needs 0.122 um2 at (0.1975, 0.1525)"
+    else:
+        assert found == []
+
+
+def test_abutted_tie_pieces_are_one_area(tmp_path):
+    # Each piece alone is under Act.d, the two together are 0.122 um2
+    shapes = rule_cases.tie_piece("substrate", 0.3) + [("Activ", 0.3, 0, 0.4, 0.305), ("pSD", 0.3, 0, 0.4, 0.305)]
+    assert geometry(tmp_path, shapes) == []
 
 
 def well_tie(left, right, bottom=1.0, top=0.24):
@@ -585,7 +605,7 @@ def test_command_line_missing_gds(tmp_path):
 # DOUBLE HEIGHT
 
 GENERATOR_CASES = ROOT / "tests" / "cases" / "generator"
-DOUBLE = "ib_test_double_1"
+DOUBLE = "ib_test_double_5"
 
 
 @pytest.fixture(scope="module")
@@ -621,11 +641,13 @@ def test_double_height_without_the_middle_well_tie_fails(tmp_path, capsys, doubl
     gds = cut_out(double_height, tmp_path / f"{DOUBLE}.gds", "Activ", (-1, 3.63, 10, 3.93))
     code, lines = check_double(capsys, gds)
     assert code == 1
-    assert any(line.startswith(f"{DOUBLE}: bulk: bulk of 2 PMOS does not reach VDD") for line in lines), lines
+    assert any(line.startswith(f"{DOUBLE}: bulk: bulk of 8 PMOS does not reach VDD") for line in lines), lines
 
 
-def test_double_height_with_the_crossing_left_open_fails(tmp_path, capsys, double_height):
+# The placer puts fingers of one inverter in both halves, so the cut parts their gates, and the
+# parallel fingers no longer make up the schematic's devices.
+def test_double_height_with_the_crossings_left_open_fails(tmp_path, capsys, double_height):
     gds = cut_out(double_height, tmp_path / f"{DOUBLE}.gds", "GatPoly", (-1, 3.7, 10, 3.86))
     code, lines = check_double(capsys, gds)
     assert code == 1
-    assert f"{DOUBLE}: net: open, n in 2 pieces" in lines, lines
+    assert f"{DOUBLE}: devices: MN0 (sg13_lv_nmos W 2 um L 0.13 um) is missing from the layout" in lines, lines

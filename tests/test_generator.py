@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from ibgen import cdl, cell, fold, generate, halves, layout, place, route, rules, template
+from ibgen import cdl, cell, fold, generate, greedy, halves, layout, place, route, rules, template
 from ibgen.fold import Finger
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -601,7 +601,7 @@ def test_double_height_case_generates_clean(tmp_path):
 @pytest.mark.parametrize("name, message", [
     ("ib_test_double_2", "height must be 1 or 2 rows, not 3"),
     ("ib_test_double_3", "a double-height cell has the rails VSS, VDD, VSS from the bottom"),
-    ("ib_test_double_4", "upper names devices that the schematic lacks: MP2"),
+    ("ib_test_double_4", "upper is not read, since the placer chooses the halves"),
 ])
 def test_garbled_double_height_description(tmp_path, name, message):
     (tmp_path / f"{name}.toml").write_text((CASES / f"{name}.toml").read_text())
@@ -610,24 +610,43 @@ def test_garbled_double_height_description(tmp_path, name, message):
         cell.load(name, tmp_path)
 
 
-def inverter_pair(frame, upper):
-    description = cell.load("ib_test_double_1", CASES)
-    description.upper = upper
-    fingers = fold.fold(description.devices, frame)
-    lower_fingers, upper_fingers = halves.split(description, fingers)
-    return (place.solve(lower_fingers, frame, PLACEMENT_LIMIT), place.solve(upper_fingers, frame, PLACEMENT_LIMIT),
-            halves.crossing_nets(lower_fingers, upper_fingers))
+def inverter_fingers(count):
+    return ([Finger(f"MN{index}", "nmos", "A", "VSS", "Y", 500, 130) for index in range(count)]
+            + [Finger(f"MP{index}", "pmos", "A", "VDD", "Y", 800, 130) for index in range(count)])
 
 
-# By hand: the crossing net n cannot pass the slot of the inverter on A, nor an empty slot beside
-# its PMOS, so the two inverters stand one slot apart and n crosses at the empty end, 3 slots.
-@pytest.mark.parametrize("upper", [("MN1", "MP1"), ("MN0", "MP0")])
-def test_halves_align_at_the_least_width_either_way_up(frame, upper):
-    lower, upper, nets = inverter_pair(frame, upper)
-    assert nets == ["n"]
-    slots, _, _, crossings = halves.align(lower, upper, nets)
-    assert slots == 3
-    assert list(crossings.values()) == ["n"]
+# By hand: one half takes eight fingers of a kind only on 8 slots, so the least splits them. Y has
+# no gate, so it crosses at a slot that is empty in both halves with no PMOS beside it. Four PMOS
+# a half on slots 2 to 5 leave slot 0 for Y and a slot of A for A, and 5 slots leave no such slot.
+@pytest.mark.parametrize("reverse", [False, True])
+def test_halves_least_width_by_hand_in_both_orders(frame, reverse):
+    fingers = inverter_fingers(8)
+    placed = halves.solve(fingers[::-1] if reverse else fingers, frame, PLACEMENT_LIMIT)
+    assert (placed.slots, placed.sites) == (6, 8)
+    assert sorted(placed.crossings.values()) == ["A", "Y"]
+
+
+def test_halves_keep_a_small_row_whole(frame):
+    placed = halves.solve(inverter_fingers(4), frame, PLACEMENT_LIMIT)
+    assert (placed.slots, placed.crossings) == (4, {})
+    assert len({half for half, _, _ in placed.assignment.values()}) == 1
+
+
+def test_crossings_that_need_more_slots_than_the_row_has(frame):
+    fingers = inverter_fingers(8)
+    assert halves.least_slots(fingers) == 4
+    with pytest.raises(place.PlacementInfeasible, match="no split into halves on 7 sites"):
+        halves.solve(fingers, frame, PLACEMENT_LIMIT, sites_fixed=7)
+
+
+def test_halves_place_each_net_crossing_once(frame):
+    placed = halves.solve(inverter_fingers(8), frame, PLACEMENT_LIMIT)
+    rows = [placed.half(index) for index in halves.HALVES]
+    for row in rows:
+        assert_abutting_fingers_share_nets(row)
+        assert_columns_share_gates(row)
+    both = halves.terminals(rows[0].fingers) & halves.terminals(rows[1].fingers)
+    assert sorted(placed.crossings.values()) == sorted(both)
 
 
 def finger(name, kind, gate, width=800):
@@ -645,6 +664,62 @@ def finger(name, kind, gate, width=800):
 ])
 def test_crossing_poly_passes_only_where_gat_d_holds(half, slot, passes):
     assert halves.can_cross(half, slot, "n") == passes
+
+
+# MIDDLE TIE
+
+def middle_tie(shapes, frame):
+    return sorted(rect for rect in shapes.rects["Activ"] if rect[1] < frame.row_height < rect[3])
+
+
+# By hand: breaks 270 nm wide at slots 0, 1 and 4 of an 8-site cell leave pieces 300 nm high of
+# 380, 240, 1260 and 1150 nm, and the first two are under Act.d's 0.122 um2.
+def test_tie_pieces_under_act_d_are_left_out(frame, table):
+    shapes = layout.Shapes("tie", 8 * frame.site_width, 2 * frame.row_height)
+    layout.frame(shapes, frame, table, 2, [route.gate_x(frame, slot) for slot in (0, 1, 4)])
+    pieces = middle_tie(shapes, frame)
+    assert [right - left for left, _, right, _ in pieces] == [1260, 1150]
+    contacts = [rect for rect in shapes.rects["Cont"] if rect[1] < frame.row_height < rect[3]]
+    assert contacts and all(any(left <= rect[0] and rect[2] <= right for left, _, right, _ in pieces)
+                            for rect in contacts)
+
+
+# The break at slot 1 ends at 1160 nm, so the piece up to the cell side is 405 nm (0.1215 um2) or
+# 410 nm (0.123 um2).
+@pytest.mark.parametrize("length, kept", [(405, False), (410, True)])
+def test_tie_piece_at_act_d(frame, table, length, kept):
+    shapes = layout.Shapes("tie", 1160 + length, 2 * frame.row_height)
+    layout.frame(shapes, frame, table, 2, [route.gate_x(frame, 1)])
+    assert ([right - left for left, _, right, _ in middle_tie(shapes, frame)][-1] == length) == kept
+
+
+# GREEDY BASELINE
+
+# By hand: the chain listed as n0-n1, n2-n3, n1-n2 shares no diffusion between the first two
+# fingers nor between the second and third, so each takes a free slot before it.
+def test_greedy_row_by_hand():
+    class Frame:
+        first_column, column_pitch, site_width = 260, 255, 480
+    placement = greedy.row(CHAIN, Frame)
+    assert placement.slots == 5
+    assert {finger.name: slot for finger, (slot, _) in placement.fingers.items()} == {"MN0": 0, "MN2": 2, "MN1": 4}
+
+
+# By hand: MN1 as listed cannot share a column with MN0, whose right end is Y, so it stands past a
+# free slot, while MP1 turns to share Y with MP0.
+def test_greedy_row_shares_diffusion_in_netlist_order(frame):
+    placement = greedy.row(NAND2, frame)
+    assert {finger.name: place for finger, place in placement.fingers.items()} == {
+        "MN0": (0, False), "MN1": (2, False), "MP0": (0, False), "MP1": (1, True)}
+    assert_abutting_fingers_share_nets(placement)
+    assert_columns_share_gates(placement)
+
+
+# By hand: the fingers alternate between the halves, four a half on slots 0 to 3. A crosses at
+# slot 0 and Y at slot 5, the first slot with no PMOS beside it.
+def test_greedy_double_by_hand(frame):
+    placed = greedy.double(inverter_fingers(8), frame)
+    assert (placed.slots, placed.crossings) == (6, {0: "A", 5: "Y"})
 
 
 # JOINS BETWEEN SECTIONS

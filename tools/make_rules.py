@@ -13,6 +13,7 @@ RULES = {
     "Act.a": ("Act_a", "Min. Activ width"),
     "Act.b": ("Act_b", "Min. Activ space or notch"),
     "Act.c": ("Act_c", "Min. Activ drain/source extension"),
+    "Act.d": ("Act_d", "Min. Activ area (um2)"),
     "Gat.a": ("Gat_a", "Min. GatPoly width"),
     "Gat.b": ("Gat_b", "Min. GatPoly space or notch"),
     "Gat.c": ("Gat_c", "Min. GatPoly extension over Activ (end cap)"),

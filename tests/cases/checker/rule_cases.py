@@ -11,6 +11,18 @@ def activ_extension(value):
     return [("Activ", 0, 0, value + 0.63, 0.5), ("GatPoly", value, -0.18, value + 0.13, 0.68)]
 
 
+def tie_piece(kind, length):
+    # A contacted tie 0.305 um high, the Cont 0.07 um in from its lower left corner
+    shapes = [("Activ", 0, 0, length, 0.305), ("Cont", 0.07, 0.07, 0.23, 0.23), ("Metal1", 0, 0, length, 0.305)]
+    if kind == "NWell":
+        return shapes + [("NWell", -0.24, -0.24, length + 0.24, 0.545)]
+    return shapes + [("pSD", 0, 0, length, 0.305)]
+
+
+def activ_area(value):
+    return tie_piece("substrate", value)
+
+
 def poly_width(value):
     return [("GatPoly", 0, 0, value, 1.0)]
 
@@ -42,7 +54,8 @@ def contact_space(value):
 
 
 def activ_enclosure(value):
-    return [("Activ", -value, -0.1, 0.26, 0.26), ("Cont", 0, 0, 0.16, 0.16), ("Metal1", -0.07, -0.07, 0.23, 0.23)]
+    # The Activ runs on 0.14 um above the Cont to make its area
+    return [("Activ", -value, -0.1, 0.26, 0.3), ("Cont", 0, 0, 0.16, 0.16), ("Metal1", -0.07, -0.07, 0.23, 0.23)]
 
 
 def poly_enclosure(value):
@@ -180,14 +193,14 @@ def contact_over_gate(value):
 
 
 def tie_and_activ(tie_kind, value):
-    # A contacted tie 0.3 um square and a bare Activ beside it whose far end lies value from the tie.
-    # The NWell tie and its P+Activ sit in one NWell; the substrate tie and its N+Activ in none.
+    # A contacted tie 0.3 um wide and a bare Activ beside it whose far end lies value from the tie, both 0.42 um
+    # high. The NWell tie and its P+Activ sit in one NWell; the substrate tie and its N+Activ in none.
     end = 0.3 + value
-    shapes = [("Activ", 0, 0, 0.3, 0.3), ("Cont", 0.07, 0.07, 0.23, 0.23), ("Metal1", 0, 0, 0.3, 0.3),
-              ("Activ", 0.9, 0, end, 0.3)]
+    shapes = [("Activ", 0, 0, 0.3, 0.42), ("Cont", 0.07, 0.07, 0.23, 0.23), ("Metal1", 0, 0, 0.3, 0.3),
+              ("Activ", 0.9, 0, end, 0.42)]
     if tie_kind == "NWell":
-        return shapes + [("pSD", 0.72, -0.18, end + 0.18, 0.48), ("NWell", -0.24, -0.31, end + 0.31, 0.61)]
-    return shapes + [("pSD", 0, 0, 0.3, 0.3)]
+        return shapes + [("pSD", 0.72, -0.18, end + 0.18, 0.6), ("NWell", -0.24, -0.31, end + 0.31, 0.73)]
+    return shapes + [("pSD", 0, 0, 0.3, 0.42)]
 
 
 def well_tie_reach(value):
@@ -200,13 +213,14 @@ def substrate_tie_reach(value):
 
 SIDES = ("left", "right", "bottom", "top")
 
-# At "limit" a layout passes every checked rule but the latch-up rules, since it draws no ties; each
+# At "limit" a layout passes every checked rule but the latch-up rules, left out as most cases draw no ties; each
 # "past" value fails only its rule and reports the measured value given beside it (um, or um2 for areas).
 # Where a case names "sides", it is drawn once for each, with the limit or past value on that side.
 CASES = {
     "Act.a": {"draw": activ_width, "limit": 0.15, "past": {0.145: 0.145}},
     "Act.b": {"draw": activ_space, "limit": 0.21, "past": {0.205: 0.205}},
     "Act.c": {"draw": activ_extension, "limit": 0.23, "past": {0.225: 0.225}},
+    "Act.d": {"draw": activ_area, "limit": 0.4, "past": {0.395: 0.120475}},
     "Gat.a": {"draw": poly_width, "limit": 0.13, "past": {0.125: 0.125}},
     "Gat.b": {"draw": poly_space, "limit": 0.18, "past": {0.175: 0.175}},
     "Gat.c": {"draw": poly_end_cap, "limit": 0.18, "past": {0.175: 0.175}},

@@ -1,0 +1,7 @@
+height = 2
+drive = 4
+rails = ["VSS", "VDD", "VSS"]
+pins = ["A", "Y", "VDD", "VSS"]
+
+[function]
+Y = "A"

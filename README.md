@@ -9,7 +9,7 @@ This is a small library of wide AOI, OAI, NAND and NOR cells for the IHP SG13G2 
 | ib_nand6_1 | Y = !(A&B&C&D&E&F) | 8 sites | layout, LEF, Verilog model and Liberty |
 | ib_aoi222_1 | Y = !(A1&A2 \| B1&B2 \| C1&C2) | 9 sites | layout, LEF, Verilog model and Liberty |
 | ib_oai222_1 | Y = !((A1\|A2) & (B1\|B2) & (C1\|C2)) | 9 sites | layout, LEF, Verilog model and Liberty |
-| ib_ao2222_2 | X = A1&A2 \| B1&B2 \| C1&C2 \| D1&D2 | 13 sites, double height | layout, LEF, Verilog model and Liberty |
+| ib_ao2222_2 | X = A1&A2 \| B1&B2 \| C1&C2 \| D1&D2 | 11 sites, double height | layout, LEF, Verilog model and Liberty |
 
 The widths are those that `make` writes into the LEF. ib_ao2222_2 sits on our 0.48 x 7.56 um site ib_DoubleHeightSite, with VSS on both outer rails and VDD in the middle. Its data inputs are A1, B1, C1 and D1 and its one-hot selects A2, B2, C2 and D2, as *AO2222 in one stage or two* explains.
 
@@ -47,7 +47,7 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 | ibgen/ | the generator: CDL reader, folding, CP-SAT placement and routing, GDS and LEF writers |
 | ibcheck/ | the independent checker, which reads only the GDS, the rule table and the CDL |
 | ibchar/ | the characteriser, which writes Liberty from ngspice runs on the extracted netlists |
-| tools/ | the rule table script, the absence check, the specify writer and the stage and topology studies |
+| tools/ | the rule table script, the absence check, the specify writer, the stage and topology studies and the greedy area study |
 | benches/ | the sizing and topology benches and the select-off deck that `signoff` runs |
 | lef/ | committed LEF abstracts and the site LEF |
 | lib/ | committed Liberty of the two CI corners, written by ibchar |
