@@ -142,3 +142,8 @@ Findings
      - high
      - Act.d is in the rule table and ibcheck. A tie piece under Act.d is left out, and ibcheck's LU.a and LU.b judge the ties that remain. The placer chooses every finger's half with the crossing slots inside the width it proves, and takes the fewest crossing nets on that width, so a gate net carries a join where it can.
      - tests/test_checker.py: a tie piece just under and at Act.d. tests/test_generator.py: the least width of sixteen inverter fingers by hand in both orders, a row kept whole where it fits, crossings that need more slots than the row has, and tie pieces just under and at Act.d left out and kept.
+   * - 26
+     - The sizing rule that a point with more sites must be 5 % faster to win is not transitive. P (10 sites, 100 ps), Q (11, 96 ps) and R (12, 94.5 ps) give P over Q, Q over R and R over P, so the choice depends on the order of the points. For double-height cells sites are not area.
+     - medium
+     - The points are walked in order of increasing area, with a double-height site counting as two and equal areas in order of worst delay, and a point replaces the choice only when it is at least 5 % faster than the choice.
+     - tests/test_topology_study.py: the walk on P, Q and R in both orders, a point just past and just inside the margin, and equal areas ordered by delay.

@@ -97,6 +97,8 @@ For ib_ao2222_2 the bound is 6 slots. In single runs on one core the solver prov
 
 Each half is routed as a row of its own with the crossing slot as a terminal, a pad in the half where the net has other terminals and none where its gate at that slot is all it has there. A PMOS gate fed from the middle rail with no NMOS below it keeps its Gat.c end cap below. The upper half is routed in its own frame, with the pin tracks that the platform's grid gives it, and turned over when it is drawn. Where a half does not route, the generator tries the next placement and then a wider cell, as for a single row.
 
+``--width-only`` proves each cell's least width and stops there, with no routing and no layout written. The AO2222 sizing study takes its areas from it.
+
 Each crossing breaks the middle well tie for 0.27 um. A piece of tie that is left under Act.d (0.122 um2, 0.41 um at the strip's 0.30 um height) is left out, and a contact goes only where it lies Cnt.c inside a piece that remains. The checker's LU.a and LU.b then judge the ties that remain.
 
 Greedy baseline
@@ -113,6 +115,7 @@ Known misses
 ------------
 
 - The 20-device flip-flop test case ib_test_dff_1 and the 12-device latch ib_test_latch_1 do not route. On Metal1 alone CP-SAT proves the placements that the generator tries infeasible, the flip-flop's within 2 s each and the latch's 36 in 5 min 35 s. A transmission gate pair on shared gate columns puts its two diffusion nets on opposite corners, so they cross, and one metal between two rails cannot cross them. The kit's flip-flops cross on GatPoly, which our router does not draw. With Metal2 on the grid the first solve for the flip-flop reached its limit without a routing at 60 and at 300 deterministic seconds, and at 600 s with eight workers. The latch routed only while its via pieces were allowed under M1.d. Both tests stay in as expected failures.
+- Placement of a double-height cell reached its limit of 60 deterministic seconds without a proven optimum for 8 of the 14 sweep points of the AO2222 sizing study: the four one-stage points with 1.48 or 2.24 um first PMOS and the four two-stage points with 0.74 um first PMOS. In the one probe that we traced, the one-stage point with 0.42 um first NMOS and 1.48 um first PMOS, it was the second solve, the least span for the split, after the width was proven. At a limit of 300 deterministic seconds the first two points had not finished after 32 minutes. These circuits do not generate, while the library's ib_ao2222_2 does. There is no test case for it, since each failure costs minutes of processor time.
 
 Checks
 ------

@@ -4,7 +4,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import cdl, cell, fold, generate, layout, lef, place, route, rules, template
+from . import cdl, cell, fold, generate, halves, layout, lef, place, route, rules, template
 
 
 def build(job):
@@ -19,6 +19,15 @@ def build(job):
         def log(text):
             messages.append(text)
             print(text, file=sys.stderr, flush=True)
+
+        if arguments.width_only:
+            fingers = fold.fold(description.devices, frame)
+            if description.height == 2:
+                sites = halves.least_width(fingers, frame, limits.placement, arguments.seed, fewest=False).sites
+            else:
+                sites = place.solve(fingers, frame, limits.placement, arguments.seed).sites
+            seconds = time.process_time() - started
+            return name, True, messages + [f"{name}: {sites} sites, the least width proven and not routed, {seconds:.0f} s"]
 
         if arguments.placer == "greedy":
             pair, crossings = generate.generate_greedy(description, frame, table, limits, seed=arguments.seed, log=log)
@@ -38,7 +47,7 @@ def build(job):
             site = "ib_DoubleHeightSite" if description.height == 2 else "CoreSite"
             lef.write(shapes, description, Path(arguments.lef) / f"{name}.lef", site)
     except (rules.RuleTableError, cdl.CdlError, cell.CellError, fold.FoldError, place.PlacementError,
-            route.RoutingError, generate.GenerationError, ValueError) as error:
+            route.RoutingError, generate.GenerationError, halves.HalvesError, ValueError) as error:
         return name, False, messages + [f"{name}: {error}"]
     seconds = time.process_time() - started
     messages.append(f"{name}: {sites} sites, {wire} nm of grid wire, {seconds:.0f} s")
@@ -56,6 +65,8 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--placer", choices=("solver", "greedy"), default="solver",
                         help="greedy is the baseline of the area study")
+    parser.add_argument("--width-only", action="store_true",
+                        help="prove the least width of each cell and stop, writing no layout")
     parser.add_argument("--placement-limit", type=float, default=60.0)
     parser.add_argument("--routing-limit", type=float, default=300.0)
     arguments = parser.parse_args(argv)

@@ -257,7 +257,7 @@ class Model:
 
 
 # SOLVE
-def feasible(fingers, template, sites, limit, seed, forbid):
+def feasible(fingers, template, sites, limit, seed, forbid, fewest=True):
     # The fewest crossing nets over every split on this width, since each crossing breaks the
     # middle tie and takes a slot of its own
     model = Model(fingers, place.slots_in(sites, template))
@@ -265,18 +265,19 @@ def feasible(fingers, template, sites, limit, seed, forbid):
         model.forbid(earlier)
     if not forbid:
         model.symmetric()
-    model.model.Minimize(sum(model.crosses.values()))
-    solver = run(model, limit, seed, f"of the double-height crossings at {sites} sites")
+    if fewest:
+        model.model.Minimize(sum(model.crosses.values()))
+    solver = run(model, limit, seed, f"of the double-height {'crossings' if fewest else 'width'} at {sites} sites")
     return model.halves(solver, sites)
 
 
-def least_width(fingers, template, limit, seed=1):
+def least_width(fingers, template, limit, seed=1, fewest=True):
     # Each width from the lower bound up is a question over every split into halves, and the
     # first that has an answer is the least.
     sites = place.sites_for(least_slots(fingers), template)
     while True:
         try:
-            return feasible(fingers, template, sites, limit, seed, ())
+            return feasible(fingers, template, sites, limit, seed, (), fewest)
         except PlacementInfeasible:
             sites += 1
 

@@ -1,4 +1,6 @@
 import itertools
+import json
+import re
 import tomllib
 from pathlib import Path
 
@@ -12,6 +14,7 @@ CELL = ROOT / "cells" / "ib_ao2222_2.cdl"
 
 StudyError = stage_study.StudyError
 PAIRS = [["A1", "A2"], ["B1", "B2"], ["C1", "C2"], ["D1", "D2"]]
+PINS = ["A1", "A2", "B1", "B2", "C1", "C2", "D1", "D2", "X", "VDD", "VSS"]
 
 
 def circuit(name, delay, slew, fingers=20):
@@ -131,6 +134,250 @@ def test_no_point_within_the_limit_fails():
 def test_point_without_capacitance_fails():
     with pytest.raises(StudyError, match="light: figure capacitance missing"):
         stage_study.admitted([{"name": "light"}], 3.5e-15, 0.02)
+
+
+# WALK IN ORDER OF AREA
+
+SITE_AREA = 0.48 * 7.56
+
+
+def sized(name, sites, delay):
+    return {"name": name, "sites": sites, "area": sites * SITE_AREA, "delay": delay}
+
+
+def test_walk_replaces_only_at_the_margin_in_both_orders():
+    points = [sized("ten", 10, 100e-12), sized("eleven", 11, 96e-12), sized("twelve", 12, 94.5e-12)]
+    for order in (points, points[::-1]):
+        choice, chain = stage_study.walk(order, 0.05)
+        assert choice["name"] == "twelve"
+        assert [point["name"] for point in chain] == ["ten", "twelve"]
+
+
+def test_walk_replaces_just_past_the_margin():
+    first = sized("first", 10, 100e-12)
+    past = sized("past", 11, 94.9e-12)
+    assert stage_study.walk([past, first], 0.05)[0] is past
+
+
+def test_walk_keeps_the_choice_just_inside_the_margin():
+    first = sized("first", 10, 100e-12)
+    inside = sized("inside", 11, 95.1e-12)
+    assert stage_study.walk([inside, first], 0.05)[0] is first
+
+
+def test_walk_orders_equal_areas_by_delay():
+    slow = sized("a slow", 10, 100e-12)
+    fast = sized("b fast", 10, 97e-12)
+    larger = sized("c larger", 11, 93e-12)
+    for order in itertools.permutations([slow, fast, larger]):
+        choice, chain = stage_study.walk(list(order), 0.05)
+        assert choice is fast
+        assert chain == [fast]
+
+
+def test_walk_orders_equal_area_and_delay_by_name():
+    one = sized("one", 10, 100e-12)
+    two = sized("two", 10, 100e-12)
+    assert stage_study.walk([two, one], 0.05)[0] is one
+    assert stage_study.walk([one, two], 0.05)[0] is one
+
+
+@pytest.mark.parametrize("value, message", [
+    (None, "figure area is not a number: None"),
+    ("43.5", "figure area is not a number: '43.5'"),
+    (True, "figure area is not a number: True"),
+    (float("nan"), "figure area is not a positive finite number: nan"),
+    (float("inf"), "figure area is not a positive finite number: inf"),
+    (0.0, "figure area is not a positive finite number: 0.0"),
+    (-43.5, "figure area is not a positive finite number"),
+])
+def test_walk_fails_on_a_garbled_area(value, message):
+    garbled = dict(sized("garbled", 10, 100e-12), area=value)
+    with pytest.raises(StudyError, match=f"garbled: {message}"):
+        stage_study.walk([sized("good", 11, 90e-12), garbled], 0.05)
+
+
+def test_walk_fails_on_a_missing_area():
+    point = {"name": "unplaced", "delay": 100e-12}
+    with pytest.raises(StudyError, match="unplaced: figure area missing"):
+        stage_study.walk([sized("good", 11, 90e-12), point], 0.05)
+
+
+def test_walk_fails_on_a_missing_delay():
+    point = {"name": "unsimulated", "area": 10 * SITE_AREA}
+    with pytest.raises(StudyError, match="unsimulated: figure delay missing"):
+        stage_study.walk([point], 0.05)
+
+
+def test_walk_of_nothing_fails():
+    with pytest.raises(StudyError, match="no points"):
+        stage_study.walk([], 0.05)
+
+
+def test_walk_margin_not_a_fraction_fails():
+    with pytest.raises(StudyError, match="not a fraction"):
+        stage_study.walk([sized("one", 10, 100e-12)], 5)
+
+
+def test_area_margin_is_set_beside_the_tolerance():
+    with open(ROOT / "benches" / "topology" / "topology.toml", "rb") as handle:
+        conditions = tomllib.load(handle)["conditions"]
+    assert conditions["area_margin"] == 0.05
+    assert conditions["tolerance"] == 0.02
+
+
+# SWEEP POINT LAYOUTS
+
+LIMITS = {"nmos": 0.74e-6, "pmos": 1.16e-6}
+
+BENCH = """\
+* Output stage on B and an inner stack driven through a nested inverter
+.subckt outer A B Y VDD VSS
+XFIRST mid A VDD VSS stacked
+XN0 Y B n VSS sg13_lv_nmos w={wide} l=0.13u ng={wide_fingers}
+XN1 n mid VSS VSS sg13_lv_nmos w={wide} l=0.13u ng={wide_fingers}
+XP0 Y B VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+XP1 Y mid VDD VDD sg13_lv_pmos w=1.12u
++ l=0.13u
+.ends
+
+.subckt stacked Y A VDD VSS
+XN0 Y A VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+XP0 p A VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2
+XP1 Y A p VDD sg13_lv_pmos w=2.24u l=0.13u ng=2
+.ends
+"""
+
+BENCH_PARAMETERS = {"wide": "1.48u", "wide_fingers": "2"}
+
+
+def test_flattened_bench_gives_one_line_per_finger():
+    devices = stage_study.flatten(BENCH, "outer", BENCH_PARAMETERS, LIMITS, "bench")
+    netlist = stage_study.layout_netlist("flat", ["A", "B", "Y", "VDD", "VSS"], "Y", devices)
+    assert netlist.splitlines() == [
+        ".SUBCKT flat A B Y VDD VSS",
+        "*.PININFO A:I B:I Y:O VDD:B VSS:B",
+        "MP0 first_p A VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1",
+        "MP1 first_p A VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1",
+        "MP2 mid A first_p VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1",
+        "MP3 mid A first_p VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1",
+        "MP4 Y B VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1",
+        "MP5 Y mid VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1",
+        "MN0 mid A VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1",
+        "MN1 Y B n VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1",
+        "MN2 Y B n VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1",
+        "MN3 n mid VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1",
+        "MN4 n mid VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1",
+        ".ENDS",
+    ]
+
+
+def test_cell_is_one_flattened_two_stage_point():
+    with open(ROOT / "benches" / "topology" / "topology.toml", "rb") as handle:
+        configuration = tomllib.load(handle)["configurations"]["ao2222_two_stage"]
+    bench = configuration["netlist"]
+    text = (ROOT / bench).read_text()
+
+    def fingers(lines):
+        return sorted((fields[5], fields[6:]) for fields in (line.split() for line in lines) if fields[0][0] == "M")
+
+    cell = fingers(CELL.read_text().splitlines())
+    matches = []
+    for sizes in stage_study.size_points(configuration["sizes"]):
+        parameters = {}
+        for key, width in sizes.items():
+            parameters[key] = f"{width}u"
+            parameters[f"{key}_fingers"] = str(stage_study.fingers(width * 1e-6, LIMITS[key.rsplit("_", 1)[-1]]))
+        devices = stage_study.flatten(text, "ao2222_two_stage", parameters, LIMITS, bench)
+        if fingers(stage_study.layout_netlist("ib_ao2222_2", PINS, "X", devices).splitlines()) == cell:
+            matches.append(sizes)
+    assert len(matches) == 1, matches
+
+
+@pytest.mark.parametrize("line, message", [
+    ("XN0 Y B n VSS sg13_lv_nmos w={wide l=0.13u", "XN0 in outer: cannot read '{wide'"),
+    ("XN0 Y B n VSS sg13_lv_nmos w=1.4x8u l=0.13u", "XN0 in outer: not a length: '1.4x8u'"),
+    ("XN0 Y B n VSS sg13_lv_nmos l=0.13u", "XN0 in outer: no w"),
+    ("XN0 Y B n VSS sg13_lv_nmos w=0.74u l=0.13u ng=two", "XN0 in outer: ng is not a whole number: 'two'"),
+    ("XN0 Y B n VSS sg13_lv_nmos w={narrow} l=0.13u", "XN0 in outer: parameter narrow is not set"),
+    ("XN0 Y B n VSS sg13_lv_nmos w=1.48u l=0.13u ng=3", "XN0 in outer: 1.48 um folds into 2 fingers, not ng=3"),
+    ("XN0 Y B n sg13_lv_nmos w=0.74u l=0.13u", "unexpected line in outer: 'XN0 Y B n sg13_lv_nmos"),
+    ("XFIRST mid A VDD stacked", "XFIRST in outer: 3 nets for the 4 ports of stacked"),
+    ("R0 Y VSS 1k", "unexpected line in outer: 'R0 Y VSS 1k'"),
+])
+def test_garbled_bench_line_fails(line, message):
+    text = BENCH.replace("XN0 Y B n VSS sg13_lv_nmos w={wide} l=0.13u ng={wide_fingers}", line)
+    with pytest.raises(StudyError, match=re.escape(f"bench: {message}")):
+        stage_study.flatten(text, "outer", BENCH_PARAMETERS, LIMITS, "bench")
+
+
+def test_layout_description_is_a_double_height_cell():
+    text = stage_study.layout_description(PINS, "X", PAIRS, {"height": 2, "drive": 2, "rails": ["VSS", "VDD", "VSS"]})
+    assert tomllib.loads(text) == {
+        "height": 2, "drive": 2, "rails": ["VSS", "VDD", "VSS"], "pins": PINS,
+        "function": {"X": "A1 & A2 | B1 & B2 | C1 & C2 | D1 & D2"},
+    }
+
+
+def test_sites_read_from_the_generator():
+    text = ("point_one: 12 sites, the least width proven and not routed, 27 s\n"
+            "point_two: 13 sites, the least width proven and not routed, 31 s\n")
+    assert stage_study.generated_sites(text, ["point_one", "point_two"]) == {"point_one": 12, "point_two": 13}
+
+
+def test_layout_that_fails_to_generate_fails_with_its_name():
+    text = ("point_one: 12 sites, the least width proven and not routed, 27 s\n"
+            "point_two: placement reached its limit of 60.0 deterministic seconds\n")
+    with pytest.raises(StudyError, match=re.escape("layout of point_two failed to generate (placement reached its limit of 60.0 deterministic seconds)")):
+        stage_study.generated_sites(text, ["point_one", "point_two"])
+    with pytest.raises(StudyError, match="layout of point_three failed to generate \\(no report"):
+        stage_study.generated_sites(text, ["point_one", "point_three"])
+
+
+# REUSED FIGURES
+
+class Pins:
+    pins = ["A1", "A2"]
+
+
+def reuse_case(tmp_path, stored):
+    folder = tmp_path / "tt" / "point"
+    jobs = {}
+    for pin in Pins.pins:
+        (folder / pin).mkdir(parents=True)
+        (folder / pin / "deck.sp").write_text(f"deck of {pin}\n")
+        jobs[("point", "first_nmos0p42", "tt", pin)] = {"run": (folder / pin,)}
+    decks = {pin: stage_study.deck_digest(folder / pin) for pin in Pins.pins}
+    path = tmp_path / "results.json"
+    if stored is not None:
+        path.write_text(json.dumps(stored(decks)))
+    return path, jobs, [("point", {"first_nmos": 0.42}, "tt")]
+
+
+def test_reused_figures_are_read_back(tmp_path):
+    path, jobs, runs = reuse_case(tmp_path, lambda decks: {"sweep": {
+        "point first_nmos0p42": {"corner": "tt", "delay": 2e-10, "decks": decks}}})
+    summaries = stage_study.reused_sweep(path, Pins, jobs, runs)
+    assert summaries[("point", "first_nmos0p42", "tt")]["delay"] == 2e-10
+
+
+def test_reuse_without_results_fails(tmp_path):
+    path, jobs, runs = reuse_case(tmp_path, None)
+    with pytest.raises(StudyError, match="results.json not found"):
+        stage_study.reused_sweep(path, Pins, jobs, runs)
+
+
+def test_reuse_of_results_without_the_point_fails(tmp_path):
+    path, jobs, runs = reuse_case(tmp_path, lambda decks: {"sweep": {}})
+    with pytest.raises(StudyError, match="lacks the sweep point point first_nmos0p42 at tt"):
+        stage_study.reused_sweep(path, Pins, jobs, runs)
+
+
+def test_reuse_after_a_deck_changed_fails(tmp_path):
+    path, jobs, runs = reuse_case(tmp_path, lambda decks: {"sweep": {
+        "point first_nmos0p42": {"corner": "tt", "delay": 2e-10, "decks": dict(decks, A2="0" * 64)}}})
+    with pytest.raises(StudyError, match="decks of point first_nmos0p42 changed"):
+        stage_study.reused_sweep(path, Pins, jobs, runs)
 
 
 # RAMP

@@ -1,5 +1,6 @@
 import argparse
 import concurrent.futures
+import hashlib
 import itertools
 import json
 import math
@@ -8,6 +9,7 @@ import re
 import shutil
 import subprocess
 import sys
+import time
 import tomllib
 from pathlib import Path
 
@@ -32,6 +34,9 @@ MEASURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
 FAILED_LINE = re.compile(r"^\s*\.meas\w*\s+\w+\s+(\w+)\b.*failed!", re.IGNORECASE)
 PLACEHOLDER = re.compile(r"@[A-Z_]+@")
 FIGURES = ("delay", "slew", "fingers")
+SITE_WIDTH = 0.48
+ROW_HEIGHT = 3.78
+GENERATED_LINE = re.compile(r"(\d+) sites, .*")
 
 
 class StudyError(Exception):
@@ -184,6 +189,24 @@ def admitted(points, limit, tolerance):
             f"no sweep point keeps its input capacitance within {limit * 1e15:.2f} fF and {tolerance:.0%}"
         )
     return kept
+
+
+def walk(points, margin):
+    if not points:
+        raise StudyError("no points to walk")
+    if isinstance(margin, bool) or not isinstance(margin, (int, float)) or not 0 <= margin < 1:
+        raise StudyError(f"margin {margin!r} is not a fraction below 1")
+    for point in points:
+        figure(point, "area")
+        figure(point, "delay")
+
+    # Area first, then delay and name, so that the order does not depend on the order of the points
+    order = sorted(points, key=lambda point: (point["area"], point["delay"], str(point.get("name", ""))))
+    chain = [order[0]]
+    for point in order[1:]:
+        if point["delay"] <= (1 - margin) * chain[-1]["delay"]:
+            chain.append(point)
+    return chain[-1], chain
 
 
 # NETLISTS
@@ -664,6 +687,172 @@ def size_label(sizes):
     return "_".join(f"{key}{label(value)}" for key, value in sizes.items()) or "fixed"
 
 
+# SWEEP POINT LAYOUTS
+
+def substitute(value, parameters, where):
+    match = re.fullmatch(r"\{(\w+)\}", value)
+    if match:
+        key = match.group(1).lower()
+        if key not in parameters:
+            raise StudyError(f"{where}: parameter {key} is not set")
+        return parameters[key]
+    if "{" in value or "}" in value:
+        raise StudyError(f"{where}: cannot read {value!r}")
+    return value
+
+
+def whole_number(value, key, where):
+    try:
+        number = int(value)
+    except ValueError:
+        raise StudyError(f"{where}: {key} is not a whole number: {value!r}")
+    if number < 1:
+        raise StudyError(f"{where}: {key} is not positive: {value!r}")
+    return number
+
+
+def flatten(text, name, parameters, limits, source):
+    blocks = subcircuits(text, source)
+    if name.lower() not in blocks:
+        raise StudyError(f"{source}: no subcircuit {name}")
+    devices = []
+    origins = {}
+
+    def expand(block, nets, path):
+        def flat_net(local):
+            key = local.lower()
+            if key in nets:
+                return nets[key]
+            flat = "_".join(path + (key,))
+            if origins.setdefault(flat, (path, key)) != (path, key):
+                raise StudyError(f"{source}: two nets are both {flat} once flattened")
+            return flat
+
+        for fields in blocks[block]["lines"]:
+            line = " ".join(fields)
+            where = f"{source}: {fields[0]} in {block}"
+            terminals = [field for field in fields[1:] if "=" not in field]
+            settings = {}
+            for field in fields[1:]:
+                key, separator, value = field.partition("=")
+                if not separator:
+                    continue
+                if not key or not value:
+                    raise StudyError(f"{where}: cannot read {field!r}")
+                settings[key.lower()] = substitute(value, parameters, where)
+
+            letter = fields[0][0].upper()
+            if letter in "XM" and len(terminals) == 5 and terminals[4].lower() in DEVICE_KINDS:
+                model = terminals[4].lower()
+                kind = DEVICE_KINDS[model]
+                for key in ("w", "l"):
+                    if key not in settings:
+                        raise StudyError(f"{where}: no {key}")
+                try:
+                    width = parse_length(settings["w"])
+                    length = parse_length(settings["l"])
+                except StudyError as error:
+                    raise StudyError(f"{where}: {error}")
+                multiple = whole_number(settings.get("m", "1"), "m", where)
+                count = fingers(width, limits[kind])
+                if "ng" in settings and whole_number(settings["ng"], "ng", where) != count:
+                    raise StudyError(f"{where}: {width * 1e6:.4g} um folds into {count} fingers, not ng={settings['ng']}")
+                connections = [flat_net(terminal) for terminal in terminals[:4]]
+                for _ in range(multiple * count):
+                    devices.append({"kind": kind, "model": model, "nets": connections, "width": width / count,
+                                    "length": length})
+            elif letter == "X" and terminals and terminals[-1].lower() in blocks:
+                inner = terminals[-1].lower()
+                if inner == block or inner in path:
+                    raise StudyError(f"{where}: {terminals[-1]} instantiates itself")
+                if settings:
+                    raise StudyError(f"{where}: parameters of a subcircuit instance are not read")
+                ports = blocks[inner]["ports"]
+                if len(terminals) - 1 != len(ports):
+                    raise StudyError(f"{where}: {len(terminals) - 1} nets for the {len(ports)} ports of {terminals[-1]}")
+                mapping = {port.lower(): flat_net(terminal) for port, terminal in zip(ports, terminals[:-1])}
+                expand(inner, mapping, path + (fields[0][1:].lower(),))
+            else:
+                raise StudyError(f"{source}: unexpected line in {block}: {line!r}")
+
+    expand(name.lower(), {port.lower(): port for port in blocks[name.lower()]["ports"]}, ())
+    return devices
+
+
+def layout_name(name, sizes):
+    return "_".join([name] + [label(value) for value in sizes.values()])
+
+
+def layout_netlist(cell, ports, output, devices):
+    def direction(port):
+        if port == output:
+            return "O"
+        return "B" if port.upper() in ("VDD", "VSS") else "I"
+
+    lines = [f".SUBCKT {cell} {' '.join(ports)}", "*.PININFO " + " ".join(f"{port}:{direction(port)}" for port in ports)]
+    for kind, prefix in (("pmos", "MP"), ("nmos", "MN")):
+        chosen = [device for device in devices if device["kind"] == kind]
+        for number, device in enumerate(chosen):
+            lines.append(
+                f"{prefix}{number} {' '.join(device['nets'])} {device['model']} m=1 w={device['width'] * 1e6:.4g}u"
+                f" l={device['length'] * 1e6:.4g}u ng=1"
+            )
+    lines.append(".ENDS")
+    return "\n".join(lines) + "\n"
+
+
+def layout_description(ports, output, pairs, layout):
+    def strings(values):
+        return "[" + ", ".join(f'"{value}"' for value in values) + "]"
+
+    function = " | ".join(" & ".join(pair) for pair in pairs)
+    return (
+        f"height = {layout['height']}\ndrive = {layout['drive']}\nrails = {strings(layout['rails'])}\n"
+        f"pins = {strings(ports)}\n\n[function]\n{output} = \"{function}\"\n"
+    )
+
+
+def generated_sites(text, names):
+    sites = {}
+    reports = {}
+    for line in text.splitlines():
+        name, separator, rest = line.partition(": ")
+        if not separator or name not in names:
+            continue
+        match = GENERATED_LINE.fullmatch(rest.strip())
+        if match:
+            sites[name] = int(match.group(1))
+        else:
+            reports[name] = rest.strip()
+    failed = [name for name in names if name not in sites]
+    if failed:
+        raise StudyError("\n".join(
+            f"layout of {name} failed to generate ({reports.get(name, 'no report from the generator')})"
+            for name in failed
+        ))
+    return sites
+
+
+def generate_layouts(names, folder, height, limit):
+    # The placer's proven least width of each point, without routing, since the span that routing
+    # starts from is not proven within the placement limit for every point of the sweep
+    def relative(path):
+        return str(path.relative_to(REPOSITORY))
+
+    command = [sys.executable, "-m", "ibgen", *names, "--cells", relative(folder), "--width-only",
+               "--placement-limit", str(limit), "--jobs", str(JOBS)]
+    log = folder / "ibgen.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(command, cwd=REPOSITORY, stdout=subprocess.PIPE, stderr=handle, text=True)
+    with open(log, "a") as handle:
+        handle.write(result.stdout)
+    sites = generated_sites(result.stdout, names)
+    if result.returncode != 0:
+        raise StudyError(f"the generator exited with {result.returncode} (see {relative(log)})")
+    return {name: {"layout": name, "sites": sites[name], "area": sites[name] * SITE_WIDTH * ROW_HEIGHT * height}
+            for name in names}
+
+
 # TOPOLOGY BENCH
 
 class TopologyBench:
@@ -724,6 +913,20 @@ class TopologyBench:
         lines = [f".param {key}={value}" for key, value in parameters.items()]
         return {"includes": includes, "parameters": lines, "ports": ports,
                 "transistors": transistors, "fingers": count}
+
+    def layout(self, name, sizes, folder):
+        configuration = self.setup["configurations"][name]
+        if configuration["source"] != "bench":
+            raise StudyError(f"configuration {name}: only a bench netlist is laid out per sweep point")
+        text = (REPOSITORY / configuration["netlist"]).read_text()
+        devices = flatten(text, name, self.parameters(sizes), self.limits, configuration["netlist"])
+        ports = subckt_ports(text, name, configuration["netlist"])
+        output = self.study["output"]
+        cell = layout_name(name, sizes)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / f"{cell}.cdl").write_text(layout_netlist(cell, ports, output, devices))
+        (folder / f"{cell}.toml").write_text(layout_description(ports, output, self.study["pairs"], self.setup["layout"]))
+        return cell
 
     def deck(self, name, sizes, corner_name, pin, folder):
         corner = self.setup["corners"][corner_name]
@@ -988,8 +1191,54 @@ def collect(bench, jobs, results, run):
     summary.update({
         "name": name, "sizes": sizes, "corner": corner_name, "arcs": arcs,
         "transistors": circuit["transistors"], "fingers": circuit["fingers"],
+        "decks": {pin: deck_digest(jobs[(name, size_label(sizes), corner_name, pin)]["run"][0]) for pin in bench.pins},
     })
     return summary
+
+
+def deck_digest(folder):
+    digest = hashlib.sha256()
+    for name in ("deck.sp", "bench.sp", "cell.sp"):
+        path = folder / name
+        if path.is_file():
+            digest.update(name.encode() + b"\0" + path.read_bytes() + b"\0")
+    return digest.hexdigest()
+
+
+def point_name(name, sizes):
+    return f"{name} {size_label(sizes)}"
+
+
+def shown_path(path):
+    try:
+        return path.relative_to(REPOSITORY)
+    except ValueError:
+        return path
+
+
+def reused_sweep(path, bench, jobs, runs):
+    place = shown_path(path)
+    try:
+        report = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise StudyError(f"{place} not found; run the study without --reuse")
+    except json.JSONDecodeError as error:
+        raise StudyError(f"{place} is not JSON ({error})")
+    stored = report.get("sweep") if isinstance(report, dict) else None
+    if not isinstance(stored, dict):
+        raise StudyError(f"{place} holds no sweep figures; run the study without --reuse")
+    summaries = {}
+    for name, sizes, corner_name in runs:
+        point = point_name(name, sizes)
+        summary = stored.get(point)
+        if not isinstance(summary, dict) or summary.get("corner") != corner_name:
+            raise StudyError(f"{place} lacks the sweep point {point} at {corner_name}; run the study without --reuse")
+        decks = {pin: deck_digest(jobs[(name, size_label(sizes), corner_name, pin)]["run"][0]) for pin in bench.pins}
+        if summary.get("decks") != decks:
+            raise StudyError(f"{place}: the decks of {point} changed since its figures were written; "
+                             "run the study without --reuse")
+        summaries[(name, size_label(sizes), corner_name)] = summary
+    return summaries
 
 
 def differences(first, second, tolerance, figures=FIGURES):
@@ -999,7 +1248,15 @@ def differences(first, second, tolerance, figures=FIGURES):
     ]
 
 
-def command_topology(setup, kit):
+def walk_text(point):
+    return f"{point['name']} ({point['sites']} sites, {point['area']:.2f} um2, {picoseconds(point['delay'])} ps)"
+
+
+def minutes(started):
+    return f"{(time.monotonic() - started) / 60:.1f} min"
+
+
+def command_topology(setup, kit, reuse=False):
     topology = load_topology()
     limits = {
         "nmos": setup["conditions"]["finger_limit_nmos"],
@@ -1009,60 +1266,104 @@ def command_topology(setup, kit):
     study = topology["study"]
     configurations = topology["configurations"]
     tolerance = topology["conditions"]["tolerance"]
+    margin = topology["conditions"]["area_margin"]
     sizing_corner = study["sizing_corner"]
+    candidates = study["candidates"]
     fixed = [study["reference"], study["cell"]]
     folder = BUILD / "topology"
+    results_path = folder / "results.json"
+    sweep = [(name, sizes, sizing_corner) for name in candidates
+             for sizes in size_points(configurations[name].get("sizes", {}))]
 
-    # SWEEP AT THE SIZING CORNER
-    runs = [(name, {}, sizing_corner) for name in fixed]
-    for name in study["candidates"]:
-        runs += [(name, sizes, sizing_corner) for sizes in size_points(configurations[name].get("sizes", {}))]
+    # FIGURES OF AN EARLIER RUN
+    summaries = {}
+    if reuse:
+        jobs = topology_jobs(bench, sweep, folder)
+        summaries.update(reused_sweep(results_path, bench, jobs, sweep))
+
+    # LAYOUT OF EVERY SWEEP POINT
+    started = time.monotonic()
+    cells = {(name, size_label(sizes)): bench.layout(name, sizes, folder / "layout") for name, sizes, _ in sweep}
+    layouts = generate_layouts(list(cells.values()), folder / "layout", topology["layout"]["height"],
+                               topology["layout"]["placement_limit"])
+    print(f"{len(cells)} least widths proven in {minutes(started)}")
+
+    # SIMULATION AT THE SIZING CORNER
+    started = time.monotonic()
+    runs = [(name, {}, sizing_corner) for name in fixed] + ([] if reuse else sweep)
     jobs = topology_jobs(bench, runs, folder)
     results = run_all(jobs, run_arcs)
-    summaries = {(run[0], size_label(run[1]), run[2]): collect(bench, jobs, results, run) for run in runs}
+    summaries.update({(run[0], size_label(run[1]), run[2]): collect(bench, jobs, results, run) for run in runs})
+    print(f"{len(jobs)} runs at {sizing_corner} in {minutes(started)}")
 
-    # SIZES WITHIN THE REFERENCE'S INPUT CAPACITANCE
+    # WALK IN ORDER OF AREA
     limit = summaries[(study["reference"], size_label({}), sizing_corner)]["capacitance"]
-    keys = list(dict.fromkeys(key for name in study["candidates"] for key in configurations[name].get("sizes", {})))
-    chosen_sizes = {}
+    points = []
+    for name, sizes, corner_name in sweep:
+        point = summaries[(name, size_label(sizes), corner_name)]
+        point.update(layouts[cells[(name, size_label(sizes))]])
+        point.update({"name": point_name(name, sizes), "configuration": name})
+        points.append(point)
+    kept = admitted(points, limit, tolerance)
+    winner, chain = walk(kept, margin)
+    shown = {winner["configuration"]: winner}
+    for name in candidates:
+        own = [point for point in kept if point["configuration"] == name]
+        if name not in shown and own:
+            shown[name] = walk(own, margin)[0]
+
+    keys = list(dict.fromkeys(key for name in candidates for key in configurations[name].get("sizes", {})))
     sweep_rows = []
-    for name in study["candidates"]:
-        points = [summaries[(name, size_label(sizes), sizing_corner)]
-                  for sizes in size_points(configurations[name].get("sizes", {}))]
-        for point in points:
-            point["name"] = f"{name} {size_label(point['sizes'])}"
-        kept = admitted(points, limit, tolerance)
-        winner, reason = pick(kept, tolerance)
-        chosen_sizes[name] = winner["sizes"]
-        for point in points:
-            mark = "chosen on " + reason if point is winner else ("" if point in kept else "over the limit")
-            sweep_rows.append(
-                [name] + [f"{point['sizes'][key]:.2f}" if key in point["sizes"] else "" for key in keys] + [
-                    picoseconds(point["rise"]["value"]), picoseconds(point["fall"]["value"]),
-                    picoseconds(point["slew"]), femtofarads(point["capacitance"]), point["fingers"], mark,
-                ]
-            )
+    for point in points:
+        if point is winner:
+            mark = "chosen"
+        elif any(point is entry for entry in chain):
+            mark = "replaced in the walk"
+        elif point is shown.get(point["configuration"]):
+            mark = "own walk"
+        else:
+            mark = "" if point in kept else "over the limit"
+        sweep_rows.append(
+            [point["configuration"]] + [f"{point['sizes'][key]:.2f}" if key in point["sizes"] else "" for key in keys] + [
+                picoseconds(point["rise"]["value"]), picoseconds(point["fall"]["value"]), picoseconds(point["delay"]),
+                picoseconds(point["slew"]), femtofarads(point["capacitance"]), point["fingers"], point["sites"],
+                f"{point['area']:.2f}", mark,
+            ]
+        )
+    notes = [f"{sizing_corner} walk within {femtofarads(limit)} fF and {tolerance:.0%}, margin {margin:.0%}: "
+             f"{walk_text(chain[0])} first"]
+    for previous, point in zip(chain, chain[1:]):
+        below = 1 - point["delay"] / previous["delay"]
+        notes.append(f"  {walk_text(point)} replaces it, {below:.1%} below")
+    notes.append(f"{sizing_corner}: {winner['name']} chosen")
+    for name, point in shown.items():
+        if point is not winner:
+            notes.append(f"{sizing_corner}: {point['name']} chosen by the walk of {name} alone")
 
     # OTHER CORNERS
+    started = time.monotonic()
     others = [corner for corner in study["corners"] if corner != sizing_corner]
     runs = [(name, {}, corner) for corner in others for name in fixed]
-    runs += [(name, chosen_sizes[name], corner) for corner in others for name in study["candidates"]]
+    runs += [(name, point["sizes"], corner) for corner in others for name, point in shown.items()]
     jobs = topology_jobs(bench, runs, folder)
     results = run_all(jobs, run_arcs)
     for run in runs:
         summaries[(run[0], size_label(run[1]), run[2])] = collect(bench, jobs, results, run)
+    print(f"{len(jobs)} runs at {', '.join(others)} in {minutes(started)}")
 
-    # CHOICE AND PIN ASSIGNMENT PER CORNER
+    # PIN ASSIGNMENT AND AGREEMENT PER CORNER
     rows = []
-    notes = []
-    choices = {}
-    report = {"ramps": bench.ramps, "capacitance_limit": limit, "sizes": chosen_sizes, "choices": choices, "runs": {}}
+    apart = {}
+    report = {"ramps": bench.ramps, "capacitance_limit": limit, "area_margin": margin, "choice": winner["name"],
+              "walk": [point["name"] for point in chain],
+              "sizes": {name: point["sizes"] for name, point in shown.items()},
+              "sweep": {point["name"]: point for point in points}, "runs": {}}
     for corner in study["corners"]:
         corner_setup = topology["corners"][corner]
         compared = {}
-        for name in study["candidates"] + fixed:
-            summary = summaries[(name, size_label(chosen_sizes.get(name, {})), corner)]
-            summary["name"] = name
+        for name in [name for name in candidates if name in shown] + fixed:
+            sizes = shown[name]["sizes"] if name in shown else {}
+            summary = dict(summaries[(name, size_label(sizes), corner)], name=name)
             positions = list(summary["positions"].values())
             data, data_reason = pick(positions, tolerance, ("delay", "slew"))
             select = [entry for entry in positions if entry is not data]
@@ -1083,29 +1384,27 @@ def command_topology(setup, kit):
                 f"{femtofarads(data['capacitance'])} / {femtofarads(select['capacitance'])}",
                 summary["transistors"], summary["fingers"],
             ])
-        winner, reason = pick([compared[name] for name in study["candidates"]], tolerance)
-        choices[corner] = {"choice": winner["name"], "on": reason}
-        notes.append(f"{corner}: {winner['name']} chosen on {reason}")
-        apart = differences(compared[study["cell"]], winner, tolerance)
-        if apart:
-            raise StudyError(
-                f"{configurations[study['cell']]['netlist']} differs from {winner['name']} at {corner} "
-                f"by more than {tolerance:.0%} in {', '.join(apart)}"
-            )
+        differing = differences(compared[study["cell"]], compared[winner["configuration"]], tolerance)
+        if differing:
+            apart[corner] = differing
 
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "results.json").write_text(json.dumps(report, indent=1, default=str) + "\n")
+    results_path.write_text(json.dumps(report, indent=1, default=str) + "\n")
     header = ["configuration"] + [f"{key} um" for key in keys] + [
-        "rise ps", "fall ps", "slew ps", "Cin fF", "fingers", "choice"]
-    sweep = table(header, sweep_rows)
+        "rise ps", "fall ps", "delay ps", "slew ps", "Cin fF", "fingers", "sites", "area um2", "choice"]
+    sweep_table = table(header, sweep_rows)
     header = ["configuration", "corner", "worst rise ps", "worst fall ps", "worst slew ps", "data",
               "delay data / select ps", "Cin data / select fF", "transistors", "fingers"]
     comparison = table(header, rows)
-    text = f"{sweep}\n\n{comparison}\n\n" + "\n".join(notes) + "\n"
+    text = f"{sweep_table}\n\n{comparison}\n\n" + "\n".join(notes) + "\n"
     (folder / "topology.txt").write_text(text)
     print(text, end="")
-    if len({choice["choice"] for choice in choices.values()}) > 1:
-        raise StudyError("the corners choose different topologies")
+    if apart:
+        where = "; ".join(f"at {corner} in {', '.join(keys)}" for corner, keys in apart.items())
+        raise StudyError(
+            f"the walk chooses {winner['name']}, and {configurations[study['cell']]['netlist']} differs from it "
+            f"by more than {tolerance:.0%} {where}"
+        )
 
 
 def main(argv=None):
@@ -1113,7 +1412,11 @@ def main(argv=None):
         description="Delay benches for the sizing sweep, the NAND6 stage study and the AO2222 topology study."
     )
     parser.add_argument("command", choices=["sizing", "study", "topology"])
+    parser.add_argument("--reuse", action="store_true",
+                        help="topology only: read the sweep figures back from build/topology/results.json")
     arguments = parser.parse_args(argv)
+    if arguments.reuse and arguments.command != "topology":
+        parser.error("--reuse applies to the topology command only")
     try:
         setup = load_setup()
         kit = kit_root()
@@ -1122,9 +1425,10 @@ def main(argv=None):
         elif arguments.command == "study":
             command_study(setup, kit)
         else:
-            command_topology(setup, kit)
+            command_topology(setup, kit, arguments.reuse)
     except StudyError as error:
-        print(f"error: {error}", file=sys.stderr)
+        for line in str(error).splitlines():
+            print(f"error: {line}", file=sys.stderr)
         return 1
     return 0
 

@@ -37,11 +37,13 @@ A device of several fingers is simulated as one device with ng set to its finger
 Sizing
 ------
 
-Each circuit was swept at the typical corner over its first-stage widths and, for the two stages, the NAND2 NMOS. We keep the points whose largest input capacitance is at most that of the kit composition, 3.75 fF, within 2 %, so that no configuration loads its drivers more than the kit composition does. Among those the smallest worst delay wins. Delays within 2 % of each other count as equal and pass the choice to the worst output slew, and then to the fewer fingers. The same rule chooses between the two configurations.
+Each circuit was swept at the typical corner over its first-stage widths and, for the two stages, the NAND2 NMOS. We keep the points whose largest input capacitance is at most that of the kit composition, 3.75 fF, within 2 %, so that no configuration loads its drivers more than the kit composition does. Among those we size by area. The kept points of both configurations are walked together in order of increasing layout area, and points of equal area in order of worst delay, which is the larger of the worst rise and the worst fall. The first point is the choice, and a later point replaces it only when its worst delay is at least 5 % below the choice's. The walk has one order, so the choice does not depend on the order in which the points were simulated.
+
+The area of a point is the least width that our placer proves for it, as a double-height cell on our site of 0.48 x 7.56 um, so a double-height site counts as two. The study flattens the point's bench netlist into a CDL with one finger a line, as cells/ib_ao2222_2.cdl is written, and runs the generator with ``--width-only``, which proves the width over every split into halves and stops before routing. We take the proven width rather than a routed layout because the generator does not route every point of the sweep (*Cell generator*, Known misses). For the chosen point the routed cell has the proven width.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 10 10 10 10 10 10 12 12
+   :widths: 14 9 9 9 9 9 9 10 8 14
 
    * - Configuration
      - First NMOS
@@ -52,6 +54,7 @@ Each circuit was swept at the typical corner over its first-stage widths and, fo
      - Worst slew
      - Input capacitance
      - Fingers
+     - Layout area
    * - One stage
      - 0.42 um
      - 1.12 um
@@ -61,7 +64,8 @@ Each circuit was swept at the typical corner over its first-stage widths and, fo
      - 73.5 ps
      - 3.03 fF
      - 20
-   * - One stage, chosen
+     - 36.29 um² (10 sites)
+   * - One stage
      - 0.42 um
      - 1.48 um
      - 1.48 um
@@ -70,6 +74,7 @@ Each circuit was swept at the typical corner over its first-stage widths and, fo
      - 74.4 ps
      - 3.46 fF
      - 28
+     - 50.80 um² (14 sites)
    * - One stage, over the limit
      - 0.42 um
      - 2.24 um
@@ -79,6 +84,7 @@ Each circuit was swept at the typical corner over its first-stage widths and, fo
      - 80.8 ps
      - 4.77 fF
      - 28
+     - 50.80 um² (14 sites)
    * - One stage
      - 0.74 um
      - 1.12 um
@@ -88,6 +94,7 @@ Each circuit was swept at the typical corner over its first-stage widths and, fo
      - 76.6 ps
      - 3.75 fF
      - 20
+     - 36.29 um² (10 sites)
    * - One stage, over the limit
      - 0.74 um
      - 1.48 um
@@ -97,6 +104,7 @@ Each circuit was swept at the typical corner over its first-stage widths and, fo
      - 63.9 ps
      - 4.18 fF
      - 28
+     - 50.80 um² (14 sites)
    * - One stage, over the limit
      - 0.74 um
      - 2.24 um
@@ -106,6 +114,7 @@ Each circuit was swept at the typical corner over its first-stage widths and, fo
      - 62.5 ps
      - 5.49 fF
      - 28
+     - 50.80 um² (14 sites)
    * - Two stages
      - 0.42 um
      - 0.74 um
@@ -115,6 +124,7 @@ Each circuit was swept at the typical corner over its first-stage widths and, fo
      - 66.2 ps
      - 2.32 fF
      - 24
+     - 39.92 um² (11 sites)
    * - Two stages
      - 0.42 um
      - 0.74 um
@@ -124,6 +134,7 @@ Each circuit was swept at the typical corner over its first-stage widths and, fo
      - 64.4 ps
      - 2.32 fF
      - 26
+     - 43.55 um² (12 sites)
    * - Two stages
      - 0.42 um
      - 1.12 um
@@ -133,6 +144,7 @@ Each circuit was swept at the typical corner over its first-stage widths and, fo
      - 61.0 ps
      - 3.03 fF
      - 24
+     - 39.92 um² (11 sites)
    * - Two stages
      - 0.42 um
      - 1.12 um
@@ -142,6 +154,7 @@ Each circuit was swept at the typical corner over its first-stage widths and, fo
      - 66.1 ps
      - 3.03 fF
      - 26
+     - 43.55 um² (12 sites)
    * - Two stages
      - 0.74 um
      - 0.74 um
@@ -151,6 +164,7 @@ Each circuit was swept at the typical corner over its first-stage widths and, fo
      - 68.6 ps
      - 3.04 fF
      - 24
+     - 39.92 um² (11 sites)
    * - Two stages
      - 0.74 um
      - 0.74 um
@@ -160,7 +174,8 @@ Each circuit was swept at the typical corner over its first-stage widths and, fo
      - 61.0 ps
      - 3.04 fF
      - 26
-   * - Two stages
+     - 43.55 um² (12 sites)
+   * - Two stages, chosen
      - 0.74 um
      - 1.12 um
      - 1.48 um
@@ -169,7 +184,8 @@ Each circuit was swept at the typical corner over its first-stage widths and, fo
      - 60.0 ps
      - 3.75 fF
      - 24
-   * - Two stages, chosen
+     - 39.92 um² (11 sites)
+   * - Two stages
      - 0.74 um
      - 1.12 um
      - 2.22 um
@@ -178,11 +194,18 @@ Each circuit was swept at the typical corner over its first-stage widths and, fo
      - 53.3 ps
      - 3.75 fF
      - 26
+     - 43.55 um² (12 sites)
 
-The last stage's PMOS is 2.24 um in every point. The widths are totals per device, and a device wider than the finger limits of *Transistor sizing of the first cells* (Bench), 0.74 um for NMOS and 1.16 um for PMOS, is folded into equal fingers. The chosen two-stage point beats the same point with a 1.48 um NAND2 NMOS by 2.7 % in worst delay, which is past the 2 % within which we call delays equal.
+The last stage's PMOS is 2.24 um in every point. The widths are totals per device, and a device wider than the finger limits of *Transistor sizing of the first cells* (Bench), 0.74 um for NMOS and 1.16 um for PMOS, is folded into equal fingers. The delays, slews and capacitances are those of the sweep run that Results names, whose netlists have not changed since.
+
+The areas come from ``python tools/stage_study.py topology``, run on this machine with the repository's virtual environment and ``PDK_ROOT`` pointing at the kit, two generator processes at a time, with the library's placement limit of 60 deterministic seconds. It proved the least width of 12 of the 14 points in 6 to 73 s of processor time each. For the two two-stage points with 0.74 um first PMOS and a 2.22 um NAND2 NMOS, the placer proved 10 sites infeasible but did not decide 11 sites within the limit, and the run stopped there, before any simulation. A run of the generator alone on those two points with ``--width-only --placement-limit 300`` proved 12 sites for both, in 323 and 311 s. The study now gives the placer 300 deterministic seconds (benches/topology/topology.toml), but it has not run whole since, and the pending row ``open:study:ao2222_sizing_walk`` stays open until it does.
+
+The delays of the sweep run that Results names already fix the walk's choice. The two one-stage points with 1.12 um first PMOS are the smallest at 10 sites, and the one with 0.42 um first NMOS comes first on its worst delay of 342.5 ps. The two-stage point with 0.74 um first NMOS, 1.12 um first PMOS and 1.48 um NAND2 NMOS comes first among the points of 11 sites, at 208.6 ps, and replaces it. No later point is 5 % faster. The fastest point of all, the same circuit with a 2.22 um NAND2 NMOS, is 203.0 ps, only 2.7 % below, for one more site. The two points of 12 sites found by the separate run have worst delays of 225.8 and 250.4 ps and replace nothing. The walk's choice is the two-stage point with 0.74 um first NMOS, 1.12 um first PMOS, 1.48 um NAND2 NMOS and 2.24 um NAND2 PMOS.
 
 Results
 -------
+
+The figures below are those of the sweep run, which chose by delay alone and took the two-stage point with a 2.22 um NAND2 NMOS. The study has not run the walk's point at the slow corner. Its figures at the typical corner are in the Sizing table, and those of the extracted cell at both corners are in our Liberty.
 
 .. list-table::
    :header-rows: 1
@@ -247,18 +270,18 @@ Results
 
 The select capacitance is that of pin 2 and the data capacitance that of pin 1, as the pin assignment below gives. In the one stage the worst rise switches A2 with only A1 high, and the worst fall switches A2 with pin 1 of every other pair high, which leaves one PMOS conducting in each pair of the series stack. In both two-stage circuits the worst rise switches C2 with only C1 high, and the worst fall switches C2 with A2, B2 and D1 high.
 
-The cell netlist ib_ao2222_2 gives the same figures as the chosen two-stage point at both corners, to the tenth of a picosecond.
+In that run the cell netlist of the time, with its 2.22 um NAND2 NMOS, gave the same figures as that two-stage point at both corners, to the tenth of a picosecond.
 
 The figures come from ``python tools/stage_study.py topology``, run with the repository's virtual environment and ``PDK_ROOT`` pointing at the kit. It writes its decks and logs under build/topology/, the sweep and the comparison tables to build/topology/topology.txt and every arc to build/topology/results.json. Its 160 runs, each one ngspice process on one thread and two at a time, took about 17 minutes on this machine. The benches are defined in benches/topology/topology.toml and the deck template in benches/topology/delay.sp.in. We did not run the fast corner or 150 C, and the select-off bench is not part of this study.
 
 Choice
 ------
 
-We build ib_ao2222_2 as two AOI22 stages and a NAND2, judged on worst delay and worst output slew as *Wide complex gates for a CMOS basic cell on SG13G2* (Cells) asks. It is faster than the one stage by a third or more, 203.0 against 305.5 ps at tt and 303.4 against 484.3 ps at ss, and its worst output slew is lower, 53.3 against 74.4 ps at tt and 82.1 against 119.8 ps at ss. The inner node of the one stage carries the drains of four NMOS stacks, the PMOS pair next to it and the gate of the inverter, and it rises through four PMOS in series. Within the kit composition's input capacitance, wider PMOS leave narrower NMOS, so one of the two edges stays slow. Even the point with 0.74 um NMOS and 2.24 um PMOS, at 5.49 fF, keeps a worst delay of 271.2 ps. The two stages cost two more transistors, 20 against 18, and two fewer fingers, 26 against 28.
+We build ib_ao2222_2 as two AOI22 stages and a NAND2 with 1.48 um NAND2 NMOS, the walk's choice. The two stages are faster than the one stage by a third or more, 208.6 against 342.5 ps at tt for the points of least area, and the one-stage point that comes nearest, 305.5 ps, takes 14 sites against 11. The inner node of the one stage carries the drains of four NMOS stacks, the PMOS pair next to it and the gate of the inverter, and it rises through four PMOS in series. Within the kit composition's input capacitance, wider PMOS leave narrower NMOS, so one of the two edges stays slow. Even the point with 0.74 um NMOS and 2.24 um PMOS, at 5.49 fF, keeps a worst delay of 271.2 ps.
 
-Against the kit composition the chosen circuit is 3 % faster in worst delay at tt (203.0 against 209.3 ps) and 3.5 % at ss (303.4 against 314.5 ps), and its worst output slew is 12.5 % lower at tt and 16 % lower at ss, for two more NMOS fingers in the NAND2. The kit composition rises faster, 159.2 against 170.4 ps at tt, because its narrower NAND2 NMOS load the AOI22 outputs less. With a 1.48 um NAND2 NMOS our circuit rises in 159.8 ps, as the sweep shows.
+Against the kit composition the chosen circuit is 0.3 % faster in worst delay at tt before layout (208.6 against 209.3 ps), and its worst output slew is 1.5 % lower (60.0 against 60.9 ps). The 2.22 um NAND2 NMOS would gain 2.7 % in delay for a third NMOS finger a side and one more site, which the walk does not take.
 
-The netlist cells/ib_ao2222_2.cdl writes the chosen circuit with one finger per line. Each AOI22 has 0.74 um NMOS and 1.12 um PMOS in one finger each. The NAND2 has 2.22 um NMOS per input as three fingers of 0.74 um and 2.24 um PMOS per input as two fingers of 1.12 um. That is 14 NMOS and 12 PMOS fingers.
+The netlist cells/ib_ao2222_2.cdl writes the chosen circuit with one finger per line. Each AOI22 has 0.74 um NMOS and 1.12 um PMOS in one finger each. The NAND2 has 1.48 um NMOS per input as two fingers of 0.74 um and 2.24 um PMOS per input as two fingers of 1.12 um. That is 12 NMOS and 12 PMOS fingers.
 
 Pin assignment
 --------------

@@ -26,7 +26,7 @@ Two commands do all the set-up and the checks on a fresh machine:
     make            # builds the library: rule table check, absence check, layouts, LEF, checker, extraction, Liberty
     make test       # runs the tests
 
-`make gds CELL=NAME` writes one cell's layout and LEF under build/ without running the checker. `make lef` copies the built LEF into lef/ and `make lib` the built Liberty into lib/, where both are committed. `make specify` writes the specify blocks of the Verilog models from the committed typical Liberty. `make liberty GRID=7` characterises on another grid of the kit's indices. `make corners` also characterises the fast and 150 C corners into build/qualification and runs the qualification configuration, signoff/ibcells_qual.toml, which CI does not run.
+`make gds CELL=NAME` writes one cell's layout and LEF under build/ without running the checker. `make lef` copies the built LEF into lef/ and `make lib` the built Liberty into lib/, where both are committed. `make specify` writes the specify blocks of the Verilog models from the committed typical Liberty. `make liberty GRID=7` characterises on another grid of the kit's indices. `make corners` also characterises the fast and 150 C corners into build/qualification and runs the qualification configuration, signoff/ibcells_qual.toml, which CI does not run. `make greedy` sets the committed LEF beside the greedy baseline placer of *Solver against greedy placement*.
 
 Liberty is read and written through the PyPI package liberty-parser, by the characteriser and by the absence check, which reads the kit's six standard-cell files. The package reads every kit file and writes every group of ours. It accepts three kinds of garbled file that our own reader refused before (an attribute with no value before its semicolon, two attributes on one line, a line that starts with #), and tests/test_absence.py keeps them as listed misses.
 
