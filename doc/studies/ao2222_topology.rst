@@ -198,14 +198,14 @@ The area of a point is the least width that our placer proves for it, as a doubl
 
 The last stage's PMOS is 2.24 um in every point. The widths are totals per device, and a device wider than the finger limits of *Transistor sizing of the first cells* (Bench), 0.74 um for NMOS and 1.16 um for PMOS, is folded into equal fingers. The delays, slews and capacitances are those of the sweep run that Results names, whose netlists have not changed since.
 
-The areas come from ``python tools/stage_study.py topology``, run on this machine with the repository's virtual environment and ``PDK_ROOT`` pointing at the kit, two generator processes at a time, with the library's placement limit of 60 deterministic seconds. It proved the least width of 12 of the 14 points in 6 to 73 s of processor time each. For the two two-stage points with 0.74 um first PMOS and a 2.22 um NAND2 NMOS, the placer proved 10 sites infeasible but did not decide 11 sites within the limit, and the run stopped there, before any simulation. A run of the generator alone on those two points with ``--width-only --placement-limit 300`` proved 12 sites for both, in 323 and 311 s. The study now gives the placer 300 deterministic seconds (benches/topology/topology.toml), but it has not run whole since, and the pending row ``open:study:ao2222_sizing_walk`` stays open until it does.
+The delays, slews, capacitances and areas come from one run of ``python tools/stage_study.py topology`` on this machine, with the repository's virtual environment and ``PDK_ROOT`` pointing at the kit. Its width proofs ran two generator processes at a time and took 15.3 minutes, most of it in the two two-stage points with 0.74 um first PMOS and a 2.22 um NAND2 NMOS, where the placer needed over 300 s each to prove 11 sites infeasible. The library's placement limit of 60 deterministic seconds does not decide those two, so the study gives the placer 300 (benches/topology/topology.toml).
 
-The delays of the sweep run that Results names already fix the walk's choice. The two one-stage points with 1.12 um first PMOS are the smallest at 10 sites, and the one with 0.42 um first NMOS comes first on its worst delay of 342.5 ps. The two-stage point with 0.74 um first NMOS, 1.12 um first PMOS and 1.48 um NAND2 NMOS comes first among the points of 11 sites, at 208.6 ps, and replaces it. No later point is 5 % faster. The fastest point of all, the same circuit with a 2.22 um NAND2 NMOS, is 203.0 ps, only 2.7 % below, for one more site. The two points of 12 sites found by the separate run have worst delays of 225.8 and 250.4 ps and replace nothing. The walk's choice is the two-stage point with 0.74 um first NMOS, 1.12 um first PMOS, 1.48 um NAND2 NMOS and 2.24 um NAND2 PMOS.
+The walk starts from the smallest points, the two one-stage points with 1.12 um first PMOS at 10 sites, and the one with 0.42 um first NMOS comes first on its worst delay of 342.5 ps. The two-stage point with 0.74 um first NMOS, 1.12 um first PMOS and 1.48 um NAND2 NMOS comes first among the points of 11 sites, at 208.6 ps, 39 % below, and replaces it. No later point is 5 % faster. The fastest point of all, the same circuit with a 2.22 um NAND2 NMOS, is 203.0 ps, only 2.7 % below, for one more site. The walk's choice is therefore the two-stage point with 0.74 um first NMOS, 1.12 um first PMOS, 1.48 um NAND2 NMOS and 2.24 um NAND2 PMOS.
 
 Results
 -------
 
-The figures below are those of the sweep run, which chose by delay alone and took the two-stage point with a 2.22 um NAND2 NMOS. The study has not run the walk's point at the slow corner. Its figures at the typical corner are in the Sizing table, and those of the extracted cell at both corners are in our Liberty.
+The table gives each configuration at its own walk's choice, the two stages at the chosen point and the one stage at its point of 1.48 um first PMOS.
 
 .. list-table::
    :header-rows: 1
@@ -229,12 +229,12 @@ The figures below are those of the sweep run, which chose by delay alone and too
      - 18 (28)
    * - Two stages
      - tt, 1.20 V, 27 C
-     - 170.4 ps (C2)
-     - 203.0 ps (C2)
-     - 53.3 ps
+     - 159.8 ps (C2)
+     - 208.6 ps (C2)
+     - 60.0 ps
      - 3.65 fF
      - 3.75 fF
-     - 20 (26)
+     - 20 (24)
    * - Kit composition
      - tt, 1.20 V, 27 C
      - 159.2 ps (C2)
@@ -253,12 +253,12 @@ The figures below are those of the sweep run, which chose by delay alone and too
      - 18 (28)
    * - Two stages
      - ss, 1.08 V, 125 C
-     - 255.4 ps (C2)
-     - 303.4 ps (C2)
-     - 82.1 ps
+     - 239.0 ps (C2)
+     - 313.3 ps (C2)
+     - 95.8 ps
      - 3.45 fF
      - 3.56 fF
-     - 20 (26)
+     - 20 (24)
    * - Kit composition
      - ss, 1.08 V, 125 C
      - 238.0 ps (C2)
@@ -270,16 +270,16 @@ The figures below are those of the sweep run, which chose by delay alone and too
 
 The select capacitance is that of pin 2 and the data capacitance that of pin 1, as the pin assignment below gives. In the one stage the worst rise switches A2 with only A1 high, and the worst fall switches A2 with pin 1 of every other pair high, which leaves one PMOS conducting in each pair of the series stack. In both two-stage circuits the worst rise switches C2 with only C1 high, and the worst fall switches C2 with A2, B2 and D1 high.
 
-In that run the cell netlist of the time, with its 2.22 um NAND2 NMOS, gave the same figures as that two-stage point at both corners, to the tenth of a picosecond.
+The cell netlist ib_ao2222_2 gives the same figures as the chosen two-stage point at both corners, to the tenth of a picosecond.
 
-The figures come from ``python tools/stage_study.py topology``, run with the repository's virtual environment and ``PDK_ROOT`` pointing at the kit. It writes its decks and logs under build/topology/, the sweep and the comparison tables to build/topology/topology.txt and every arc to build/topology/results.json. Its 160 runs, each one ngspice process on one thread and two at a time, took about 17 minutes on this machine. The benches are defined in benches/topology/topology.toml and the deck template in benches/topology/delay.sp.in. We did not run the fast corner or 150 C, and the select-off bench is not part of this study.
+The figures come from the run of ``python tools/stage_study.py topology`` that Sizing names. It writes its decks and logs under build/topology/, the sweep and the comparison tables to build/topology/topology.txt and every arc to build/topology/results.json. Its 160 ngspice runs, each one process on one thread and two at a time, took 28.7 minutes on this machine while other work ran on its other cores. The benches are defined in benches/topology/topology.toml and the deck template in benches/topology/delay.sp.in. We did not run the fast corner or 150 C, and the select-off bench is not part of this study.
 
 Choice
 ------
 
 We build ib_ao2222_2 as two AOI22 stages and a NAND2 with 1.48 um NAND2 NMOS, the walk's choice. The two stages are faster than the one stage by a third or more, 208.6 against 342.5 ps at tt for the points of least area, and the one-stage point that comes nearest, 305.5 ps, takes 14 sites against 11. The inner node of the one stage carries the drains of four NMOS stacks, the PMOS pair next to it and the gate of the inverter, and it rises through four PMOS in series. Within the kit composition's input capacitance, wider PMOS leave narrower NMOS, so one of the two edges stays slow. Even the point with 0.74 um NMOS and 2.24 um PMOS, at 5.49 fF, keeps a worst delay of 271.2 ps.
 
-Against the kit composition the chosen circuit is 0.3 % faster in worst delay at tt before layout (208.6 against 209.3 ps), and its worst output slew is 1.5 % lower (60.0 against 60.9 ps). The 2.22 um NAND2 NMOS would gain 2.7 % in delay for a third NMOS finger a side and one more site, which the walk does not take.
+Against the kit composition the chosen circuit is 0.3 % faster in worst delay before layout at tt (208.6 against 209.3 ps) and 0.4 % at ss (313.3 against 314.5 ps), and its worst output slew is 1.5 % lower at tt (60.0 against 60.9 ps) and 1.6 % at ss (95.8 against 97.4 ps). The 2.22 um NAND2 NMOS would gain 2.7 % in delay for a third NMOS finger a side and one more site, which the walk does not take.
 
 The netlist cells/ib_ao2222_2.cdl writes the chosen circuit with one finger per line. Each AOI22 has 0.74 um NMOS and 1.12 um PMOS in one finger each. The NAND2 has 1.48 um NMOS per input as two fingers of 0.74 um and 2.24 um PMOS per input as two fingers of 1.12 um. That is 12 NMOS and 12 PMOS fingers.
 
@@ -288,6 +288,6 @@ Pin assignment
 
 Pin 1 of each pair (A1, B1, C1, D1) takes the data and pin 2 (A2, B2, C2, D2) the select. The select is a static configuration signal, so it holds the NMOS next to VSS on and keeps the node between the two NMOS at VSS. A data edge then moves the AOI22 output alone. Were the data on the device next to VSS, each edge would also charge or discharge that middle node through the select device.
 
-The simulation confirms it. Over all arcs the worst delay of pin 1 is 191.7 ps against 203.0 ps for pin 2 at tt, and 286.5 against 303.4 ps at ss. Within each pair at tt pin 1 falls 11 to 12 ps sooner than pin 2 and rises 3 to 4 ps sooner. Pin 1 loads its driver slightly more, 3.75 against 3.65 fF at tt. The worst delay of the cell is on a select input, C2, and the worst delay from a data input is 191.7 ps at tt.
+The simulation confirms it. Over all arcs the worst delay of pin 1 is 197.2 ps against 208.6 ps for pin 2 at tt, and 296.2 against 313.3 ps at ss. Pin 1 loads its driver slightly more, 3.75 against 3.65 fF at tt. The worst delay of the cell is on a select input, C2, and the worst delay from a data input is 197.2 ps at tt.
 
-In the two-stage circuit pairs C and D drive the NAND2 device next to VSS, so their data pins are about 9 ps slower at tt than those of pairs A and B.
+In the two-stage circuit pairs C and D drive the NAND2 device next to VSS, and the worst arcs of the cell are on C2.

@@ -56,24 +56,24 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 
 ## Budget
 
-CI must end within 60 minutes on two cores. The table holds the stage times that `.ci/run` printed for a clean clone of commit 100a2d2, run as `CI=true taskset -c 0,1 bash .ci/run` with an empty HOME.
+CI must end within 60 minutes on two cores. The table holds the stage times that `.ci/run` printed for a clean clone of commit 646f242, run as `CI=true taskset -c 0,1 bash .ci/run` with an empty HOME. The AO2222 sizing study and generator probes ran on other cores of the machine at the same time, so these times may be longer than on an idle machine.
 
 | stage | time on two cores |
 |---|---|
-| installs (apt and the Python packages) | 52 s |
-| rule table, absence check, generation, checker, extraction and characterisation of four cells at two corners | 453 s |
-| tests | 300 s |
-| `signoff run`, whole, with its four fault copies and the select-off bench | 1290 s, 1074 s of it in the fault copies |
-| total | 34 min 55 s |
+| installs (apt and the Python packages) | 62 s |
+| rule table, absence check, generation, checker, extraction and characterisation of four cells at two corners | 700 s |
+| tests | 391 s |
+| `signoff run`, whole, with its four fault copies and the select-off bench | 1467 s, 1250 s of it in the fault copies |
+| total | 43 min 40 s |
 
-The generator must build each cell in at most 2 core-minutes. In the same run, `make` generated the cells two at a time and printed each cell's processor time on one core.
+The generator must build each cell in at most 2 core-minutes. In the same run, `make` generated the cells two at a time and printed each cell's processor time on one core. ib_ao2222_2 comes close to the limit, almost all of it in the placement of its halves, and took 64 s in a `make library` run on a quieter machine.
 
 | cell | sites | generation on one core |
 |---|---|---|
-| ib_nand6_1 | 8 | 3 s |
-| ib_aoi222_1 | 9 | 4 s |
-| ib_oai222_1 | 9 | 3 s |
-| ib_ao2222_2 | 13, double height | 6 s |
+| ib_nand6_1 | 8 | 2 s |
+| ib_aoi222_1 | 9 | 5 s |
+| ib_oai222_1 | 9 | 4 s |
+| ib_ao2222_2 | 11, double height | 114 s |
 
 Most of the test time goes to the larger generator test cases. The flip-flop and the latch among them are listed misses that run to routing limits of 60 and 10 deterministic seconds.
 
@@ -89,6 +89,6 @@ We chose the grid from the clean two-core CI run of commit e3f7d8b, which charac
 
 The counts take each input's probe and search, a sweep of the grid for each slowest state and a 4 x 4 sweep for each fastest state. For the four built cells they take the states that the run found. For the cells to come they take the states of their functions, with two slowest and two fastest states for an input that has more than one, and 400 points for ib_cfgbit_1.
 
-The other stages of an eleven-cell CI come to 73 to 83 core-minutes. Installs take 2, generation, check and extraction about 5 (1 measured for four cells, with ib_cfgbit_1 at its cap of 2), and the tests 10 (measured). `signoff run` takes 40 to 50 by the plan's estimate, where four cells measured 28 in the e3f7d8b run, and the routed block with its Icarus test 16 by the plan's estimate. That leaves 37 to 47 core-minutes for characterisation, so the unconditional tables use 4 x 4 (`GRID = 4` in the Makefile), which fits at the lower end. At the upper end CI would take about 126 core-minutes, 6 over the budget.
+The other stages of an eleven-cell CI come to 77 to 87 core-minutes. Installs take 2, generation, check and extraction about 6 (ib_ao2222_2 alone took 2 in the 646f242 run, and ib_cfgbit_1 is allowed its cap of 2), and the tests 13 (measured in the same run). `signoff run` takes 40 to 50 by the plan's estimate, where four cells measured 28 in the e3f7d8b run, and the routed block with its Icarus test 16 by the plan's estimate. That leaves 33 to 43 core-minutes for characterisation, so the unconditional tables use 4 x 4 (`GRID = 4` in the Makefile), which fits only at the lower end. At the upper end CI would take about 130 core-minutes, 10 over the budget.
 
-CI does not fit yet with eleven cells. The 100a2d2 run took 43 core-minutes in `signoff run` for four cells, most of it in the fault copies, which is already the plan's estimate for eleven. The levers that are left are the tests on both cores, and sweeping only the edge that is needed where an input's slowest rise and fall states differ.
+CI does not fit yet with eleven cells. The 646f242 run took 49 core-minutes in `signoff run` for four cells, most of it in the fault copies, which is already over the plan's estimate for eleven. The levers that are left are the tests on both cores, and sweeping only the edge that is needed where an input's slowest rise and fall states differ.
