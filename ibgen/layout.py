@@ -102,9 +102,7 @@ def frame(shapes, template, rules, rows, breaks=()):
         inside = rules.nm("Cnt.c") + half
         for site in range(width // template.site_width):
             x = site * template.site_width + template.tie_contact_offset
-            # A contact at a cell side reaches past no Activ, since the strip runs on into the neighbour.
-            if any((left == 0 or x - inside >= left) and (right == width or x + inside <= right)
-                   and left <= x <= right for left, right in pieces):
+            if any(left + inside <= x <= right - inside for left, right in pieces):
                 shapes.add("Cont", (x - half, y - half, x + half, y + half))
 
 
