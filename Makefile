@@ -9,7 +9,7 @@ QUALIFICATION_CORNERS := fast_1p32V_m40C slow_1p08V_150C
 GRID ?= 4
 FAST_GRID ?= 4
 
-.PHONY: all library venv rules gds check lef absence extract liberty lib corners specify greedy test signoff clean
+.PHONY: all library venv rules gds check lef absence extract liberty lib corners specify greedy compositions datasheet-pages datasheets test signoff clean
 
 all: library
 
@@ -38,6 +38,7 @@ library: rules absence
 	$(PYTHON) -m ibgen $(CELLS) --jobs $(JOBS) --lef build/lef
 	$(MAKE) check
 	$(MAKE) liberty
+	$(MAKE) datasheet-pages
 
 check: venv
 	@status=0; for cell in $(CELLS); do \
@@ -74,6 +75,19 @@ corners: library
 # The greedy baseline against the committed LEF of the solver's placements
 greedy: venv
 	$(PYTHON) tools/greedy_study.py $(CELLS) --solver-lef lef --jobs $(JOBS)
+
+# KIT COMPOSITIONS
+compositions: venv
+	$(PYTHON) tools/composition.py $(CELLS) --output build/compositions
+
+# DATASHEETS
+# Pages are written under build/ by every library build and copied into doc/ only here.
+datasheet-pages: venv compositions
+	$(PYTHON) tools/datasheet.py $(CELLS) --compositions build/compositions --gds build/gds --output build/datasheets
+
+datasheets: datasheet-pages
+	mkdir -p doc/datasheets
+	cp build/datasheets/*.rst build/datasheets/*.png doc/datasheets/
 
 # VERILOG MODELS
 specify: venv

@@ -11,6 +11,8 @@ from tools import stage_study
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "stage_study"
 CELL = ROOT / "cells" / "ib_ao2222_2.cdl"
+AO2222 = stage_study.read_function(ROOT / "cells" / "ib_ao2222_2.toml")
+AO22 = stage_study.read_function(CASES / "ao22_test.toml")
 
 StudyError = stage_study.StudyError
 PAIRS = [["A1", "A2"], ["B1", "B2"], ["C1", "C2"], ["D1", "D2"]]
@@ -312,11 +314,18 @@ def test_garbled_bench_line_fails(line, message):
 
 
 def test_layout_description_is_a_double_height_cell():
-    text = stage_study.layout_description(PINS, "X", PAIRS, {"height": 2, "drive": 2, "rails": ["VSS", "VDD", "VSS"]})
+    expression = "A1 & A2 | B1 & B2 | C1 & C2 | D1 & D2"
+    text = stage_study.layout_description(PINS, "X", expression, {"height": 2, "drive": 2, "rails": ["VSS", "VDD", "VSS"]})
     assert tomllib.loads(text) == {
         "height": 2, "drive": 2, "rails": ["VSS", "VDD", "VSS"], "pins": PINS,
-        "function": {"X": "A1 & A2 | B1 & B2 | C1 & C2 | D1 & D2"},
+        "function": {"X": expression},
     }
+
+
+def test_layout_description_of_a_single_height_cell_has_no_rails():
+    pins = ["A", "B", "Y", "VDD", "VSS"]
+    text = stage_study.layout_description(pins, "Y", "!(A & B)", {"height": 1, "drive": 1})
+    assert tomllib.loads(text) == {"height": 1, "drive": 1, "pins": pins, "function": {"Y": "!(A & B)"}}
 
 
 def test_sites_read_from_the_generator():
@@ -417,24 +426,40 @@ def test_thresholds_out_of_order_fail():
 # ARCS AND STIMULUS
 
 def test_side_states_leave_the_output_to_the_switching_input():
-    states = stage_study.side_states(PAIRS, "B2")
+    states = stage_study.side_states(AO2222, "B2")
     assert len(states) == 27
     assert len({tuple(state) for state in states}) == 27
     for state in states:
-        assert state[0] == "B1"
+        assert "B1" in state
         for pair in PAIRS:
             assert not set(pair) <= set(state)
     assert ["B1"] in states
-    assert ["B1", "A2", "C1", "D1"] in states
+    assert ["A2", "B1", "C1", "D1"] in states
 
 
-def test_input_in_no_pair_fails():
-    with pytest.raises(StudyError, match="input E1 is in 0 input pairs"):
-        stage_study.side_states(PAIRS, "E1")
+def test_side_states_of_an_inverting_function_hold_the_partner_low():
+    oai222 = stage_study.read_function(ROOT / "cells" / "ib_oai222_1.toml")
+    states = stage_study.side_states(oai222, "A1")
+    assert len(states) == 9
+    for state in states:
+        assert "A2" not in state
+        assert {"B1", "B2"} & set(state) and {"C1", "C2"} & set(state)
+    assert stage_study.positive(oai222) is False
+    assert stage_study.positive(AO2222) is True
+
+
+def test_function_of_mixed_sense_fails():
+    with pytest.raises(StudyError, match="positive or negative in every input"):
+        stage_study.positive(stage_study.read_function(CASES / "xor_test.toml"))
+
+
+def test_input_not_in_the_function_fails():
+    with pytest.raises(StudyError, match="E1 is not an input"):
+        stage_study.side_states(AO2222, "E1")
 
 
 def test_waveforms_use_the_ramp_of_each_edge():
-    arcs = stage_study.pin_arcs([["A1", "A2"], ["B1", "B2"]], "A1")
+    arcs = stage_study.pin_arcs(AO22, "A1")
     ramps = {"rise": 161e-12, "fall": 120e-12}
     points, timing, stop = stage_study.edge_waveforms(arcs, ["A1", "A2", "B1", "B2"], ramps, 2.5e-9)
     rise, fall, end = timing[0]
@@ -447,7 +472,7 @@ def test_waveforms_use_the_ramp_of_each_edge():
 
 
 def test_segment_too_short_for_the_ramp_fails():
-    arcs = stage_study.pin_arcs(PAIRS, "A1")
+    arcs = stage_study.pin_arcs(AO2222, "A1")
     with pytest.raises(StudyError, match="too short"):
         stage_study.edge_waveforms(arcs, [pin for pair in PAIRS for pin in pair], {"rise": 161e-12, "fall": 161e-12}, 1.2e-9)
 
@@ -661,13 +686,36 @@ def test_cell_widths_are_sweep_points_of_the_chosen_topology():
 
 # BENCH SETUP
 
-def test_every_configuration_has_the_ports_of_the_cell():
-    with open(ROOT / "benches" / "topology" / "topology.toml", "rb") as handle:
-        setup = tomllib.load(handle)
-    study = setup["study"]
-    expected = [pin for pair in study["pairs"] for pin in pair] + [study["output"], "VDD", "VSS"]
-    names = study["candidates"] + [study["reference"], study["cell"]]
-    for name in names:
+@pytest.mark.parametrize("study", ["topology", "ib_nand6_1", "ib_aoi222_1", "ib_oai222_1"])
+def test_every_committed_configuration_has_the_ports_of_the_cell(study):
+    path = None if study == "topology" else ROOT / "benches" / "topology" / f"{study}.toml"
+    setup = stage_study.load_topology(path)
+    cell = stage_study.read_function(ROOT / "cells" / f"{setup['study']['cell']}.toml")
+    expected = list(cell.inputs) + [cell.output, "VDD", "VSS"]
+    names = setup["study"]["candidates"] + [setup["study"]["reference"], setup["study"]["cell"]]
+    committed = [name for name in names if not setup["configurations"][name]["netlist"].startswith("build/")]
+    assert len(committed) >= 2
+    for name in committed:
         netlist = setup["configurations"][name]["netlist"]
         ports = stage_study.subckt_ports((ROOT / netlist).read_text(), name, netlist)
         assert ports == expected, name
+
+
+def test_comparison_point_is_read_into_every_study():
+    setup = stage_study.load_topology(ROOT / "benches" / "topology" / "ib_nand6_1.toml")
+    with open(ROOT / "benches" / "comparison.toml", "rb") as handle:
+        point = tomllib.load(handle)["point"]
+    assert (setup["conditions"]["slew"], setup["conditions"]["load"]) == (point["slew"], point["load"])
+    assert setup["corners"] == stage_study.load_topology()["corners"]
+
+
+def test_study_that_sets_the_shared_conditions_again_fails(tmp_path):
+    path = tmp_path / "study.toml"
+    path.write_text("[conditions]\nsegment = 1e-9\n\n[study]\ncell = \"ib_nand6_1\"\n")
+    with pytest.raises(StudyError, match="conditions are set once"):
+        stage_study.load_topology(path)
+
+
+def test_missing_study_file_fails(tmp_path):
+    with pytest.raises(StudyError, match="not found"):
+        stage_study.load_topology(tmp_path / "absent.toml")

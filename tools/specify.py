@@ -5,9 +5,11 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from liberty.parser import ExceptionWithLineNum, LibertyParser, LibertyParserError
-
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from tools.liberty_file import LibertyFileError, check_units, numbers, plain, read_liberty, read_templates  # noqa: E402
+
 GENERATOR = "tools/specify.py"
 
 # COMPARISON POINT
@@ -38,78 +40,11 @@ class Arc:
     fall: float
 
 
-def plain(value):
-    return str(getattr(value, "value", value)).strip()
-
-
 def display_path(path):
     try:
         return Path(path).resolve().relative_to(ROOT).as_posix()
     except ValueError:
         return str(path)
-
-
-# LIBERTY
-
-def read_liberty(path, cell_names):
-    try:
-        with open(path, encoding="utf-8") as stream:
-            text = stream.read()
-    except FileNotFoundError:
-        raise SpecifyError(f"Liberty file {path} does not exist")
-    except (OSError, UnicodeDecodeError) as error:
-        raise SpecifyError(f"cannot read Liberty file {path}: {error}")
-    parser = LibertyParser()
-    parser.set_cell_name_filter(lambda name: plain(name) in cell_names)
-    try:
-        library = parser.parse_liberty(text)
-    except LibertyParserError as error:
-        if isinstance(error, ExceptionWithLineNum):
-            # The parser counts lines from 0 and stops a token or so past the fault.
-            raise SpecifyError(f"garbled Liberty file {path}: parse stopped near line {error.line_num + 1}: {error.e!r}")
-        raise SpecifyError(f"garbled Liberty file {path}: {error}")
-    if library.group_name != "library":
-        raise SpecifyError(f"{path} holds a {library.group_name} group, not a Liberty library")
-    check_units(library, path)
-    return library
-
-
-def check_units(library, path):
-    time_unit = library.get("time_unit")
-    if time_unit is None or plain(time_unit).replace(" ", "") != "1ns":
-        found = plain(time_unit) if time_unit is not None else "not given"
-        raise SpecifyError(f"{path}: time_unit is {found}, the comparison point is in 1ns")
-    load_unit = library.get("capacitive_load_unit")
-    try:
-        matches = len(load_unit) == 2 and float(plain(load_unit[0])) == 1 and plain(load_unit[1]).lower() == "pf"
-    except (TypeError, ValueError):
-        matches = False
-    if not matches:
-        found = ", ".join(plain(value) for value in load_unit) if isinstance(load_unit, list) else "not given"
-        raise SpecifyError(f"{path}: capacitive_load_unit is ({found}), the comparison point is in (1, pf)")
-
-
-def read_templates(library):
-    templates = {}
-    for template in library.get_groups("lu_table_template"):
-        if template.args:
-            templates[plain(template.args[0])] = (plain(template.get("variable_1", "")), plain(template.get("variable_2", "")))
-    return templates
-
-
-def numbers(value, where):
-    items = value if isinstance(value, list) else [value]
-    result = []
-    for item in items:
-        if isinstance(item, (int, float)):
-            result.append(float(item))
-            continue
-        for token in plain(item).replace("\\\n", "").split(","):
-            try:
-                result.append(float(token))
-            except ValueError:
-                raise SpecifyError(f"{where} holds {token.strip()!r}, not a number")
-    return result
 
 
 # TABLES
@@ -118,7 +53,7 @@ def axis_roles(table, templates, where):
     template = plain(table.args[0]) if table.args else ""
     if template not in templates:
         raise SpecifyError(f"{where}: template {template or '(none)'} is not an lu_table_template of the library")
-    variables = templates[template]
+    variables = [plain(templates[template].get(key, "")) for key in ("variable_1", "variable_2")]
     if variables[0] in SLEW_VARIABLES and variables[1] in LOAD_VARIABLES:
         return "slew", "load"
     if variables[0] in LOAD_VARIABLES and variables[1] in SLEW_VARIABLES:
@@ -292,6 +227,7 @@ def read_model(path):
 def plan(liberty_path, model_paths):
     cell_names = {Path(path).stem for path in model_paths}
     library = read_liberty(liberty_path, cell_names)
+    check_units(library, liberty_path, "the comparison point is in")
     templates = read_templates(library)
     liberty_name = display_path(liberty_path)
     updates = []
@@ -318,7 +254,7 @@ def main(argv=None):
 
     try:
         updates = plan(args.liberty, args.models)
-    except SpecifyError as error:
+    except (SpecifyError, LibertyFileError) as error:
         print(f"specify: error: {error}", file=sys.stderr)
         return 2
 

@@ -14,8 +14,14 @@ import tomllib
 from pathlib import Path
 
 REPOSITORY = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(REPOSITORY))
+
+from ibchar import CharacterisationError, function  # noqa: E402
+
 BENCHES = REPOSITORY / "benches" / "sizing"
 TOPOLOGY = REPOSITORY / "benches" / "topology"
+COMPARISON = REPOSITORY / "benches" / "comparison.toml"
+CELLS = REPOSITORY / "cells"
 BUILD = REPOSITORY / "build"
 
 KIT = "ihp-sg13g2"
@@ -442,23 +448,34 @@ def ramp_time(slew, lower, upper, derate):
 
 # TOPOLOGY ARCS
 
-def side_states(pairs, pin):
-    owners = [pair for pair in pairs if pin in pair]
-    if len(owners) != 1:
-        raise StudyError(f"input {pin} is in {len(owners)} input pairs, expected one")
-    own = owners[0]
-    partners = [entry for entry in own if entry != pin]
-    choices = []
-    for pair in pairs:
-        if pair is own:
-            continue
-        # A pair with every input high would hold the output by itself
-        choices.append([list(group) for size in range(len(pair)) for group in itertools.combinations(pair, size)])
-    return [partners + [entry for group in combination for entry in group] for combination in itertools.product(*choices)]
+def read_function(path):
+    try:
+        return function.read_cell(path)
+    except CharacterisationError as error:
+        raise StudyError(str(error))
 
 
-def pin_arcs(pairs, pin):
-    return [{"input": pin, "high": high} for high in side_states(pairs, pin)]
+def side_states(cell, pin):
+    if pin not in cell.inputs:
+        raise StudyError(f"{cell.name}: {pin} is not an input ({' '.join(cell.inputs)})")
+    try:
+        states = function.sensitising_states(cell, pin)
+    except CharacterisationError as error:
+        raise StudyError(str(error))
+    return [[name for name, value in state.items() if value] for state in states]
+
+
+def positive(cell):
+    senses = {function.sense(cell, pin) for pin in cell.inputs}
+    if senses == {"positive_unate"}:
+        return True
+    if senses == {"negative_unate"}:
+        return False
+    raise StudyError(f"{cell.name}: the bench takes a function that is positive or negative in every input")
+
+
+def pin_arcs(cell, pin):
+    return [{"input": pin, "high": high} for high in side_states(cell, pin)]
 
 
 def position(pairs, pin):
@@ -558,7 +575,7 @@ def evaluate_arcs(text, arcs, supply, derate, source="ngspice output"):
     return results
 
 
-def summarise(results, pairs):
+def summarise(results, pairs=None):
     if not results:
         raise StudyError("no arcs to summarise")
 
@@ -574,7 +591,7 @@ def summarise(results, pairs):
     summary["capacitance"] = max(entry["capacitance"] for entry in results)
 
     positions = {}
-    for entry in results:
+    for entry in results if pairs else []:
         place = position(pairs, entry["input"])
         figures = positions.setdefault(place, {"name": place, "delay": 0.0, "slew": 0.0, "capacitance": 0.0})
         figures["delay"] = max(figures["delay"], entry["rise"], entry["fall"])
@@ -801,14 +818,14 @@ def layout_netlist(cell, ports, output, devices):
     return "\n".join(lines) + "\n"
 
 
-def layout_description(ports, output, pairs, layout):
+def layout_description(ports, output, expression, layout):
     def strings(values):
         return "[" + ", ".join(f'"{value}"' for value in values) + "]"
 
-    function = " | ".join(" & ".join(pair) for pair in pairs)
+    rails = f"rails = {strings(layout['rails'])}\n" if "rails" in layout else ""
     return (
-        f"height = {layout['height']}\ndrive = {layout['drive']}\nrails = {strings(layout['rails'])}\n"
-        f"pins = {strings(ports)}\n\n[function]\n{output} = \"{function}\"\n"
+        f"height = {layout['height']}\ndrive = {layout['drive']}\n{rails}"
+        f"pins = {strings(ports)}\n\n[function]\n{output} = \"{expression}\"\n"
     )
 
 
@@ -871,7 +888,13 @@ class TopologyBench:
             edge: ramp_time(self.conditions["slew"], *self.thresholds[edge], self.derate)
             for edge in ("rise", "fall")
         }
-        self.pins = [pin for pair in self.study["pairs"] for pin in pair]
+        self.cell = read_function(CELLS / f"{self.study['cell']}.toml")
+        self.pins = list(self.cell.inputs)
+        self.output = self.cell.output
+        self.positive = positive(self.cell)
+        pairs = self.study.get("pairs")
+        if pairs and sorted(pin for pair in pairs for pin in pair) != sorted(self.pins):
+            raise StudyError(f"the pairs of the study are not the inputs of {self.cell.name}")
 
     def parameters(self, sizes):
         values = {}
@@ -907,7 +930,7 @@ class TopologyBench:
         else:
             raise StudyError(f"configuration {name}: unknown source {source!r}")
         ports = subckt_ports(text, name, configuration["netlist"])
-        expected = self.pins + [self.study["output"], "VDD", "VSS"]
+        expected = self.pins + [self.output, "VDD", "VSS"]
         if sorted(port.upper() for port in ports) != sorted(port.upper() for port in expected):
             raise StudyError(f"configuration {name}: ports {' '.join(ports)} are not {' '.join(expected)}")
         lines = [f".param {key}={value}" for key, value in parameters.items()]
@@ -921,22 +944,22 @@ class TopologyBench:
         text = (REPOSITORY / configuration["netlist"]).read_text()
         devices = flatten(text, name, self.parameters(sizes), self.limits, configuration["netlist"])
         ports = subckt_ports(text, name, configuration["netlist"])
-        output = self.study["output"]
         cell = layout_name(name, sizes)
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / f"{cell}.cdl").write_text(layout_netlist(cell, ports, output, devices))
-        (folder / f"{cell}.toml").write_text(layout_description(ports, output, self.study["pairs"], self.setup["layout"]))
+        (folder / f"{cell}.cdl").write_text(layout_netlist(cell, ports, self.output, devices))
+        (folder / f"{cell}.toml").write_text(layout_description(ports, self.output, self.cell.function,
+                                                                self.setup["layout"]))
         return cell
 
     def deck(self, name, sizes, corner_name, pin, folder):
         corner = self.setup["corners"][corner_name]
         circuit = self.circuit(name, sizes, folder)
-        arcs = pin_arcs(self.study["pairs"], pin)
-        output = self.study["output"]
+        arcs = pin_arcs(self.cell, pin)
+        output = self.output
         inputs = [port for port in circuit["ports"] if port in self.pins]
         sources, measures, stop = edge_stimulus(
             arcs, inputs, output, corner["supply"], self.ramps, self.thresholds,
-            self.conditions["segment"], positive=True,
+            self.conditions["segment"], positive=self.positive,
         )
         write_deck(folder, self.template, self.kit, corner, {
             "TITLE": f"{name} {size_label(sizes)} at {corner_name}, input {pin}",
@@ -1160,9 +1183,29 @@ def command_study(setup, kit):
     print(table(header, rows))
 
 
-def load_topology():
-    with open(TOPOLOGY / "topology.toml", "rb") as handle:
-        return tomllib.load(handle)
+def read_toml(path):
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except FileNotFoundError:
+        raise StudyError(f"{shown_path(path)} not found")
+    except tomllib.TOMLDecodeError as error:
+        raise StudyError(f"{shown_path(path)}: {error}")
+
+
+def load_topology(path=None):
+    # Every study takes the conditions and corners of the AO2222 study and the comparison point
+    common = read_toml(TOPOLOGY / "topology.toml")
+    setup = common
+    if path is not None:
+        own = read_toml(path)
+        shared = [key for key in ("conditions", "corners") if key in own]
+        if shared:
+            raise StudyError(f"{shown_path(path)}: {', '.join(shared)} are set once, in benches/topology/topology.toml")
+        setup = dict(own, conditions=common["conditions"], corners=common["corners"])
+    point = read_toml(COMPARISON)["point"]
+    setup["conditions"] = dict(setup["conditions"], slew=point["slew"], load=point["load"])
+    return setup
 
 
 def arc_text(entry):
@@ -1187,7 +1230,7 @@ def collect(bench, jobs, results, run):
     for pin in bench.pins:
         arcs += results[(name, size_label(sizes), corner_name, pin)]
     circuit = jobs[(name, size_label(sizes), corner_name, bench.pins[0])]["circuit"]
-    summary = summarise(arcs, bench.study["pairs"])
+    summary = summarise(arcs, bench.study.get("pairs"))
     summary.update({
         "name": name, "sizes": sizes, "corner": corner_name, "arcs": arcs,
         "transistors": circuit["transistors"], "fingers": circuit["fingers"],
@@ -1256,8 +1299,8 @@ def minutes(started):
     return f"{(time.monotonic() - started) / 60:.1f} min"
 
 
-def command_topology(setup, kit, reuse=False):
-    topology = load_topology()
+def command_topology(setup, kit, reuse=False, path=None):
+    topology = load_topology(path)
     limits = {
         "nmos": setup["conditions"]["finger_limit_nmos"],
         "pmos": setup["conditions"]["finger_limit_pmos"],
@@ -1270,7 +1313,7 @@ def command_topology(setup, kit, reuse=False):
     sizing_corner = study["sizing_corner"]
     candidates = study["candidates"]
     fixed = [study["reference"], study["cell"]]
-    folder = BUILD / "topology"
+    folder = BUILD / "topology" / (path.stem if path else "")
     results_path = folder / "results.json"
     sweep = [(name, sizes, sizing_corner) for name in candidates
              for sizes in size_points(configurations[name].get("sizes", {}))]
@@ -1281,13 +1324,6 @@ def command_topology(setup, kit, reuse=False):
         jobs = topology_jobs(bench, sweep, folder)
         summaries.update(reused_sweep(results_path, bench, jobs, sweep))
 
-    # LAYOUT OF EVERY SWEEP POINT
-    started = time.monotonic()
-    cells = {(name, size_label(sizes)): bench.layout(name, sizes, folder / "layout") for name, sizes, _ in sweep}
-    layouts = generate_layouts(list(cells.values()), folder / "layout", topology["layout"]["height"],
-                               topology["layout"]["placement_limit"])
-    print(f"{len(cells)} least widths proven in {minutes(started)}")
-
     # SIMULATION AT THE SIZING CORNER
     started = time.monotonic()
     runs = [(name, {}, sizing_corner) for name in fixed] + ([] if reuse else sweep)
@@ -1296,15 +1332,26 @@ def command_topology(setup, kit, reuse=False):
     summaries.update({(run[0], size_label(run[1]), run[2]): collect(bench, jobs, results, run) for run in runs})
     print(f"{len(jobs)} runs at {sizing_corner} in {minutes(started)}")
 
-    # WALK IN ORDER OF AREA
+    # POINTS WITHIN THE CAPACITANCE LIMIT
     limit = summaries[(study["reference"], size_label({}), sizing_corner)]["capacitance"]
     points = []
     for name, sizes, corner_name in sweep:
         point = summaries[(name, size_label(sizes), corner_name)]
-        point.update(layouts[cells[(name, size_label(sizes))]])
         point.update({"name": point_name(name, sizes), "configuration": name})
         points.append(point)
     kept = admitted(points, limit, tolerance)
+
+    # LAYOUT OF THE KEPT POINTS
+    # A point over the limit takes no part in the walk, so its width is not proven
+    started = time.monotonic()
+    cells = {point["name"]: bench.layout(point["configuration"], point["sizes"], folder / "layout") for point in kept}
+    layouts = generate_layouts(list(cells.values()), folder / "layout", topology["layout"]["height"],
+                               topology["layout"]["placement_limit"])
+    for point in kept:
+        point.update(layouts[cells[point["name"]]])
+    print(f"{len(cells)} least widths proven in {minutes(started)}")
+
+    # WALK IN ORDER OF AREA
     winner, chain = walk(kept, margin)
     shown = {winner["configuration"]: winner}
     for name in candidates:
@@ -1326,8 +1373,8 @@ def command_topology(setup, kit, reuse=False):
         sweep_rows.append(
             [point["configuration"]] + [f"{point['sizes'][key]:.2f}" if key in point["sizes"] else "" for key in keys] + [
                 picoseconds(point["rise"]["value"]), picoseconds(point["fall"]["value"]), picoseconds(point["delay"]),
-                picoseconds(point["slew"]), femtofarads(point["capacitance"]), point["fingers"], point["sites"],
-                f"{point['area']:.2f}", mark,
+                picoseconds(point["slew"]), femtofarads(point["capacitance"]), point["fingers"],
+                point.get("sites", ""), f"{point['area']:.2f}" if "area" in point else "", mark,
             ]
         )
     notes = [f"{sizing_corner} walk within {femtofarads(limit)} fF and {tolerance:.0%}, margin {margin:.0%}: "
@@ -1364,26 +1411,32 @@ def command_topology(setup, kit, reuse=False):
         for name in [name for name in candidates if name in shown] + fixed:
             sizes = shown[name]["sizes"] if name in shown else {}
             summary = dict(summaries[(name, size_label(sizes), corner)], name=name)
-            positions = list(summary["positions"].values())
-            data, data_reason = pick(positions, tolerance, ("delay", "slew"))
-            select = [entry for entry in positions if entry is not data]
-            if len(select) != 1:
-                raise StudyError(f"{name}: pairs of {len(positions)} inputs, expected two")
-            select = select[0]
-            summary["data_position"] = data["name"]
-            notes.append(f"{corner} {name}: data on pin {data['name']} of each pair, chosen on {data_reason}")
-            compared[name] = summary
-            report["runs"][f"{corner} {name}"] = summary
-            rows.append([
+            row = [
                 name, f"{corner} {corner_setup['supply']:.2f} V {corner_setup['temperature']} C",
                 f"{picoseconds(summary['rise']['value'])} ({arc_text(summary['rise'])})",
                 f"{picoseconds(summary['fall']['value'])} ({arc_text(summary['fall'])})",
                 f"{picoseconds(summary['slew'])} ({summary['slew_arc']['edge']}, {summary['slew_arc']['input']})",
-                f"pin {data['name']}",
-                f"{picoseconds(data['delay'])} / {picoseconds(select['delay'])}",
-                f"{femtofarads(data['capacitance'])} / {femtofarads(select['capacitance'])}",
-                summary["transistors"], summary["fingers"],
-            ])
+                femtofarads(summary["capacitance"]),
+            ]
+
+            # Data and select pins
+            if study.get("pairs"):
+                positions = list(summary["positions"].values())
+                data, data_reason = pick(positions, tolerance, ("delay", "slew"))
+                select = [entry for entry in positions if entry is not data]
+                if len(select) != 1:
+                    raise StudyError(f"{name}: pairs of {len(positions)} inputs, expected two")
+                select = select[0]
+                summary["data_position"] = data["name"]
+                notes.append(f"{corner} {name}: data on pin {data['name']} of each pair, chosen on {data_reason}")
+                row += [
+                    f"pin {data['name']}",
+                    f"{picoseconds(data['delay'])} / {picoseconds(select['delay'])}",
+                    f"{femtofarads(data['capacitance'])} / {femtofarads(select['capacitance'])}",
+                ]
+            compared[name] = summary
+            report["runs"][f"{corner} {name}"] = summary
+            rows.append(row + [summary["transistors"], summary["fingers"]])
         differing = differences(compared[study["cell"]], compared[winner["configuration"]], tolerance)
         if differing:
             apart[corner] = differing
@@ -1393,8 +1446,10 @@ def command_topology(setup, kit, reuse=False):
     header = ["configuration"] + [f"{key} um" for key in keys] + [
         "rise ps", "fall ps", "delay ps", "slew ps", "Cin fF", "fingers", "sites", "area um2", "choice"]
     sweep_table = table(header, sweep_rows)
-    header = ["configuration", "corner", "worst rise ps", "worst fall ps", "worst slew ps", "data",
-              "delay data / select ps", "Cin data / select fF", "transistors", "fingers"]
+    header = ["configuration", "corner", "worst rise ps", "worst fall ps", "worst slew ps", "Cin fF"]
+    if study.get("pairs"):
+        header += ["data", "delay data / select ps", "Cin data / select fF"]
+    header += ["transistors", "fingers"]
     comparison = table(header, rows)
     text = f"{sweep_table}\n\n{comparison}\n\n" + "\n".join(notes) + "\n"
     (folder / "topology.txt").write_text(text)
@@ -1413,10 +1468,12 @@ def main(argv=None):
     )
     parser.add_argument("command", choices=["sizing", "study", "topology"])
     parser.add_argument("--reuse", action="store_true",
-                        help="topology only: read the sweep figures back from build/topology/results.json")
+                        help="topology only: read the sweep figures back from the study's results.json")
+    parser.add_argument("--study", type=Path,
+                        help="topology only: a study file of benches/topology other than topology.toml")
     arguments = parser.parse_args(argv)
-    if arguments.reuse and arguments.command != "topology":
-        parser.error("--reuse applies to the topology command only")
+    if (arguments.reuse or arguments.study) and arguments.command != "topology":
+        parser.error("--reuse and --study apply to the topology command only")
     try:
         setup = load_setup()
         kit = kit_root()
@@ -1425,7 +1482,7 @@ def main(argv=None):
         elif arguments.command == "study":
             command_study(setup, kit)
         else:
-            command_topology(setup, kit, arguments.reuse)
+            command_topology(setup, kit, arguments.reuse, arguments.study)
     except StudyError as error:
         for line in str(error).splitlines():
             print(f"error: {line}", file=sys.stderr)

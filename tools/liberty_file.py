@@ -1,0 +1,74 @@
+from pathlib import Path
+
+from liberty.parser import ExceptionWithLineNum, LibertyParser, LibertyParserError
+
+UNITS = {"time_unit": "1ns"}
+
+
+class LibertyFileError(Exception):
+    pass
+
+
+def plain(value):
+    return str(getattr(value, "value", value)).replace("\\\n", "").strip()
+
+
+def numbers(value, where):
+    result = []
+    for item in value if isinstance(value, list) else [value]:
+        if isinstance(item, (int, float)):
+            result.append(float(item))
+            continue
+        for token in plain(item).split(","):
+            try:
+                result.append(float(token))
+            except ValueError:
+                raise LibertyFileError(f"{where} holds {token.strip()!r}, not a number")
+    return result
+
+
+def read_liberty(path, cell_names, source=None):
+    source = path if source is None else source
+    try:
+        text = Path(path).read_text(encoding="utf-8")
+    except FileNotFoundError:
+        raise LibertyFileError(f"Liberty file {source} does not exist")
+    except (OSError, UnicodeDecodeError) as error:
+        raise LibertyFileError(f"cannot read Liberty file {source}: {error}")
+    parser = LibertyParser()
+    parser.set_cell_name_filter(lambda name: plain(name) in cell_names)
+    try:
+        library = parser.parse_liberty(text)
+    except ExceptionWithLineNum as error:
+        # The parser counts lines from 0 and stops a token or so past the fault.
+        raise LibertyFileError(f"garbled Liberty file {source}: parse stopped near line {error.line_num + 1}: {error.e!r}")
+    except LibertyParserError as error:
+        raise LibertyFileError(f"garbled Liberty file {source}: {error}")
+    if library.group_name != "library":
+        raise LibertyFileError(f"{source} holds a {library.group_name} group, not a Liberty library")
+    return library
+
+
+def check_units(library, source, reason, units=UNITS):
+    for key, unit in units.items():
+        value = library.get(key)
+        if value is None or plain(value).replace(" ", "") != unit:
+            found = "not given" if value is None else plain(value)
+            raise LibertyFileError(f"{source}: {key} is {found}, {reason} {unit}")
+    load_unit = library.get("capacitive_load_unit")
+    try:
+        matches = len(load_unit) == 2 and float(plain(load_unit[0])) == 1 and plain(load_unit[1]).lower() == "pf"
+    except (TypeError, ValueError):
+        matches = False
+    if not matches:
+        found = ", ".join(plain(value) for value in load_unit) if isinstance(load_unit, list) else "not given"
+        raise LibertyFileError(f"{source}: capacitive_load_unit is ({found}), {reason} (1, pf)")
+
+
+def read_templates(library, kinds=("lu_table_template",)):
+    templates = {}
+    for kind in kinds:
+        for template in library.get_groups(kind):
+            if template.args:
+                templates[plain(template.args[0])] = template
+    return templates
