@@ -91,7 +91,7 @@ Findings
      - The kit's index point nearest a fanout of four is 1 fF for some cells and 23.4 fF for others, so cells would be judged at loads 23 times apart.
      - medium
      - Every cell is judged at one point, an input slew of 0.0966 ns and a load of 11.5 fF (four sg13g2_inv_1 inputs), interpolated in every table, ours and the kit's.
-     - Not built yet. The sizing study of the first three cells ran at a 50 ps ramp and 6.48 fF, so ``open:study:sizing_comparison_point`` stays open, with ``open:datasheets`` and ``open:verilog:specify``.
+     - Built. The three single-height cells are sized at this point against their kit compositions (*Transistor sizing of the first cells*), the specify delays are read here, and the four datasheets give their figures here. ``open:study:sizing_comparison_point`` stays open for ib_nand6_1, whose chosen point the generator does not route, and ``open:datasheets`` for the seven cells still to come.
    * - 16
      - liberty-parser renames wire_load_from_area entries on writing, so two of them collide and OpenSTA warns, which the liberty check of ``signoff`` refuses.
      - medium

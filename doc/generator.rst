@@ -116,6 +116,7 @@ Known misses
 
 - The 20-device flip-flop test case ib_test_dff_1 and the 12-device latch ib_test_latch_1 do not route. On Metal1 alone CP-SAT proves the placements that the generator tries infeasible, the flip-flop's within 2 s each and the latch's 36 in 5 min 35 s. A transmission gate pair on shared gate columns puts its two diffusion nets on opposite corners, so they cross, and one metal between two rails cannot cross them. The kit's flip-flops cross on GatPoly, which our router does not draw. With Metal2 on the grid the first solve for the flip-flop reached its limit without a routing at 60 and at 300 deterministic seconds, and at 600 s with eight workers. The latch routed only while its via pieces were allowed under M1.d. Both tests stay in as expected failures.
 - Placement of a double-height cell reached its limit of 60 deterministic seconds without a proven optimum for 8 of the 14 sweep points of the AO2222 sizing study: the four one-stage points with 1.48 or 2.24 um first PMOS and the four two-stage points with 0.74 um first PMOS. In the one probe that we traced, the one-stage point with 0.42 um first NMOS and 1.48 um first PMOS, it was the second solve, the least span for the split, after the width was proven. At a limit of 300 deterministic seconds the first two points had not finished after 32 minutes. These circuits do not generate, while the library's ib_ao2222_2 does. There is no test case for it, since each failure costs minutes of processor time.
+- The NAND6 that the sizing walk chooses, with every NMOS of 1.48 um in two fingers and every PMOS of 0.42 um, does not route. Its least width is proven at 14 sites, and over 25 placements at 14 to 16 sites no placement routed, in 11 minutes on two shared cores before we stopped the run. Written as two separate stacks of 0.74 um, the circuit did not route in its first 5 placements at 14 sites. We have not traced the cause. ib_nand6_1 therefore keeps NMOS of 0.74 um (*Transistor sizing of the first cells*). There is no test case for it, since each failure costs minutes of processor time.
 
 Checks
 ------

@@ -81,10 +81,11 @@ def test_each_path_keeps_its_own_slew(typical, tmp_path):
 def test_load_outside_the_table_fails(typical):
     # The kit's load index ends at 0.3 pF
     library = composition.read_library(typical, {"sg13g2_inv_1"})
-    point = composition.Point(POINT.slew, 0.5e-12)
-    with pytest.raises(CompositionError, match="load 0.5 pF lies outside the total_output_net_capacitance index "
+    point = composition.Point(POINT.slew, 0.3001e-12)
+    with pytest.raises(CompositionError, match="load 0.3001 pF lies outside the total_output_net_capacitance index "
                                                "0.001 to 0.3 pF of table cell_rise of sg13g2_inv_1 A to Y"):
         composition.check_point(library, [INVERTER], ("A",), "Y", point, "kit_inverter")
+    composition.check_point(library, [INVERTER], ("A",), "Y", composition.Point(POINT.slew, 0.3e-12), "kit_inverter")
     composition.check_point(library, [INVERTER], ("A",), "Y", POINT, "kit_inverter")
 
 

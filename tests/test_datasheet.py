@@ -78,8 +78,9 @@ def test_interpolation_by_hand():
 
 def test_point_outside_table_fails():
     table = datasheet.Table("cell_rise", [0.1, 0.3], [0.01, 0.03], [[1.0, 2.0], [3.0, 5.0]])
-    with pytest.raises(datasheet.DatasheetError, match="here table cell_rise: input slew 0.35 ns lies outside its range 0.1 to 0.3 ns"):
-        datasheet.interpolate(table, 0.35, 0.02, "here")
+    with pytest.raises(datasheet.DatasheetError, match="here table cell_rise: input slew 0.3001 ns lies outside its range 0.1 to 0.3 ns"):
+        datasheet.interpolate(table, 0.3001, 0.02, "here")
+    assert datasheet.interpolate(table, 0.3, 0.03, "here") == pytest.approx(5.0)
 
 
 def test_point_outside_table_names_cell_pin_and_table(capsys, tmp_path):

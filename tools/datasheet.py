@@ -13,7 +13,7 @@ from klayout import lay
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tools.liberty_file import LibertyFileError, check_units, numbers, plain, read_liberty, read_templates  # noqa: E402
+from tools.liberty_file import LibertyFileError, check_units, plain, read_liberty, read_lookup_table, read_templates  # noqa: E402
 
 GENERATOR = "tools/datasheet.py"
 KIT = "ihp-sg13g2"
@@ -120,26 +120,10 @@ def read_table(group, templates, where):
         swapped = True
     else:
         raise DatasheetError(f"{where}: its template does not index input slew and output load")
-    indexes = []
-    for key in ("index_1", "index_2"):
-        value = group.get(key)
-        if value is None and template is not None:
-            value = template.get(key)
-        if value is None:
-            raise DatasheetError(f"{where} has no {key}")
-        index = numbers(value, f"{where} {key}")
-        if not index or any(lower >= upper for lower, upper in zip(index, index[1:])):
-            raise DatasheetError(f"{where} {key} is empty or not increasing")
-        indexes.append(index)
-    value = group.get("values")
-    if value is None:
-        raise DatasheetError(f"{where} has no values")
-    rows = [numbers(row, f"{where} values") for row in (value if isinstance(value, list) else [value])]
-    if len(rows) != len(indexes[0]) or any(len(row) != len(indexes[1]) for row in rows):
-        raise DatasheetError(f"{where} values do not match the shape of index_1 and index_2")
+    index_1, index_2, rows = read_lookup_table(group, where, template)
     if swapped:
-        return Table(group.group_name, indexes[1], indexes[0], [list(column) for column in zip(*rows)])
-    return Table(group.group_name, indexes[0], indexes[1], rows)
+        return Table(group.group_name, index_2, index_1, [list(column) for column in zip(*rows)])
+    return Table(group.group_name, index_1, index_2, rows)
 
 
 def read_arcs(group, kinds, templates, pin_where, source):

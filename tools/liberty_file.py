@@ -72,3 +72,28 @@ def read_templates(library, kinds=("lu_table_template",)):
             if template.args:
                 templates[plain(template.args[0])] = template
     return templates
+
+
+def read_lookup_table(group, where, template=None):
+    indexes = []
+    for key in ("index_1", "index_2"):
+        value = group.get(key)
+        if value is None and template is not None:
+            value = template.get(key)
+        if value is None:
+            raise LibertyFileError(f"{where} has no {key}")
+        index = numbers(value, f"{where} {key}")
+        if not index:
+            raise LibertyFileError(f"{where} {key} is empty")
+        if any(lower >= upper for lower, upper in zip(index, index[1:])):
+            raise LibertyFileError(f"{where} {key} is not increasing")
+        indexes.append(index)
+    value = group.get("values")
+    if value is None:
+        raise LibertyFileError(f"{where} has no values")
+    rows = [numbers(row, f"{where} values") for row in (value if isinstance(value, list) else [value])]
+    if len(rows) != len(indexes[0]) or any(len(row) != len(indexes[1]) for row in rows):
+        lengths = ", ".join(str(len(row)) for row in rows)
+        raise LibertyFileError(f"{where} values have rows of {lengths} numbers, "
+                               f"index_1 and index_2 call for {len(indexes[0])} rows of {len(indexes[1])}")
+    return indexes[0], indexes[1], rows

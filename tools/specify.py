@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tools.liberty_file import LibertyFileError, check_units, numbers, plain, read_liberty, read_templates  # noqa: E402
+from tools.liberty_file import LibertyFileError, check_units, plain, read_liberty, read_lookup_table, read_templates  # noqa: E402
 
 GENERATOR = "tools/specify.py"
 
@@ -68,30 +68,13 @@ def read_table(timing, kind, templates, where):
     table = tables[0]
     where = f"{where}: {kind}"
     roles = axis_roles(table, templates, where)
-    indexes = []
-    for key in ("index_1", "index_2"):
-        value = table.get(key)
-        if value is None:
-            raise SpecifyError(f"{where} has no {key}")
-        index = numbers(value, f"{where} {key}")
-        if not index:
-            raise SpecifyError(f"{where} {key} is empty")
-        if any(lower >= upper for lower, upper in zip(index, index[1:])):
-            raise SpecifyError(f"{where} {key} is not increasing")
-        indexes.append(index)
-    value = table.get("values")
-    if value is None:
-        raise SpecifyError(f"{where} has no values")
-    rows = [numbers(row, f"{where} values") for row in (value if isinstance(value, list) else [value])]
-    if len(rows) != len(indexes[0]) or any(len(row) != len(indexes[1]) for row in rows):
-        lengths = ", ".join(str(len(row)) for row in rows)
-        raise SpecifyError(f"{where} values have rows of {lengths} numbers, index_1 and index_2 call for {len(indexes[0])} rows of {len(indexes[1])}")
+    index_1, index_2, rows = read_lookup_table(table, where)
     points = {"slew": (INPUT_SLEW, "input slew", "ns"), "load": (OUTPUT_LOAD, "load", "pF")}
-    for key, role, index in zip(("index_1", "index_2"), roles, indexes):
+    for key, role, index in zip(("index_1", "index_2"), roles, (index_1, index_2)):
         point, name, unit = points[role]
         if not index[0] <= point <= index[-1]:
             raise SpecifyError(f"{where} {name} {point:g} {unit} lies outside its {key} range {index[0]:g} to {index[-1]:g} {unit}")
-    return interpolate(indexes[0], indexes[1], rows, points[roles[0]][0], points[roles[1]][0])
+    return interpolate(index_1, index_2, rows, points[roles[0]][0], points[roles[1]][0])
 
 
 # INTERPOLATION

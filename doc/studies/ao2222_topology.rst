@@ -28,11 +28,11 @@ Bench
 
 Each run simulates one configuration in ngspice with the kit's PSP models at the typical corner (mos_tt, 1.20 V, 27 C) and the slow corner (mos_ss, 1.08 V, 125 C). The output drives 11.5 fF, four sg13g2_inv_1 A inputs of the kit's typical Liberty.
 
-The input transition is the comparison point of 96.6 ps in the kit's convention. The kit's Liberty measures transitions between 20 and 80 % of the supply with a slew derate of 1, so the bench reads those thresholds from the typical Liberty and drives a linear ramp from 0 to 100 % of the supply in 161 ps, which passes 20 and 80 % 96.6 ps apart. The bench of *Transistor sizing of the first cells* (Bench) sets its ramp of 50 ps from 0 to 100 %, which is 30 ps in the kit's convention, at 6.48 fF. Its own note says so and we left it unchanged, so its figures are not at the comparison point.
+The input transition is the comparison point of 96.6 ps in the kit's convention. The kit's Liberty measures transitions between 20 and 80 % of the supply with a slew derate of 1, so the bench reads those thresholds from the typical Liberty and drives a linear ramp from 0 to 100 % of the supply in 161 ps, which passes 20 and 80 % 96.6 ps apart. The bench of *Transistor sizing of the first cells* (Bench of the first sweep) sets its ramp of 50 ps from 0 to 100 %, which is 30 ps in the kit's convention, at 6.48 fF. Its own note says so and we left it unchanged, so its figures are not at the comparison point.
 
-Every input is switched with its partner high, in each of the 27 states of the other three pairs that leave X to it (no input, pin 1 or pin 2 high in each pair). That makes 216 arcs per configuration and corner, and the tables give the worst over all of them. Delays run from 50 % of the input to 50 % of X, and the output slew from 20 to 80 % of X, the thresholds of the Liberty. The input capacitance is the charge that the input source delivers over the rising edge and takes back over the falling edge, averaged and divided by the supply as in *Transistor sizing of the first cells* (Bench), and the tables give the largest over all arcs of a pin kind.
+Every input is switched with its partner high, in each of the 27 states of the other three pairs that leave X to it (no input, pin 1 or pin 2 high in each pair). That makes 216 arcs per configuration and corner, and the tables give the worst over all of them. Delays run from 50 % of the input to 50 % of X, and the output slew from 20 to 80 % of X, the thresholds of the Liberty. The input capacitance is the charge that the input source delivers over the rising edge and takes back over the falling edge, averaged and divided by the supply as in *Transistor sizing of the first cells* (Bench of the first sweep), and the tables give the largest over all arcs of a pin kind.
 
-A device of several fingers is simulated as one device with ng set to its finger count, so that the kit model counts the shared diffusions. The cell's netlist writes each finger on its own line, and the bench merges the fingers on the same nets before it simulates the cell. All netlists are pre-layout, so no delay includes wiring. The deck sets the charge tolerance chgtol to 1e-16, because with the default one run of the one-stage circuit stopped at a side-state change with a time step too small.
+A device of several fingers is simulated as one device with ng set to its finger count, so that the kit model counts the shared diffusions. The cell's netlist writes each finger on its own line, and the bench merges the fingers on the same nets before it simulates the cell. All netlists are pre-layout, so no delay includes wiring. The deck sets the charge tolerance chgtol to 1e-16, because with the default one run of the one-stage circuit stopped at a side-state change with a time step too small. The deck has since also capped the time step at 20 ps for a run of the AOI222 kit composition that failed the same way, after the run that this note gives, so the note's figures come from the deck without the cap.
 
 Sizing
 ------
@@ -196,7 +196,7 @@ The area of a point is the least width that our placer proves for it, as a doubl
      - 26
      - 43.55 um² (12 sites)
 
-The last stage's PMOS is 2.24 um in every point. The widths are totals per device, and a device wider than the finger limits of *Transistor sizing of the first cells* (Bench), 0.74 um for NMOS and 1.16 um for PMOS, is folded into equal fingers. The delays, slews and capacitances are those of the sweep run that Results names, whose netlists have not changed since.
+The last stage's PMOS is 2.24 um in every point. The widths are totals per device, and a device wider than the finger limits of *Transistor sizing of the first cells* (Bench of the first sweep), 0.74 um for NMOS and 1.16 um for PMOS, is folded into equal fingers. The delays, slews and capacitances are those of the sweep run that Results names, whose netlists have not changed since.
 
 The delays, slews, capacitances and areas come from one run of ``python tools/stage_study.py topology`` on this machine, with the repository's virtual environment and ``PDK_ROOT`` pointing at the kit. Its width proofs ran two generator processes at a time and took 15.3 minutes, most of it in the two two-stage points with 0.74 um first PMOS and a 2.22 um NAND2 NMOS, where the placer needed over 300 s each to prove 11 sites infeasible. The library's placement limit of 60 deterministic seconds does not decide those two, so the study gives the placer 300 (benches/topology/topology.toml).
 

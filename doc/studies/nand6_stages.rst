@@ -25,7 +25,7 @@ Both configurations have the ports A, B, C, D, E and F in and Y out, with Y = !(
 Bench
 -----
 
-The bench is the one of *Transistor sizing of the first cells* (Bench). The input ramp is 50 ps and the load 6.48 fF for both configurations. The one stage switches F and A, the three stages switch C, F and A, and the table gives the worst rise and fall over those inputs with the input that set them. The input capacitance is taken on the slowest input. We ran the typical corner (mos_tt, 1.20 V, 27 C) and the slow corner (mos_ss, 1.08 V, 125 C). Both netlists are pre-layout, so neither delay includes wiring.
+The bench is the one of *Transistor sizing of the first cells* (Bench of the first sweep). The input ramp is 50 ps and the load 6.48 fF for both configurations. The one stage switches F and A, the three stages switch C, F and A, and the table gives the worst rise and fall over those inputs with the input that set them. The input capacitance is taken on the slowest input. We ran the typical corner (mos_tt, 1.20 V, 27 C) and the slow corner (mos_ss, 1.08 V, 125 C). Both netlists are pre-layout, so neither delay includes wiring.
 
 The area of the three stages is the sum of the area attributes of its four cells in the kit's typical Liberty, 2 x 9.072 + 7.2576 + 5.4432 um². The area of the one stage is the size of its generated layout, 8 sites or 3.84 x 3.78 um, as the LEF written by ``make`` gives it.
 
