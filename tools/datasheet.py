@@ -654,6 +654,9 @@ def page(description, sources, ours, kit, composition, comparison, point):
 
 PICTURE_WIDTH = 800
 
+# Activ, GatPoly, Cont, Metal1, its text and NWell
+PICTURE_LAYERS = {(1, 0), (5, 0), (6, 0), (8, 0), (8, 25), (31, 0)}
+
 
 def render(gds, properties, png):
     view = lay.LayoutView()
@@ -661,6 +664,14 @@ def render(gds, properties, png):
     view.set_config("grid-visible", "false")
     view.load_layout(str(gds), str(properties), False)
     view.max_hier()
+
+    # The kit's layer file shows every layer of the cell, and the implants and boundary hide the devices
+    layers = view.begin_layers()
+    while not layers.at_end():
+        node = layers.current()
+        if not node.has_children():
+            node.visible = (node.source_layer, node.source_datatype) in PICTURE_LAYERS
+        layers.next()
     box = view.active_cellview().cell.dbbox()
     if box.empty() or box.width() <= 0 or box.height() <= 0:
         raise DatasheetError(f"{display_path(gds)} draws nothing")
