@@ -58,24 +58,24 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 
 ## Budget
 
-CI must end within 60 minutes on two cores. The table holds the stage times that `.ci/run` printed for a clean clone of commit 646f242, run as `CI=true taskset -c 0,1 bash .ci/run` with an empty HOME. The AO2222 sizing study and generator probes ran on other cores of the machine at the same time, so these times may be longer than on an idle machine.
+CI must end within 60 minutes on two cores. The table holds the stage times that `.ci/run` printed for a clean clone of commit 6abba92, run as `CI=true taskset -c 0,1 bash .ci/run` with an empty HOME. A whole `signoff run` of the working tree ran on two other cores of the machine during its first 20 minutes.
 
 | stage | time on two cores |
 |---|---|
 | installs (apt and the Python packages) | 62 s |
-| rule table, absence check, generation, checker, extraction and characterisation of four cells at two corners | 700 s |
-| tests | 391 s |
-| `signoff run`, whole, with its four fault copies and the select-off bench | 1467 s, 1250 s of it in the fault copies |
-| total | 43 min 40 s |
+| rule table, absence check, generation, checker, extraction, characterisation of four cells at two corners, kit compositions and datasheet pages | 568 s |
+| tests | 357 s |
+| `signoff run`, whole, with its four fault copies and the select-off bench | 1276 s, 1054 s of it in the fault copies |
+| total | 37 min 29 s |
 
-The generator must build each cell in at most 2 core-minutes. In the same run, `make` generated the cells two at a time and printed each cell's processor time on one core. ib_ao2222_2 comes close to the limit, almost all of it in the placement of its halves, and took 64 s in a `make library` run on a quieter machine.
+The generator must build each cell in at most 2 core-minutes. In the same run, `make` generated the cells two at a time and printed each cell's processor time on one core. ib_ao2222_2 comes close to the limit, almost all of it in the placement of its halves.
 
 | cell | sites | generation on one core |
 |---|---|---|
 | ib_nand6_1 | 8 | 2 s |
-| ib_aoi222_1 | 9 | 5 s |
+| ib_aoi222_1 | 9 | 4 s |
 | ib_oai222_1 | 9 | 4 s |
-| ib_ao2222_2 | 11, double height | 114 s |
+| ib_ao2222_2 | 11, double height | 96 s |
 
 Most of the test time goes to the larger generator test cases. The flip-flop and the latch among them are listed misses that run to routing limits of 60 and 10 deterministic seconds.
 
