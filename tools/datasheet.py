@@ -337,10 +337,7 @@ def edge_name(text, where):
 
 
 def composition_arc(data, key, where):
-    # The worst arc is given in full or by its input and edges, then found among the arcs.
     summary = data[key]
-    if key in summary and "stages" in summary:
-        return summary
     for arc in data.get("arcs", []):
         if all(arc.get(name) == summary.get(name) for name in ("input", "input_edge", "output_edge")):
             return arc
