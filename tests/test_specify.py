@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from tools import specify
+from tools import liberty_file, specify
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "specify"
@@ -232,3 +232,22 @@ def test_error_in_one_model_writes_none(capsys, tmp_path):
     fresh = model(tmp_path)
     broken = model(tmp_path, "ib_inv_1", source="ib_nand2_1")
     failure(capsys, LIBERTY, fresh, broken)
+
+
+# COMPARISON POINT
+
+def test_comparison_point_in_liberty_units():
+    assert liberty_file.comparison_point() == (0.0966, 0.0115)
+    assert (specify.INPUT_SLEW, specify.OUTPUT_LOAD) == (0.0966, 0.0115)
+
+
+def test_missing_comparison_file_fails(tmp_path):
+    with pytest.raises(liberty_file.LibertyFileError, match="does not exist"):
+        liberty_file.comparison_point(tmp_path / "comparison.toml")
+
+
+def test_comparison_file_without_a_load_fails(tmp_path):
+    path = tmp_path / "comparison.toml"
+    path.write_text("[point]\nslew = 96.6e-12\n")
+    with pytest.raises(liberty_file.LibertyFileError, match=r"\[point\] slew and load are needed"):
+        liberty_file.comparison_point(path)

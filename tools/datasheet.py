@@ -1,5 +1,4 @@
 import argparse
-import bisect
 import json
 import os
 import sys
@@ -13,6 +12,7 @@ from klayout import lay
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from tools import liberty_file  # noqa: E402
 from tools.liberty_file import LibertyFileError, check_units, plain, read_liberty, read_lookup_table, read_templates  # noqa: E402
 
 GENERATOR = "tools/datasheet.py"
@@ -214,26 +214,12 @@ def inside(index, point):
     return index[0] - margin <= point <= index[-1] + margin
 
 
-def bracket(index, point):
-    if len(index) == 1:
-        return 0, 0, 0.0
-    lower = min(max(bisect.bisect_right(index, point) - 1, 0), len(index) - 2)
-    fraction = (point - index[lower]) / (index[lower + 1] - index[lower])
-    return lower, lower + 1, min(max(fraction, 0.0), 1.0)
-
-
 def interpolate(table, slew, load, where):
     for index, point, name, unit in ((table.slews, slew, "input slew", "ns"), (table.loads, load, "load", "pF")):
         if not inside(index, point):
             raise DatasheetError(f"{where} table {table.name}: {name} {point:g} {unit} lies outside "
                                  f"its range {index[0]:g} to {index[-1]:g} {unit}")
-    low_slew, high_slew, slew_fraction = bracket(table.slews, slew)
-    low_load, high_load, load_fraction = bracket(table.loads, load)
-    values = table.values
-    return ((1 - slew_fraction) * (1 - load_fraction) * values[low_slew][low_load]
-            + slew_fraction * (1 - load_fraction) * values[high_slew][low_load]
-            + (1 - slew_fraction) * load_fraction * values[low_slew][high_load]
-            + slew_fraction * load_fraction * values[high_slew][high_load])
+    return liberty_file.interpolate(table.slews, table.loads, table.values, slew, load)
 
 
 # FIGURES

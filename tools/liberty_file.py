@@ -1,8 +1,13 @@
+import bisect
+import tomllib
 from pathlib import Path
 
 from liberty.parser import ExceptionWithLineNum, LibertyParser, LibertyParserError
 
+COMPARISON = Path(__file__).resolve().parents[1] / "benches" / "comparison.toml"
 UNITS = {"time_unit": "1ns"}
+NANOSECONDS = 1e9
+PICOFARADS = 1e12
 
 
 class LibertyFileError(Exception):
@@ -97,3 +102,36 @@ def read_lookup_table(group, where, template=None):
         raise LibertyFileError(f"{where} values have rows of {lengths} numbers, "
                                f"index_1 and index_2 call for {len(indexes[0])} rows of {len(indexes[1])}")
     return indexes[0], indexes[1], rows
+
+
+# COMPARISON POINT
+
+def comparison_point(path=COMPARISON):
+    # Rounded, so that the point in ns and pF lands exactly on an index value of the tables
+    try:
+        with open(path, "rb") as handle:
+            point = tomllib.load(handle)["point"]
+        return round(float(point["slew"]) * NANOSECONDS, 12), round(float(point["load"]) * PICOFARADS, 12)
+    except FileNotFoundError:
+        raise LibertyFileError(f"{path} does not exist")
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise LibertyFileError(f"{path}: [point] slew and load are needed ({error})")
+
+
+# INTERPOLATION
+
+def bracket(index, point):
+    if len(index) == 1:
+        return 0, 0, 0.0
+    lower = min(max(bisect.bisect_right(index, point) - 1, 0), len(index) - 2)
+    fraction = (point - index[lower]) / (index[lower + 1] - index[lower])
+    return lower, lower + 1, min(max(fraction, 0.0), 1.0)
+
+
+def interpolate(index_1, index_2, rows, point_1, point_2):
+    low_1, high_1, fraction_1 = bracket(index_1, point_1)
+    low_2, high_2, fraction_2 = bracket(index_2, point_2)
+    return ((1 - fraction_1) * (1 - fraction_2) * rows[low_1][low_2]
+            + fraction_1 * (1 - fraction_2) * rows[high_1][low_2]
+            + (1 - fraction_1) * fraction_2 * rows[low_1][high_2]
+            + fraction_1 * fraction_2 * rows[high_1][high_2])

@@ -1,5 +1,4 @@
 import argparse
-import bisect
 import re
 import sys
 from dataclasses import dataclass
@@ -8,13 +7,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tools.liberty_file import LibertyFileError, check_units, plain, read_liberty, read_lookup_table, read_templates  # noqa: E402
+from tools.liberty_file import (LibertyFileError, check_units, comparison_point, interpolate, plain,  # noqa: E402
+                                read_liberty, read_lookup_table, read_templates)
 
 GENERATOR = "tools/specify.py"
 
-# COMPARISON POINT
-INPUT_SLEW = 0.0966  # ns
-OUTPUT_LOAD = 0.0115  # pF
+# COMPARISON POINT IN NS AND PF
+INPUT_SLEW, OUTPUT_LOAD = comparison_point()
 
 SLEW_VARIABLES = {"input_net_transition", "input_transition_time"}
 LOAD_VARIABLES = {"total_output_net_capacitance"}
@@ -75,24 +74,6 @@ def read_table(timing, kind, templates, where):
         if not index[0] <= point <= index[-1]:
             raise SpecifyError(f"{where} {name} {point:g} {unit} lies outside its {key} range {index[0]:g} to {index[-1]:g} {unit}")
     return interpolate(index_1, index_2, rows, points[roles[0]][0], points[roles[1]][0])
-
-
-# INTERPOLATION
-
-def bracket(index, point):
-    if len(index) == 1:
-        return 0, 0, 0.0
-    lower = min(max(bisect.bisect_right(index, point) - 1, 0), len(index) - 2)
-    return lower, lower + 1, (point - index[lower]) / (index[lower + 1] - index[lower])
-
-
-def interpolate(index_1, index_2, rows, point_1, point_2):
-    low_1, high_1, fraction_1 = bracket(index_1, point_1)
-    low_2, high_2, fraction_2 = bracket(index_2, point_2)
-    return ((1 - fraction_1) * (1 - fraction_2) * rows[low_1][low_2]
-            + fraction_1 * (1 - fraction_2) * rows[high_1][low_2]
-            + (1 - fraction_1) * fraction_2 * rows[low_1][high_2]
-            + fraction_1 * fraction_2 * rows[high_1][high_2])
 
 
 # ARCS
