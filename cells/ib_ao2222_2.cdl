@@ -20,8 +20,8 @@ MN4 cd C1 nc VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
 MN5 nc C2 VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
 MN6 cd D1 nd VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
 MN7 nd D2 VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
-MN8 X ab nx VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
-MN9 X ab nx VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
-MN10 nx cd VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
-MN11 nx cd VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MN8 X ab nx0 VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MN9 nx0 cd VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MN10 X ab nx1 VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MN11 nx1 cd VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
 .ENDS
