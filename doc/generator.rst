@@ -93,7 +93,7 @@ The model gives each finger a half, a slot and a flip, with the rules of a singl
 
 The placer first proves the least width over every split. From the lower bound up, each width in sites is solved for the fewest crossing nets, and the first width that has an answer is the least. The bound is half the fingers of the fuller kind, or half the gate columns that the gates need, whichever is larger. The halves may swap and the row may be read from the right, so one finger without a twin stays in the lower half and in the left half of the used slots. Redundant counts let the solver prove a narrow width infeasible sooner. Each half must hold the columns that its gates need, one empty column for each crossing of a net with no gate, and for the PMOS one more slot left empty beside such a crossing. A second solve then minimises the span of the nets on that width, for the split that the first solve gave. The span here is that of each net across both halves, with its crossing slot as one of its terminals.
 
-For ib_ao2222_2 the bound is 6 slots. In single runs on one core the solver proved 6, 7 and 8 slots infeasible in 0.5, 0.8 and 12 s, found the fewest crossings on 9 slots in 5 s, and proved the least span for that split in 42 s. On the earlier circuit of 26 fingers, which the sizing walk has since replaced, the proof at 9 slots took 50 s without the redundant counts and 29 s with them, and over every split the span was not proven within 120 deterministic seconds, about nine minutes. That is why the second solve keeps the split.
+ib_ao2222_2 writes its NAND2 NMOS as two stacks, each with an inner node of its own. Both stacks are the same circuit to within the inner node's capacitance, and the placer may put one of them in each half beside one AOI22, which a single stack with its two fingers joined at one inner node does not allow. With ``--width-only`` on one core the placer proves 10 sites for the two stacks in 5 s, and 11 sites for the joined stack of commit ec5d222 in 27 s. Before the split, in single runs on one core, the solver proved 6, 7 and 8 slots infeasible in 0.5, 0.8 and 12 s, found the fewest crossings on 9 slots in 5 s, and proved the least span for that split in 42 s. On the earlier circuit of 26 fingers, which the sizing walk has since replaced, the proof at 9 slots took 50 s without the redundant counts and 29 s with them, and over every split the span was not proven within 120 deterministic seconds, about nine minutes. That is why the second solve keeps the split.
 
 Each half is routed as a row of its own with the crossing slot as a terminal, a pad in the half where the net has other terminals and none where its gate at that slot is all it has there. A PMOS gate fed from the middle rail with no NMOS below it keeps its Gat.c end cap below. The upper half is routed in its own frame, with the pin tracks that the platform's grid gives it, and turned over when it is drawn. Where a half does not route, the generator tries the next placement and then a wider cell, as for a single row.
 
@@ -109,14 +109,16 @@ Greedy baseline
 Run times
 ---------
 
-In a farm-bench run pinned to one processor, two runs each, the generator took a median of 8.1 s of processor time for the three library cells together, against 146 s for the generator of commit 0f4cbb9. The 24-finger test case generated in 7 s in a single run. ib_ao2222_2 took 64 s in ``make library``, almost all of it in the placement of the halves.
+In a farm-bench run pinned to one processor, two runs each, the generator took a median of 8.1 s of processor time for the three library cells together, against 146 s for the generator of commit 0f4cbb9. The 24-finger test case generated in 7 s in a single run. ib_ao2222_2 took 64 s in ``make library`` before its NAND2 became two stacks, almost all of it in the placement of the halves, and 17 s after, in a single run on one core.
 
 Known misses
 ------------
 
 - The 20-device flip-flop test case ib_test_dff_1 and the 12-device latch ib_test_latch_1 do not route. On Metal1 alone CP-SAT proves the placements that the generator tries infeasible, the flip-flop's within 2 s each and the latch's 36 in 5 min 35 s. A transmission gate pair on shared gate columns puts its two diffusion nets on opposite corners, so they cross, and one metal between two rails cannot cross them. The kit's flip-flops cross on GatPoly, which our router does not draw. With Metal2 on the grid the first solve for the flip-flop reached its limit without a routing at 60 and at 300 deterministic seconds, and at 600 s with eight workers. The latch routed only while its via pieces were allowed under M1.d. Both tests stay in as expected failures.
-- Placement of a double-height cell reached its limit of 60 deterministic seconds without a proven optimum for 8 of the 14 sweep points of the AO2222 sizing study: the four one-stage points with 1.48 or 2.24 um first PMOS and the four two-stage points with 0.74 um first PMOS. In the one probe that we traced, the one-stage point with 0.42 um first NMOS and 1.48 um first PMOS, it was the second solve, the least span for the split, after the width was proven. At a limit of 300 deterministic seconds the first two points had not finished after 32 minutes. These circuits do not generate, while the library's ib_ao2222_2 does. There is no test case for it, since each failure costs minutes of processor time.
-- The NAND6 that the sizing walk chooses, with every NMOS of 1.48 um in two fingers and every PMOS of 0.42 um, does not route. Its least width is proven at 14 sites, and over 25 placements at 14 to 16 sites no placement routed, in 11 minutes on two shared cores before we stopped the run. Written as two separate stacks of 0.74 um, the circuit did not route in its first 5 placements at 14 sites. We have not traced the cause. ib_nand6_1 therefore keeps NMOS of 0.74 um (*Transistor sizing of the first cells*). There is no test case for it, since each failure costs minutes of processor time.
+- Placement of a double-height cell reached its limit of 60 deterministic seconds without a proven optimum for 8 of the 14 sweep points of the AO2222 sizing study as it stood before the NAND2 became two stacks: the four one-stage points with 1.48 or 2.24 um first PMOS and the four two-stage points with 0.74 um first PMOS. In the one probe that we traced, the one-stage point with 0.42 um first NMOS and 1.48 um first PMOS, it was the second solve, the least span for the split, after the width was proven. At a limit of 300 deterministic seconds the first two points had not finished after 32 minutes. These circuits do not generate, while the library's ib_ao2222_2 does. There is no test case for it, since each failure costs minutes of processor time.
+- The NAND6 that the sizing walk chooses, with every NMOS of 1.48 um in two fingers and every PMOS of 0.42 um, does not route. Its least width is proven at 14 sites, and over 25 placements at 14 to 16 sites no placement routed, in 11 minutes on two shared cores before we stopped the run. Written as two separate stacks of 0.74 um, the circuit did not route in its first 5 placements at 14 sites. ib_nand6_1 therefore keeps NMOS of 0.74 um (*Transistor sizing of the first cells*). There is no test case for it, since each failure costs minutes of processor time.
+
+  The two-stack form cannot route on our grid at any width, by a count across one column. A stack whose inner nodes carry no contact shares its diffusion from end to end, so the two stacks lie side by side, and the column at the inner end of the left stack has one finger of every input on each side. Poly runs only up and down a gate column, and Metal1 runs up and down only on diffusion columns and across only between neighbouring ones, so each of the six gate nets must take a node of that column. The stack's end net, Y or VSS, holds the column at y = 0.64 or 0.98 um, and nodes of two nets on the rows y = 0.64 and 0.98 um, or on 2.88 and 3.22 um, lie closer than M1.b. That leaves four rows for six nets. The form with each input's two fingers joined at shared inner nodes gives every inner node four fingers, so each of the five inner nodes needs contacts and Metal1 of its own as well. A GatPoly strip in a pad row's window (*Row template*) would let one gate net cross the column on poly in each of the two windows, six crossings in all, so the chosen point waits for strips in the row.
 
 Checks
 ------

@@ -165,3 +165,68 @@ def test_spice_follows_the_kit_port_order(typical, tmp_path):
     assert gate[2:] == ["A1", "A2", "VDD", "VSS", "sg13g2_and2_1"]
     complex_gate = next(line.split() for line in lines if line.endswith(" sg13g2_a221oi_1"))
     assert complex_gate[1:] == ["Y", "B1", "B2", "C1", "C2", gate[1], "VDD", "VSS", "sg13g2_a221oi_1"]
+
+
+# COMPOSITION AT THE CELL'S DRIVE
+
+@pytest.mark.parametrize("cell, drive, expected", [
+    ("sg13g2_nand2_1", 2, "sg13g2_nand2_2"),
+    ("sg13g2_nand2_2", 4, "sg13g2_nand2_4"),
+    ("sg13g2_nand2_1", 1, "sg13g2_nand2_1"),
+    ("sg13g2_nand2", 2, None),
+])
+def test_drive_name(cell, drive, expected):
+    assert composition.drive_name(cell, drive) == expected
+
+
+def mapped_ao2222(typical, folder):
+    description = composition.read_description(composition.DESCRIPTIONS / "ib_ao2222_2.toml")
+    netlist, structure, _ = composition.map_function(description, typical, folder)
+    instances = composition.read_structure(structure, "ib_ao2222_2")
+    library = composition.read_library(typical, {instance.cell for instance in instances})
+    return description, netlist, instances, library
+
+
+def test_ao2222_ends_in_the_kit_nand2_of_its_drive(typical, tmp_path):
+    description, netlist, instances, library = mapped_ao2222(typical, tmp_path)
+    assert description.drive == 2
+    kit_cells = {"sg13g2_a22oi_1", "sg13g2_nand2_1", "sg13g2_nand2_2"}
+    swapped, swap = composition.at_drive(description, instances, library, kit_cells, "ib_ao2222_2")
+    assert (swap["from"], swap["to"]) == ("sg13g2_nand2_1", "sg13g2_nand2_2")
+    assert composition.instance_counts(swapped) == {"sg13g2_a22oi_1": 2, "sg13g2_nand2_2": 1}
+
+    text = composition.swapped_netlist(netlist.read_text(), swap, "netlist")
+    assert re.search(rf"^\s*sg13g2_nand2_2\s+{re.escape(swap['instance'])}\s*\(", text, re.MULTILINE)
+    assert "sg13g2_nand2_1" not in text
+
+
+def test_no_composition_at_drive_where_the_kit_lacks_the_cell(typical, tmp_path):
+    description, _, instances, library = mapped_ao2222(typical, tmp_path)
+    assert composition.at_drive(description, instances, library, {"sg13g2_nand2_1"}, "ib_ao2222_2") is None
+
+
+def test_swapped_netlist_without_the_instance_fails():
+    swap = {"instance": "_9_", "from": "sg13g2_nand2_1", "to": "sg13g2_nand2_2"}
+    with pytest.raises(CompositionError, match="netlist: instance _9_ of sg13g2_nand2_1 found 0 times"):
+        composition.swapped_netlist("  sg13g2_nand2_1 _4_ (\n", swap, "netlist")
+
+
+def test_output_driven_by_no_instance_fails(typical):
+    library = composition.read_library(typical, {"sg13g2_inv_1"})
+    with pytest.raises(CompositionError, match="here: 0 instances drive Z, expected one"):
+        composition.output_instance(library, [INVERTER], "Z", "here")
+
+
+@pytest.mark.parametrize("text", ["", "[composition]\n", "[composition]\nmatch_drive = 1\n"])
+def test_drive_rule_missing_or_garbled_fails(tmp_path, text):
+    path = tmp_path / "comparison.toml"
+    path.write_text(text)
+    with pytest.raises(CompositionError, match="match_drive must be true or false"):
+        composition.read_match_drive(path)
+
+
+def test_inner_nets_list_the_kit_pins_they_drive(typical, tmp_path):
+    description, _, instances, library = mapped_ao2222(typical, tmp_path)
+    nets = composition.inner_nets(library, instances, "X", "ib_ao2222_2")
+    assert sorted(map(tuple, sum(nets.values(), []))) == [("sg13g2_nand2_1", "A"), ("sg13g2_nand2_1", "B")]
+    assert "X" not in nets

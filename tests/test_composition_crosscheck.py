@@ -7,7 +7,7 @@ import pytest
 from ibchar.deck import MODELS, OPTIONS, section_values
 from ibchar.function import read_cell, sensitising_states
 from ibchar.run import run_ngspice
-from tools import composition, stage_study
+from tools import composition, datasheet, stage_study
 
 ROOT = Path(__file__).resolve().parents[1]
 FOLDER = ROOT / "build" / "composition_crosscheck"
@@ -37,7 +37,8 @@ def compositions():
 
 @pytest.fixture(scope="module")
 def extracted(kit, compositions):
-    cells = sorted({cell for result in compositions.values() for cell in result["instances"]})
+    cells = sorted({cell for result in compositions.values() for kind in (result, result.get("at_drive", {}))
+                    for cell in kind.get("instances", {})})
     result = subprocess.run(
         ["signoff", "extract", "signoff/ibcells.toml", *cells, "--to", str(EXTRACTED), "--out", str(EXTRACTION_LOGS),
          "-j", "2"], cwd=ROOT, capture_output=True, text=True)
@@ -154,3 +155,145 @@ def test_composition_matches_ngspice(cell, kit, compositions, extracted, conditi
         for edge in ("rise", "fall"):
             ratio(f"{cell} {pin} {edge} {kind}", simulated[kind][edge], timed[kind][edge])
         same_order(f"{cell} {pin} {kind}", simulated[kind], timed[kind])
+
+
+# SWITCHING ENERGY
+
+# The datasheet's energy of an edge is half of what a rise and a fall of the input draw from VDD, less the load's
+# C V^2, so it holds the same whatever share of the cycle a characteriser gives each edge. The kit's tables share it
+# about evenly, so the composition is compared over the cycle; our own tables split it by supply charge per edge, and
+# ours is compared edge by edge as well.
+LIBERTY = ROOT / "lib"
+CORNER = "typ_1p20V_27C"
+OUR_SECTION = "mos_tt"
+
+
+@pytest.fixture(scope="module")
+def pages():
+    comparison = datasheet.read_comparison(datasheet.ROOT / "benches" / "comparison.toml")
+    kit_path = composition.kit_root() / comparison.corners[CORNER]
+    ours_path = LIBERTY / f"ibcells_{CORNER}.lib"
+    return {"point": (comparison.slew * 1e9, comparison.load * 1e12), "load": comparison.load,
+            "ours": datasheet.read_library(ours_path, set(CELLS), str(ours_path)), "kit_path": kit_path}
+
+
+def main_composition(result):
+    return result.get("at_drive", result)
+
+
+def energy_deck(title, includes, subckt, pins, pin, output, states, vdd, temperature, load, section, kit):
+    second = START + HALF_PERIOD
+    end = second + HALF_PERIOD
+    ramp = 0.161e-9
+    node, out = pin.lower(), output.lower()
+    sides = [name for name in pins if name not in (pin, output, "VDD", "VSS")]
+    lines = [
+        f"* {title}",
+        f'.lib "{kit / MODELS}" {section}',
+        *[f'.include "{path}"' for path in includes],
+        f".temp {temperature:g}",
+        f".options {OPTIONS}",
+        f"VVDD vdd 0 {vdd:g}",
+        "VVSS vss 0 0",
+        f"VIN {node} 0 PWL(0 0 {START:g} 0 {START + ramp:.6g} {vdd:g} {second:g} {vdd:g} {second + ramp:.6g} 0)",
+        *[f"VSIDE_{name} {name.lower()} 0 0" for name in sides],
+        f"XDUT {' '.join(name.lower() for name in pins)} {subckt}",
+        f"CLOAD {out} 0 {load:g}",
+        ".control",
+        "set num_threads=1",
+    ]
+    half = vdd / 2
+    for k, side in enumerate(states):
+        lines += [f"alter vside_{name.lower()} dc={side[name] * vdd:g}" for name in sides]
+        lines.append(f"tran {STEP} {end:g}")
+        for window, (input_edge, begin, finish) in enumerate((("rise", 0, second), ("fall", second, end))):
+            lines += [
+                f"meas tran d_{window}_{k} trig v({node}) val={half:g} {input_edge}=1 targ v({out}) val={half:g} cross=1"
+                f" td={begin:g}",
+                f"meas tran q_{window}_{k} integ i(vvdd) from={begin:g} to={finish:g}",
+                f"meas tran i_{window}_{k} find i(vvdd) at={finish:g}",
+                f"meas tran v_{window}_{k} find v({out}) at={finish:g}",
+            ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def simulate_energy(folder, deck_text, states, output_rises_first, vdd, load, kit, where):
+    log = run_ngspice(folder, deck_text, kit)
+    names = [f"{kind}_{window}_{k}" for k in range(len(states)) for window in (0, 1) for kind in "dqiv"]
+    values = section_values(log.splitlines(), names, where)
+    second = START + HALF_PERIOD
+    results = []
+    for k in range(len(states)):
+        edges = {}
+        for window, length in ((0, second), (1, HALF_PERIOD)):
+            rises = output_rises_first == (window == 0)
+            settled = values[f"v_{window}_{k}"]
+            assert abs(settled - (vdd if rises else 0)) < 0.05 * vdd, f"{where}: output not settled in state {k}"
+            # VDD's current reads negative while it delivers charge; the leakage at the end is taken off the window
+            drawn = -values[f"q_{window}_{k}"] + values[f"i_{window}_{k}"] * length
+            energy = vdd * drawn - (load * vdd * vdd if rises else 0.0)
+            edges["rise" if rises else "fall"] = {"delay": values[f"d_{window}_{k}"], "energy": energy}
+        results.append(edges)
+    return results
+
+
+def energy_ratio(name, simulated, figure):
+    value = simulated / figure
+    assert LOW <= value <= HIGH, f"{name}: ngspice {simulated * 1e15:.3f} fJ is {value:.3f} times the datasheet's {figure * 1e15:.3f} fJ"
+    return value
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_composition_energy_matches_ngspice(cell, kit, compositions, extracted, conditions, pages):
+    result = main_composition(compositions[cell])
+    result = dict(result, source=f"{cell} composition")
+    library = datasheet.read_library(pages["kit_path"], datasheet.composition_cells(result), "kit")
+    figures = datasheet.composition_figures(result, composition.MAPPING_CORNER, library, result["output"])
+    pin = figures.energy.pin
+    description = composition.read_description(ROOT / "cells" / f"{cell}.toml")
+    side = sensitising_states(read_cell(ROOT / "cells" / f"{cell}.toml"), pin)[0]
+    vdd = conditions["nom_voltage"]
+    inverting = next(arc["output_edge"] for arc in result["corners"][composition.MAPPING_CORNER]["arcs"]
+                     if arc["input"] == pin and arc["input_edge"] == "rise") == "fall"
+    text = energy_deck(f"{cell} composition energy from {pin}", [*extracted, ROOT / result["spice"]],
+                       result.get("subckt", f"{cell}_kit"), description.pins, pin, result["output"], [side], vdd,
+                       conditions["nom_temperature"], pages["load"], SECTION, kit)
+    edges = simulate_energy(FOLDER / f"{cell}_energy", text, [side], not inverting, vdd, pages["load"], kit, cell)[0]
+    simulated = (edges["rise"]["energy"] + edges["fall"]["energy"]) / 2
+    figure = figures.energy.value * 1e-12
+    share = energy_ratio(f"{cell} composition {pin}", simulated, figure)
+    print(f"\n{cell} composition {pin}: datasheet {figure * 1e15:.2f} fJ, ngspice {simulated * 1e15:.2f} fJ, ratio {share:.3f}")
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_our_energy_matches_ngspice(cell, kit, conditions, pages):
+    netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
+    assert netlist.is_file(), f"{netlist} not found; make extract writes it"
+    ours = datasheet.library_cell(pages["ours"], cell)
+    figures = datasheet.cell_figures(ours, pages["point"])
+    pin, output = figures.energy.pin, figures.energy.output
+    group = next(group for related, group in datasheet.chosen(ours.pins[output].power) if related == pin)
+    tables = {edge: datasheet.interpolate(group.tables[f"{edge}_power"], *pages["point"], cell) * 1e-12
+              for edge in ("rise", "fall")}
+
+    # The Liberty takes each edge in the side state where that edge is slowest
+    function = read_cell(ROOT / "cells" / f"{cell}.toml")
+    states = sensitising_states(function, pin)
+    description = composition.read_description(ROOT / "cells" / f"{cell}.toml")
+    ports = composition.kit_ports(netlist.read_text(), [cell], netlist)[cell]
+    vdd, temperature = pages["ours"].voltage, pages["ours"].temperature
+    text = energy_deck(f"{cell} energy from {pin}", [netlist], cell, ports, pin, output, states, vdd, temperature,
+                       pages["load"], OUR_SECTION, kit)
+    rises_first = not description.text.lstrip().startswith("!")
+    runs = simulate_energy(FOLDER / f"{cell}_own_energy", text, states, rises_first, vdd, pages["load"], kit, cell)
+    simulated = {edge: max(runs, key=lambda run: run[edge]["delay"])[edge]["energy"] for edge in ("rise", "fall")}
+
+    print(f"\n{cell} {pin} to {output}, {len(states)} side states")
+    for edge in ("rise", "fall"):
+        print(f"  {edge}: Liberty {tables[edge] * 1e15:.2f} fJ, ngspice {simulated[edge] * 1e15:.2f} fJ")
+        energy_ratio(f"{cell} {pin} {edge}", simulated[edge], tables[edge])
+    assert (simulated["rise"] > simulated["fall"]) == (tables["rise"] > tables["fall"]), (
+        f"{cell}: edges in the wrong order (ngspice {simulated}, Liberty {tables})")
+    mean = (simulated["rise"] + simulated["fall"]) / 2
+    energy_ratio(f"{cell} {pin}", mean, figures.energy.value * 1e-12)

@@ -1,3 +1,4 @@
+import json
 import re
 import shutil
 from pathlib import Path
@@ -17,10 +18,13 @@ CELL = "ib_test_nand2_1"
 # ib_test_nand2_1, typical: A to Y cell_rise 0.02 to 0.06 gives 40 ps, B to Y cell_rise 0.04 to 0.08 gives 60 ps.
 #   The conditional A group (0.8 to 1.0) is left out since A has an unconditional one.
 #   A to Y fall_transition 0.06 to 0.10 gives the worst slew, 80 ps.
-#   A to Y fall_power 0.003 to 0.005 pJ gives the worst energy, 4 fJ.
+#   A to Y rise_power 0.002 and fall_power 0.004 pJ give the largest energy of an edge, 3 fJ, where B gives 2 fJ.
 # sg13g2_nand2_1: B has two conditional groups only, cell_rise 0.05 to 0.09 and 0.07 to 0.11, so 90 ps.
-# Composition: sg13g2_and2_1 A rise_power 0.006 to 0.010 at the point gives 8 fJ,
-#   sg13g2_inv_1 A fall_power at 0.05 ns and 0.005 pF, its first table value, gives 2 fJ, 10 fJ in all.
+#   A to Y rise_power 0.005 and fall_power 0.002 pJ give 3.5 fJ.
+# Composition: sg13g2_and2_1 then sg13g2_inv_1 on net n1, whose inv_1 A pin holds 0.0035 pF, 5.04 fJ at 1.2 V.
+#   A: and2 rise_power 0.008 and fall_power 0.001 at the point, inv_1 fall_power 0.002 and rise_power 0.003
+#   at 0.05 ns and 0.005 pF, their first table values, and n1: (14 + 5.04) / 2 = 9.52 fJ.
+#   B: and2 rise_power 0.009 and fall_power 0.001, the same inv_1 figures and n1: (15 + 5.04) / 2 = 10.02 fJ.
 #   Leakage 25 + 10 pW.
 
 
@@ -144,6 +148,70 @@ def test_page_holds_hand_figures(capsys, tmp_path):
     assert row(text, "Worst delay (ps)")[1:] == ["60.0 (B to Y rising)", "90.0 (B to Y rising)", "75.0 (A to Y falling)"]
     assert row(text, "Worst output slew (ps)")[1:] == ["80.0 (A to Y falling)", "100.0 (B to Y rising)", "55.0 (B to Y rising)"]
     assert row(text, "Largest input capacitance (fF)")[1:] == ["2.500 (B)", "3.100 (B)", "3.500 (A)"]
-    assert row(text, "Switching energy (fJ)")[1:] == ["4.00 (A to Y falling)", "5.00 (A to Y rising)", "10.00 (A to Y falling)"]
+    assert row(text, "Switching energy (fJ)")[1:] == ["3.00 (A to Y)", "3.50 (A to Y)", "10.02 (B to Y)"]
     assert row(text, "Leakage (pW)")[1:] == ["20.0", "30.0", "35.0"]
     assert row(text, "Leakage of the worst state (pW)")[1:] == ["43.0 (``A&B``)"]
+
+
+def test_page_sets_the_composition_at_drive_beside_the_least_area_one(capsys, tmp_path):
+    data = json.loads((CASES / "compositions" / f"{CELL}.json").read_text())
+    data["at_drive"] = dict(data, area=16.0, drive=2, swap={"instance": "U2", "from": "sg13g2_inv_1", "to": "sg13g2_inv_2"})
+    folder = tmp_path / "compositions"
+    folder.mkdir()
+    (folder / f"{CELL}.json").write_text(json.dumps(data))
+    code, _ = run(capsys, tmp_path, compositions=folder)
+    assert code == 0
+    text = (tmp_path / "out" / f"{CELL}.rst").read_text()
+    assert row(text, "Area (um2)")[1:] == ["3.00", "7.26", "16.00", "14.51"]
+    assert "Least-area composition" in text
+    assert "ends in sg13g2_inv_2, the kit's cell of the same drive" in text
+
+
+# COMPOSITION ENERGY
+
+def two_inverters(voltage=1.2):
+    # A buffer of two kit inverters on the inner net n1, every stage at the fixtures' point
+    def stage(instance, edge, net):
+        return {"instance": instance, "cell": "sg13g2_inv_1", "from": "A", "to": "Y", "input_slew": 1e-10,
+                "load": 1e-14, "output_edge": edge, "net": net}
+
+    arcs = [
+        {"input": "A", "input_edge": "rise", "output_edge": "rise", "stages": [stage("U1", "fall", "n1"), stage("U2", "rise", "X")]},
+        {"input": "A", "input_edge": "fall", "output_edge": "fall", "stages": [stage("U1", "rise", "n1"), stage("U2", "fall", "X")]},
+    ]
+    return {"nets": {"n1": [["sg13g2_inv_1", "A"]]}}, {"arcs": arcs}
+
+
+def kit_library():
+    path = CASES / "pdk" / "ihp-sg13g2" / "kit_typ_1p20V_25C.lib"
+    return datasheet.read_library(path, {"sg13g2_inv_1"}, "kit")
+
+
+def test_inner_net_term_of_two_inverters_by_hand():
+    # inv_1 rise_power 0.003 and fall_power 0.004 pJ at the point, twice over the cycle, and n1 with
+    # the inv_1 A pin of 0.0035 pF at 1.2 V: 0.0035 * 1.44 = 0.00504 pJ. (0.014 + 0.00504) / 2 = 0.00952 pJ.
+    composition, data = two_inverters()
+    arc = datasheet.composition_energy(composition, data, kit_library(), "X", "buffer")
+    assert (arc.pin, arc.output, arc.edge) == ("A", "X", None)
+    assert arc.value == pytest.approx(0.00952)
+
+
+def test_inner_net_term_counts_every_pin_on_the_net():
+    composition, data = two_inverters()
+    composition["nets"]["n1"].append(["sg13g2_inv_1", "A"])
+    arc = datasheet.composition_energy(composition, data, kit_library(), "X", "buffer")
+    assert arc.value == pytest.approx((0.014 + 2 * 0.00504) / 2)
+
+
+def test_composition_energy_without_one_input_edge_fails():
+    composition, data = two_inverters()
+    data["arcs"].pop()
+    with pytest.raises(datasheet.DatasheetError, match="buffer: input A needs one arc of each input edge, not rise"):
+        datasheet.composition_energy(composition, data, kit_library(), "X", "buffer")
+
+
+def test_composition_energy_with_an_unknown_pin_on_a_net_fails():
+    composition, data = two_inverters()
+    composition["nets"]["n1"] = [["sg13g2_inv_1", "B"]]
+    with pytest.raises(datasheet.DatasheetError, match="buffer net n1: cell sg13g2_inv_1 has no capacitance on pin B in kit"):
+        datasheet.composition_energy(composition, data, kit_library(), "X", "buffer")

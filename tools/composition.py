@@ -76,6 +76,7 @@ class Description:
     output: str
     text: str
     node: tuple
+    drive: int = 1
 
 
 @dataclass
@@ -142,6 +143,13 @@ def read_comparison(path, kit):
     return point, corners
 
 
+def read_match_drive(path):
+    rule = tomllib.loads(Path(path).read_text()).get("composition", {}).get("match_drive")
+    if not isinstance(rule, bool):
+        raise CompositionError(f"{path}: [composition] match_drive must be true or false")
+    return rule
+
+
 # CELL DESCRIPTION
 
 def read_description(path):
@@ -156,7 +164,10 @@ def read_description(path):
         raise CompositionError(f"{path}: pins lack {' '.join(missing)}")
     (output, node), = cell.functions.items()
     inputs = tuple(pin for pin in cell.pins if pin in cell.inputs)
-    return Description(cell.name, cell.pins, inputs, output, cell.texts[output], node)
+    drive = tomllib.loads(Path(path).read_text()).get("drive", 1)
+    if isinstance(drive, bool) or not isinstance(drive, int) or drive < 1:
+        raise CompositionError(f"{path}: drive is not a whole number of at least 1: {drive!r}")
+    return Description(cell.name, cell.pins, inputs, output, cell.texts[output], node, drive)
 
 
 def verilog_expression(node):
@@ -275,6 +286,49 @@ def instance_counts(instances):
     return counts
 
 
+# COMPOSITION AT THE CELL'S DRIVE
+
+def drive_name(cell, drive):
+    match = re.fullmatch(r"(\S+)_(\d+)", cell)
+    return f"{match.group(1)}_{drive}" if match else None
+
+
+def output_instance(library, instances, output, where):
+    found = [instance for instance in instances for pin, net in instance.pins.items()
+             if net == output and direction(library, instance.cell, pin, where) == "output"]
+    if len(found) != 1:
+        raise CompositionError(f"{where}: {len(found)} instances drive {output}, expected one")
+    return found[0]
+
+
+def at_drive(description, instances, library, kit_cells, where):
+    last = output_instance(library, instances, description.output, where)
+    wanted = drive_name(last.cell, description.drive)
+    if wanted is None or wanted == last.cell or wanted not in kit_cells:
+        return None
+    swapped = [Instance(instance.name, wanted if instance is last else instance.cell, instance.pins)
+               for instance in instances]
+    return swapped, {"instance": last.name, "from": last.cell, "to": wanted}
+
+
+def swapped_netlist(text, swap, source):
+    line = re.compile(rf"^(\s*){re.escape(swap['from'])}(\s+{re.escape(swap['instance'])}\s*\()", re.MULTILINE)
+    result, count = line.subn(rf"\g<1>{swap['to']}\g<2>", text)
+    if count != 1:
+        raise CompositionError(f"{source}: instance {swap['instance']} of {swap['from']} found {count} times")
+    return result
+
+
+def liberty_area(library, instances, where):
+    total = 0.0
+    for instance in instances:
+        area = liberty_cell(library, instance.cell).get("area")
+        if area is None:
+            raise CompositionError(f"{where}: {instance.cell} has no area")
+        total += float(plain(area))
+    return total
+
+
 # SPICE
 
 def kit_ports(text, cells, source):
@@ -285,11 +339,11 @@ def kit_ports(text, cells, source):
     return {cell: ports[cell] for cell in cells}
 
 
-def spice_subckt(description, instances, ports):
+def spice_subckt(description, instances, ports, name=None, note=""):
     lines = [
         f"* {description.name}: the kit cells that Yosys and ABC map {description.output} = {description.text} to,"
-        f" written by {GENERATOR}",
-        f".subckt {description.name}_kit {' '.join(description.pins)}",
+        f"{note} written by {GENERATOR}",
+        f".subckt {name or description.name + '_kit'} {' '.join(description.pins)}",
     ]
     for instance in instances:
         nets = []
@@ -594,14 +648,41 @@ def worst(arcs, key, inputs):
             "output_edge": chosen["output_edge"]}
 
 
+# INNER NETS
+
+def stage_nets(arcs, instances, where):
+    by_name = {instance.name: instance for instance in instances}
+    for arc in arcs:
+        for stage in arc["stages"]:
+            instance = by_name.get(stage["instance"])
+            if instance is None or instance.cell != stage["cell"] or stage["to"] not in instance.pins:
+                raise CompositionError(f"{where}: stage {stage['instance']} {stage['cell']} {stage['to']} "
+                                       "is not in the mapped netlist")
+            stage["net"] = instance.pins[stage["to"]]
+
+
+def inner_nets(library, instances, output, where):
+    # Each net that a kit cell drives inside the composition, with the kit pins on it
+    driven, sinks = set(), {}
+    for instance in instances:
+        for pin, net in instance.pins.items():
+            kind = direction(library, instance.cell, pin, where)
+            if kind == "output":
+                driven.add(net)
+            elif kind == "input":
+                sinks.setdefault(net, []).append([instance.cell, pin])
+    return {net: sorted(sinks.get(net, [])) for net in sorted(driven) if net != output}
+
+
 # COMPOSITION
 
-def compose_corner(description, instances, netlist, corner, library, point, folder):
+def compose_corner(description, instances, netlist, corner, library, point, folder, label=None):
     where = f"{description.name} at {corner.name}"
     check_point(library, instances, description.inputs, description.output, point, where)
     arcs = time_paths(description.name, netlist, corner.liberty, description.inputs, description.output,
-                      point, folder, f"{description.name}_{corner.name}")
+                      point, folder, f"{label or description.name}_{corner.name}")
     check_stages(library, arcs, where)
+    stage_nets(arcs, instances, where)
     return {
         "liberty": corner.shown,
         "capacitance": input_capacitance(library, instances, description.inputs, where),
@@ -637,6 +718,26 @@ def summary(results):
     return stage_study.table(header, rows) + "\n"
 
 
+def compose(description, instances, netlist, spice, area, corners, libraries, point, folder, label):
+    mapping = libraries[MAPPING_CORNER]
+    result = {
+        "cell": description.name,
+        "function": f"{description.output} = {description.text}",
+        "inputs": list(description.inputs),
+        "output": description.output,
+        "netlist": shown_path(netlist),
+        "spice": shown_path(spice),
+        "instances": instance_counts(instances),
+        "area": area,
+        "nets": inner_nets(mapping, instances, description.output, description.name),
+        "corners": {},
+    }
+    for corner in corners:
+        result["corners"][corner.name] = compose_corner(
+            description, instances, netlist, corner, libraries[corner.name], point, folder, label)
+    return result
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Map each cell's function to kit cells with Yosys and ABC and time the composition with OpenSTA "
@@ -650,6 +751,7 @@ def main(argv=None):
     try:
         kit = kit_root()
         point, corners = read_comparison(arguments.comparison, kit)
+        match_drive = read_match_drive(arguments.comparison)
         descriptions = [read_description(arguments.descriptions / f"{cell}.toml") for cell in arguments.cells]
         folder = arguments.output.resolve()
         folder.mkdir(parents=True, exist_ok=True)
@@ -662,7 +764,22 @@ def main(argv=None):
             instances = read_structure(structure, description.name)
             area = read_area(statistics.read_text(), description.name, shown_path(statistics))
             mapped[description.name] = (netlist, instances, area)
-        used = sorted({instance.cell for _, instances, _ in mapped.values() for instance in instances})
+        used = {instance.cell for _, instances, _ in mapped.values() for instance in instances}
+
+        # LAST STAGE AT THE CELL'S DRIVE
+        driven = {}
+        if match_drive:
+            wanted = {drive_name(cell, description.drive) for description in descriptions if description.drive > 1
+                      for cell in used} - {None}
+            kit_cells = {plain(group.args[0]) for group in read_liberty(mapping.liberty, used | wanted).get_groups("cell")}
+            library = read_library(mapping.liberty, used)
+            for description in descriptions:
+                if description.drive > 1:
+                    found = at_drive(description, mapped[description.name][1], library, kit_cells, description.name)
+                    if found is not None:
+                        driven[description.name] = found
+                        used.add(found[1]["to"])
+        used = sorted(used)
 
         # SPICE
         spice = kit / STDCELL_SPICE
@@ -673,28 +790,33 @@ def main(argv=None):
         for description in descriptions:
             text = spice_subckt(description, mapped[description.name][1], ports)
             (folder / f"{description.name}.sp").write_text(text)
+            if description.name in driven:
+                instances, swap = driven[description.name]
+                label = f"{description.name}_drive{description.drive}"
+                note = f" with {swap['to']} for {swap['from']} at drive {description.drive},"
+                (folder / f"{label}.sp").write_text(spice_subckt(description, instances, ports, f"{label}_kit", note))
+                netlist = mapped[description.name][0]
+                (folder / f"{label}.v").write_text(swapped_netlist(netlist.read_text(), swap, shown_path(netlist)))
 
         # TIMING
         libraries = {corner.name: read_library(corner.liberty, set(used)) for corner in corners}
         results = []
         for description in descriptions:
             netlist, instances, area = mapped[description.name]
-            result = {
-                "cell": description.name,
-                "function": f"{description.output} = {description.text}",
-                "inputs": list(description.inputs),
-                "output": description.output,
-                "netlist": shown_path(netlist),
-                "spice": shown_path(folder / f"{description.name}.sp"),
-                "instances": instance_counts(instances),
-                "area": area,
-                "corners": {},
-            }
-            for corner in corners:
-                result["corners"][corner.name] = compose_corner(
-                    description, instances, netlist, corner, libraries[corner.name], point, folder)
+            result = compose(description, instances, netlist, folder / f"{description.name}.sp", area, corners,
+                             libraries, point, folder, description.name)
+            if description.name in driven:
+                instances, swap = driven[description.name]
+                label = f"{description.name}_drive{description.drive}"
+                area = liberty_area(libraries[MAPPING_CORNER], instances, label)
+                result["at_drive"] = dict(
+                    compose(description, instances, folder / f"{label}.v", folder / f"{label}.sp", area, corners,
+                            libraries, point, folder, label),
+                    drive=description.drive, swap=swap, subckt=f"{label}_kit")
             (folder / f"{description.name}.json").write_text(json.dumps(result, indent=1) + "\n")
             results.append(result)
+            if "at_drive" in result:
+                results.append(dict(result["at_drive"], cell=f"{description.name} at drive {description.drive}"))
 
         # TABLE
         text = summary(results)

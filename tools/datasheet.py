@@ -280,14 +280,26 @@ def table_arcs(cell, groups_of, kinds, point):
     return arcs
 
 
+def edge_energies(cell, point):
+    # Half of an input's rise and fall internal energy, so that no split of a cycle's energy between the edges counts
+    arcs = []
+    for output in outputs(cell):
+        for pin, group in chosen(output.power):
+            if all(kind in group.tables for kind in POWER_TABLES):
+                where = f"cell {cell.name} pin {output.name} from {pin} in {cell.source}"
+                total = sum(interpolate(group.tables[kind], *point, where) for kind in POWER_TABLES)
+                arcs.append(Arc(pin, output.name, None, total / 2))
+    return arcs
+
+
 def cell_figures(cell, point, with_state=False):
     delays = table_arcs(cell, lambda pin: pin.timing, ("cell_rise", "cell_fall"), point)
     slews = table_arcs(cell, lambda pin: pin.timing, ("rise_transition", "fall_transition"), point)
-    energies = table_arcs(cell, lambda pin: pin.power, POWER_TABLES, point)
+    energies = edge_energies(cell, point)
     if not delays or not slews:
         raise DatasheetError(f"cell {cell.name} has no timing tables in {cell.source}")
     if not energies:
-        raise DatasheetError(f"cell {cell.name} has no internal_power tables in {cell.source}")
+        raise DatasheetError(f"cell {cell.name} has no internal_power group with rise_power and fall_power in {cell.source}")
     inputs = [pin for pin in cell.pins.values() if pin.direction == "input" and pin.capacitance is not None]
     if not inputs:
         raise DatasheetError(f"cell {cell.name} has no input pin with a capacitance in {cell.source}")
@@ -330,6 +342,35 @@ def composition_arc(data, key, where):
     raise DatasheetError(f"{where}: the worst {key} arc from {summary.get('input')} is not among its arcs")
 
 
+def net_capacitance(kit, sinks, where):
+    total = 0.0
+    for cell_name, pin_name in sinks:
+        pin = library_cell(kit, cell_name).pins.get(pin_name)
+        if pin is None or pin.capacitance is None:
+            raise DatasheetError(f"{where}: cell {cell_name} has no capacitance on pin {pin_name} in {kit.source}")
+        total += pin.capacitance
+    return total
+
+
+def composition_energy(composition, data, kit, output, where):
+    # Over a cycle of an input the supply charges every inner net on its paths once, which internal energy leaves out
+    nets = composition["nets"]
+    energies = []
+    for pin in dict.fromkeys(arc["input"] for arc in data["arcs"]):
+        arcs = [arc for arc in data["arcs"] if arc["input"] == pin]
+        edges = sorted(edge_name(arc["input_edge"], where) for arc in arcs)
+        if edges != ["fall", "rise"]:
+            raise DatasheetError(f"{where}: input {pin} needs one arc of each input edge, not {' and '.join(edges)}")
+        stages = [stage for arc in arcs for stage in arc["stages"]]
+        if not all(arc["stages"] for arc in arcs):
+            raise DatasheetError(f"{where}: an arc of input {pin} has no stages")
+        internal = sum(stage_energy(kit, stage, where) for stage in stages)
+        inner = sorted({stage["net"] for stage in stages if stage["net"] in nets})
+        charge = sum(net_capacitance(kit, nets[net], f"{where} net {net}") for net in inner) * kit.voltage ** 2
+        energies.append(Arc(pin, arcs[0].get("output", output), None, (internal + charge) / 2))
+    return worst(energies)
+
+
 def composition_figures(composition, corner, kit, output):
     name = composition["source"]
     where = f"composition {name} at {corner}"
@@ -339,14 +380,12 @@ def composition_figures(composition, corner, kit, output):
         slew = composition_arc(data, "slew", where)
         if not delay["stages"]:
             raise DatasheetError(f"{where}: the worst delay arc has no stages")
-        energy = sum(stage_energy(kit, stage, where) for stage in delay["stages"])
-        delay_edge = edge_name(delay["output_edge"], where)
         figures = Figures(
             composition["area"],
-            Arc(delay["input"], delay.get("output", output), delay_edge, delay["delay"] * NANOSECONDS),
+            Arc(delay["input"], delay.get("output", output), edge_name(delay["output_edge"], where), delay["delay"] * NANOSECONDS),
             Arc(slew["input"], slew.get("output", output), edge_name(slew["output_edge"], where), slew["slew"] * NANOSECONDS),
             (data["capacitance"]["value"] * PICOFARADS, data["capacitance"]["pin"]),
-            Arc(delay["input"], delay.get("output", output), delay_edge, energy),
+            composition_energy(composition, data, kit, output, where),
             0.0,
         )
     except (KeyError, TypeError) as error:
@@ -360,7 +399,11 @@ def composition_cells(composition):
     for data in composition["corners"].values():
         for arc in [*data.get("arcs", []), data.get("delay", {})]:
             cells.update(stage.get("cell") for stage in arc.get("stages", []))
+    for sinks in composition.get("nets", {}).values():
+        cells.update(sink[0] for sink in sinks)
     cells.discard(None)
+    if "at_drive" in composition:
+        cells |= composition_cells(composition["at_drive"])
     return cells
 
 
@@ -420,7 +463,7 @@ def read_comparison(path):
     return Comparison(source, slew, load, corners, nearest)
 
 
-COMPOSITION_KEYS = ("cell", "instances", "area", "corners")
+COMPOSITION_KEYS = ("cell", "instances", "area", "nets", "corners")
 CORNER_KEYS = ("capacitance", "delay", "slew")
 
 
@@ -438,14 +481,25 @@ def read_composition(folder, name, corners):
         raise DatasheetError(f"composition {source} has no {', '.join(missing)}")
     if data["cell"] != name:
         raise DatasheetError(f"composition {source} is of cell {data['cell']}, not {name}")
+    check_composition(data, corners, source)
+    if "at_drive" in data:
+        driven = data["at_drive"]
+        missing = [key for key in (*COMPOSITION_KEYS, "drive", "swap") if key not in driven]
+        if missing:
+            raise DatasheetError(f"composition {source} at its cell's drive has no {', '.join(missing)}")
+        check_composition(driven, corners, f"{source} at drive {driven['drive']}")
+        driven["source"] = source
+    data["source"] = source
+    return data
+
+
+def check_composition(data, corners, source):
     for corner in corners:
         if corner not in data["corners"]:
             raise DatasheetError(f"composition {source} has no corner {corner}")
         missing = [key for key in CORNER_KEYS if key not in data["corners"][corner]]
         if missing:
             raise DatasheetError(f"composition {source} corner {corner} has no {', '.join(missing)}")
-    data["source"] = source
-    return data
 
 
 def check_pins(description, cell):
@@ -474,6 +528,8 @@ def fixed(value, digits):
 
 
 def arc_text(arc, value):
+    if arc.edge is None:
+        return f"{value} ({arc.pin} to {arc.output})"
     return f"{value} ({arc.pin} to {arc.output} {EDGE_WORDS[arc.edge]})"
 
 
@@ -553,8 +609,8 @@ def pin_table(description, cells, corners):
     return simple_table(header, rows, spans)
 
 
-def comparison_table(name, nearest, figures):
-    header = ["Figure", name, nearest, "Kit composition"]
+def comparison_table(name, nearest, figures, least_area=False):
+    header = ["Figure", name, nearest, "Kit composition"] + (["Least-area composition"] if least_area else [])
     rows = [
         ["Area (um2)"] + [fixed(item.area, 2) for item in figures],
         ["Worst delay (ps)"] + [arc_text(item.delay, fixed(item.delay.value * PICOSECONDS_PER_NANOSECOND, 1)) for item in figures],
@@ -566,8 +622,20 @@ def comparison_table(name, nearest, figures):
     ]
     state = figures[0].state
     if state is not None:
-        rows.append(["Leakage of the worst state (pW)", f"{fixed(state[0], 1)} ({literal(state[1] or 'any state')})", "", ""])
+        rows.append(["Leakage of the worst state (pW)", f"{fixed(state[0], 1)} ({literal(state[1] or 'any state')})"]
+                    + [""] * (len(figures) - 1))
     return simple_table(header, rows)
+
+
+def composition_text(name, composition):
+    main = composition.get("at_drive")
+    if main is None:
+        return f"The composition holds {count_words(composition['instances'])}, as Yosys and ABC map the function for least area."
+    swap = main["swap"]
+    return (f"The composition holds {count_words(main['instances'])}. {name} has drive {main['drive']}, "
+            f"so its composition ends in {swap['to']}, the kit's cell of the same drive, where the composition "
+            f"of least area that Yosys and ABC map ends in {swap['from']}. "
+            f"The last column gives that composition of {count_words(composition['instances'])}.")
 
 
 def page(description, sources, ours, kit, composition, comparison, point):
@@ -589,7 +657,7 @@ def page(description, sources, ours, kit, composition, comparison, point):
     lines += heading("Comparison with the kit", "-")
     lines += [
         f"Each table sets {name} beside the nearest kit cell {nearest} and beside a composition of kit cells with the same function. "
-        f"The composition holds {count_words(composition['instances'])}. "
+        f"{composition_text(name, composition)} "
         f"Delays, slews and energies are read at an input slew of {fixed(comparison.slew * 1e12, 1)} ps "
         f"and a load of {fixed(comparison.load * 1e15, 1)} fF.",
         "",
@@ -598,16 +666,23 @@ def page(description, sources, ours, kit, composition, comparison, point):
         "Where an input has an unconditional timing group it is used, since it holds the slowest state. "
         "Where an input has only conditional groups, the worst of them is used.",
         "",
-        f"The switching energy of {name} and {nearest} is the largest internal energy of the output over its arcs and both edges. "
-        "The switching energy of the composition is the sum of the internal energies of the cells along its worst delay path, "
-        "each read at the input slew, load and output edge of its stage. "
-        "Internal energy leaves out the energy that charges the load.",
+        "The switching energy is the energy of one output edge, taken as half of what one rise and one fall of an input "
+        "draw from the supply, less the energy that charges the load, and given for the input where it is largest. "
+        "Characterisers split a cycle's energy between the two edges in their own ways, and the sum over the cycle "
+        f"does not depend on the split. For {name} and {nearest} it is half the sum of the input's rise and fall "
+        "internal energy. For a composition it is half the sum of the internal energies of its cells along the paths "
+        "of both input edges, each read at the input slew, load and output edge of its stage, and of C V\\ :sup:`2` "
+        "for every net between two of its cells on those paths. Internal energy leaves out the energy that charges "
+        "a cell's load, and the supply charges each such net once in a cycle. C is the sum of the kit Liberty's "
+        "capacitance of the pins on the net, and V the supply of the kit's Liberty.",
         "",
         f"Leakage is the cell_leakage_power of {name} and {nearest} "
         "and the sum of cell_leakage_power over the instances of the composition. "
         f"The last row gives the leakiest input state of {name}.",
         "",
     ]
+    output = next(iter(description.function))
+    main = composition.get("at_drive", composition)
     for corner in corners:
         lines += heading(corner, "~")
         lines += [f"Our Liberty of this corner is at {fixed(ours[corner].voltage, 2)} V and {ours[corner].temperature:g} C, "
@@ -615,9 +690,11 @@ def page(description, sources, ours, kit, composition, comparison, point):
         figures = [
             cell_figures(library_cell(ours[corner], name), point, with_state=True),
             cell_figures(library_cell(kit[corner], nearest), point),
-            composition_figures(composition, corner, kit[corner], next(iter(description.function))),
+            composition_figures(main, corner, kit[corner], output),
         ]
-        lines += comparison_table(name, nearest, figures) + [""]
+        if main is not composition:
+            figures.append(composition_figures(composition, corner, kit[corner], output))
+        lines += comparison_table(name, nearest, figures, main is not composition) + [""]
 
     # sources
     lines += heading("Sources", "-")

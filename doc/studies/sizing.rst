@@ -107,7 +107,7 @@ All figures of this section come from one run of each study on commit 9e3e14c, t
      - 14
      - 0.74 um NMOS and 0.94 um PMOS at 9 sites and 201.5 ps first. No later point is 5 % faster. Chosen.
 
-In ib_nand6_1 the worst edge is the fall through the six NMOS in series, so a wider NMOS is the only lever. At 0.74 um, the widest single NMOS finger, the cell is already 11 % faster than its composition. Two fingers of 0.74 um make it 9.1 % faster again, at 14 sites instead of 8, and every wider PMOS at 1.48 um NMOS loads the inputs more than the composition does. The generator did not route that point. Over 25 placements at 14 to 16 sites it found no route, in a probe of 11 minutes on two shared cores that we stopped, and the same circuit written as two separate stacks of 0.74 um did not route in its first 5 placements at 14 sites either. The cell keeps 0.74 um until the generator routes the chosen point.
+In ib_nand6_1 the worst edge is the fall through the six NMOS in series, so a wider NMOS is the only lever. At 0.74 um, the widest single NMOS finger, the cell is already 11 % faster than its composition. Two fingers of 0.74 um make it 9.1 % faster again, at 14 sites instead of 8, and every wider PMOS at 1.48 um NMOS loads the inputs more than the composition does. The generator did not route that point. Over 25 placements at 14 to 16 sites it found no route, in a probe of 11 minutes on two shared cores that we stopped, and the same circuit written as two separate stacks of 0.74 um did not route in its first 5 placements at 14 sites either. Written as two stacks it cannot route on our grid at any width, since six gate nets must cross one column that holds four wires (*Cell generator*, Known misses). The cell keeps 0.74 um until the generator draws GatPoly strips in the row.
 
 In ib_aoi222_1 the three PMOS in series make the rise the worst edge at every kept point with PMOS of 1.12 um or less, so a wider NMOS finger at no extra width does not speed the worst edge. The 0.74 um NMOS with 1.12 um PMOS loads its inputs with 3.75 fF, over the composition's 3.59 fF.
 
