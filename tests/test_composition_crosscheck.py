@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from ibchar.deck import MODELS, OPTIONS, section_values
-from ibchar.function import read_cell, sensitising_states
+from ibchar.function import read_cell, sense, sensitising_states
 from ibchar.run import run_ngspice
 from tools import composition, datasheet, stage_study
 
@@ -165,7 +165,6 @@ def test_composition_matches_ngspice(cell, kit, compositions, extracted, conditi
 # ours is compared edge by edge as well.
 LIBERTY = ROOT / "lib"
 CORNER = "typ_1p20V_27C"
-OUR_SECTION = "mos_tt"
 
 
 @pytest.fixture(scope="module")
@@ -181,10 +180,17 @@ def main_composition(result):
     return result.get("at_drive", result)
 
 
-def energy_deck(title, includes, subckt, pins, pin, output, states, vdd, temperature, load, section, kit):
+def input_ramp(conditions):
+    return stage_study.ramp_time(conditions["point"].slew, *conditions["thresholds"]["rise"], conditions["derate"])
+
+
+def rises_with_input(cell, pin):
+    return sense(read_cell(ROOT / "cells" / f"{cell}.toml"), pin) == "positive_unate"
+
+
+def energy_deck(title, includes, subckt, pins, pin, output, states, vdd, temperature, load, ramp, section, kit):
     second = START + HALF_PERIOD
     end = second + HALF_PERIOD
-    ramp = 0.161e-9
     node, out = pin.lower(), output.lower()
     sides = [name for name in pins if name not in (pin, output, "VDD", "VSS")]
     lines = [
@@ -254,12 +260,11 @@ def test_composition_energy_matches_ngspice(cell, kit, compositions, extracted, 
     description = composition.read_description(ROOT / "cells" / f"{cell}.toml")
     side = sensitising_states(read_cell(ROOT / "cells" / f"{cell}.toml"), pin)[0]
     vdd = conditions["nom_voltage"]
-    inverting = next(arc["output_edge"] for arc in result["corners"][composition.MAPPING_CORNER]["arcs"]
-                     if arc["input"] == pin and arc["input_edge"] == "rise") == "fall"
     text = energy_deck(f"{cell} composition energy from {pin}", [*extracted, ROOT / result["spice"]],
                        result.get("subckt", f"{cell}_kit"), description.pins, pin, result["output"], [side], vdd,
-                       conditions["nom_temperature"], pages["load"], SECTION, kit)
-    edges = simulate_energy(FOLDER / f"{cell}_energy", text, [side], not inverting, vdd, pages["load"], kit, cell)[0]
+                       conditions["nom_temperature"], pages["load"], input_ramp(conditions), SECTION, kit)
+    edges = simulate_energy(FOLDER / f"{cell}_energy", text, [side], rises_with_input(cell, pin), vdd, pages["load"],
+                            kit, cell)[0]
     simulated = (edges["rise"]["energy"] + edges["fall"]["energy"]) / 2
     figure = figures.energy.value * 1e-12
     share = energy_ratio(f"{cell} composition {pin}", simulated, figure)
@@ -277,16 +282,15 @@ def test_our_energy_matches_ngspice(cell, kit, conditions, pages):
     tables = {edge: datasheet.interpolate(group.tables[f"{edge}_power"], *pages["point"], cell) * 1e-12
               for edge in ("rise", "fall")}
 
-    # The Liberty takes each edge in the side state where that edge is slowest
-    function = read_cell(ROOT / "cells" / f"{cell}.toml")
-    states = sensitising_states(function, pin)
-    description = composition.read_description(ROOT / "cells" / f"{cell}.toml")
+    # The Liberty takes each edge in the side state where that edge is slowest. The characteriser searched at the
+    # middle of its grid and this test searches at the comparison point, which may pick another state.
+    states = sensitising_states(read_cell(ROOT / "cells" / f"{cell}.toml"), pin)
     ports = composition.kit_ports(netlist.read_text(), [cell], netlist)[cell]
     vdd, temperature = pages["ours"].voltage, pages["ours"].temperature
     text = energy_deck(f"{cell} energy from {pin}", [netlist], cell, ports, pin, output, states, vdd, temperature,
-                       pages["load"], OUR_SECTION, kit)
-    rises_first = not description.text.lstrip().startswith("!")
-    runs = simulate_energy(FOLDER / f"{cell}_own_energy", text, states, rises_first, vdd, pages["load"], kit, cell)
+                       pages["load"], input_ramp(conditions), SECTION, kit)
+    runs = simulate_energy(FOLDER / f"{cell}_own_energy", text, states, rises_with_input(cell, pin), vdd,
+                           pages["load"], kit, cell)
     simulated = {edge: max(runs, key=lambda run: run[edge]["delay"])[edge]["energy"] for edge in ("rise", "fall")}
 
     print(f"\n{cell} {pin} to {output}, {len(states)} side states")

@@ -38,7 +38,7 @@ Results
      - none
      - does not route on up to 15 sites
    * - ib_ao2222_2
-     - 39.917 um2
+     - 36.288 um2
      - 94.349 um2
      - none
      - does not route on up to 28 sites
@@ -50,4 +50,4 @@ No greedy placement routed. Our CDL lists the PMOS before the NMOS, so the greed
 Run
 ---
 
-The figures come from ``make greedy``, which runs tools/greedy_study.py on the four cells and writes build/greedy/greedy.txt and build/greedy/results.json. It ran on commit c917dfe in 71 s on two cores.
+The figures come from ``make greedy``, which runs tools/greedy_study.py on the four cells and writes build/greedy/greedy.txt and build/greedy/results.json. It ran on commit 2b7b810, with ib_ao2222_2's NAND2 as two stacks, in 83 s on two cores, and gave the figures of its run on commit c917dfe for the other three cells.
