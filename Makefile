@@ -9,9 +9,9 @@ QUALIFICATION_CORNERS := fast_1p32V_m40C slow_1p08V_150C
 GRID ?= 4
 FAST_GRID ?= 4
 
-.PHONY: all library venv rules gds check lef absence extract liberty lib corners specify greedy compositions datasheet-pages datasheets test signoff clean
+.PHONY: all library venv rules gds check lef absence extract liberty lib corners specify greedy compositions datasheet-pages datasheets block block-sim test signoff clean
 
-all: library
+all: library block
 
 venv: $(VENV)/ready
 
@@ -64,7 +64,7 @@ liberty: venv extract
 lib:
 	cp $(foreach corner,$(CORNERS),build/lib/ibcells_$(corner).lib) lib/
 
-corners: library
+corners: library block
 	@for corner in $(QUALIFICATION_CORNERS); do \
 		$(PYTHON) -m ibchar --corner $$corner --grid $(GRID) --fast-grid $(FAST_GRID) --jobs $(JOBS) \
 			--output build/qualification/ibcells_$$corner.lib $(CELLS) || exit 1; \
@@ -92,6 +92,32 @@ datasheets: datasheet-pages
 # VERILOG MODELS
 specify: venv
 	$(PYTHON) tools/specify.py --liberty lib/ibcells_typ_1p20V_27C.lib $(addprefix cells/,$(addsuffix .v,$(CELLS)))
+
+# ROUTED BLOCK
+BLOCK := x2_slice
+BLOCK_CELLS := ib_nand6_1 ib_aoi222_1 ib_oai222_1 ib_ao2222_2
+BLOCK_WORK := $(CURDIR)/build/block
+BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/$(BLOCK)/base
+BLOCK_FLOW = $(MAKE) -C $(BLOCK_WORK) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/blocks/$(BLOCK)/config.mk \
+	WORK_HOME=$(BLOCK_WORK) IBCELLS=$(CURDIR) NUM_CORES=$(JOBS)
+
+# The platform's TopMetal straps lie 75.6 um apart, wider than the slice's core, so the block's grid
+# is the platform's with straps 25.2 um apart.
+$(BLOCK_WORK)/pdn.tcl: $(FLOW_HOME)/platforms/ihp-sg13g2/pdn.tcl
+	mkdir -p $(BLOCK_WORK)
+	sed -e 's/-pitch {75.6} -offset {13.600}/-pitch {25.2} -offset {6.3}/' $< > $@
+	test "$$(grep -c -- '-pitch {25.2}' $@)" = 2 || { echo "block: the platform's strap pitch has changed in $<"; exit 1; }
+
+block: venv $(BLOCK_WORK)/pdn.tcl
+	@test -n "$(FLOW_HOME)" || { echo "block: FLOW_HOME must name OpenROAD-flow-scripts' flow folder"; exit 1; }
+	$(BLOCK_FLOW) synth
+	$(PYTHON) tools/block_cells.py $(BLOCK_RESULTS)/1_2_yosys.v $(BLOCK_CELLS)
+	$(BLOCK_FLOW)
+	$(PYTHON) tools/block_cells.py $(BLOCK_RESULTS)/6_final.v $(BLOCK_CELLS) \
+		--require $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds
+
+block-sim: venv
+	$(PYTHON) tools/slice_sim.py $(BLOCK_RESULTS)/6_final.v
 
 # TESTS AND SIGN-OFF
 test: venv

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture plan found ten failing cases, and each fix is now in the plan. The table below keeps, for each case, the fix and the test or run that covers it. Most of the library is not built yet. Where the covering part is missing, the table names the row of the pending list that stays open until it is built. Rows 11 to 13 are three cases from a second review, for parts not built yet. That review gave no severity, so we rated these three by the harm of a miss. Rows 14 to 18 come from the review of the plan's changes after the first three cells landed. Row 19 is a miss of our own checker, found by planting faults in copies of the built layouts, and we rated it the same way. Rows 20 to 22 are our own findings from the Metal2 router and the first double-height cell, and rows 23 and 24 from cells written for a probe with unequal finger widths and longer gates, rated the same way. Rows 25 and 26 come from the review of the plan's changes after the four central cells were drawn.
+The design review of the architecture plan found ten failing cases, and each fix is now in the plan. The table below keeps, for each case, the fix and the test or run that covers it. Most of the library is not built yet. Where the covering part is missing, the table names the row of the pending list that stays open until it is built. Rows 11 to 13 are three cases from a second review, for parts not built yet. That review gave no severity, so we rated these three by the harm of a miss. Rows 14 to 18 come from the review of the plan's changes after the first three cells landed. Row 19 is a miss of our own checker, found by planting faults in copies of the built layouts, and we rated it the same way. Rows 20 to 22 are our own findings from the Metal2 router and the first double-height cell, and rows 23 and 24 from cells written for a probe with unequal finger widths and longer gates, rated the same way. Rows 25 to 27 come from the review of the plan's changes after the four central cells were drawn, and rows 28 to 31 from the review of the routed slice before it was built.
 
 Thesis below means "A 16X16 Basic-Cell High Speed Silicon Germanium Field Programmable Gate Array".
 
@@ -96,7 +96,7 @@ Findings
      - liberty-parser renames wire_load_from_area entries on writing, so two of them collide and OpenSTA warns, which the liberty check of ``signoff`` refuses.
      - medium
      - Our Liberty header carries no wire-load groups, and a test reads every written file in OpenSTA with no warning and compares attributes after a round trip.
-     - Not built yet. The rows ``open:liberty:typ_1p20V_27C`` and ``open:liberty:slow_1p08V_125C`` stay open until it is.
+     - tests/test_liberty.py: OpenSTA reads each committed file with no warning, and a round trip through the writer keeps every attribute.
    * - 17
      - The router's M1.b group also kept two nets from touching, so deleting it could merge nets, and the spacing fault would fail LVS rather than DRC.
      - medium
@@ -106,7 +106,7 @@ Findings
      - The platform's Metal1 y tracks run every 0.48 um from the die origin while rows are 3.78 um high, so a cell's y tracks match the router's in one row pair of four, and the pin rule was measured in a frame the router does not use.
      - low
      - Pin access is also measured in the routed block, with OpenROAD's access points per pin for our cells beside the kit's. The pin row stays open as written.
-     - Not built yet. The rows ``ibcells:routed`` and ``open:block:x2_input_path`` stay open until it is, and ``open:template:pin_access`` stays open.
+     - Not built yet. The slice of blocks/x2_slice is routed, and its access points per pin are not reported yet, so ``open:template:pin_access`` stays open.
    * - 19
      - A cell with every Cont of its substrate tie deleted passes both ibcheck and the kit's DRC deck. With the well tie's Conts deleted, or either tie's Activ deleted under its Conts, it passes ibcheck. ibcheck tied the bulks to the rails itself and did not measure Act.c, Cnt.g, Cnt.j, LU.a or LU.b.
      - high
@@ -147,3 +147,28 @@ Findings
      - medium
      - The points are walked in order of increasing area, with a double-height site counting as two and equal areas in order of worst delay, and a point replaces the choice only when it is at least 5 % faster than the choice.
      - tests/test_topology_study.py: the walk on P, Q and R in both orders, a point just past and just inside the margin, and equal areas ordered by delay.
+   * - 27
+     - The C2MOS latch also needs split gate columns, since its input and feedback inverters meet the clocks in opposite orders on the two sides, so pairing the clock columns puts two different nets on PMOS and NMOS in two columns or costs a diffusion break.
+     - medium
+     - Both forms of the configuration bit are studied after split columns and strips are built.
+     - Not built yet. ``open:cell:ib_cfgbit_1`` stays open until the study and the cell are.
+   * - 28
+     - The second level of X2 and X3 was drawn as a 6:1 of NAND2 and ib_nand6_1, and every select of ib_ao2222_2 came from a plain 2-to-4 decode, so its off state, the counterpart of the thesis's switched-off tree, was never used.
+     - high
+     - Five ib_ao2222_2 in every L1 path. A first-level select is high only for the chosen kind in the chosen direction while QE is clear and Read-EN is set, the AND of six literals from ib_nand6_1 and an inverter, and the second level's selects are clear while QE is set.
+     - blocks/x2_slice for X2, routed in ``signoff run``, and tests/test_slice_sim.py, whose vectors hold every code with Read-EN clear and with QE set. X3 joins with the whole basic cell.
+   * - 29
+     - The plan gave roles to the four central cells and ib_cfgbit_1 only, while the whole basic cell must use every row cell.
+     - high
+     - A role for each of the other six cells where the basic cell's logic has that function, and a cell with none written down as a gap.
+     - Not built yet. The rows ``open:block:demonstrator`` and the six ``open:cell`` rows stay open.
+   * - 30
+     - Four rows of Table 2.2 set X1 inverted, but X1 has no invert bit in Table 4.9, so a model that follows the settings asks for configurations that the 42-bit chain cannot hold.
+     - medium
+     - The model and the testbench use X1 true with the sources of X2 and X3 exchanged, and the block's document lists the four rows.
+     - Not built yet. The slice has no X1, and ``open:demonstrator:reference_model`` stays open.
+   * - 31
+     - Table 4.8 prints the codes of the East output. Read literally for the West output, code 1110 sends FW back to the west neighbour and no code selects an East source.
+     - high
+     - The other outputs take the same codes with the directions turned, and the block's document gives the mapping of every output.
+     - tools/basic_cell.py turns the codes for each output, blocks/x2_slice/README.rst gives the West and South mappings, and tests/test_basic_cell.py toggles every source of a multiplexer's own direction and shows that none reaches its output.
