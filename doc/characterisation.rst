@@ -67,7 +67,7 @@ Each input edge has a transient of its own, which starts from the operating poin
 
 The transient window of a point is the input ramp, 0.1 ns and seven time constants of that resistance with the load and 10 fF. A time step is at most a two-hundredth of the window. At the end of the window the output must lie within 1 % of the supply from its rail.
 
-The build fails, naming the cell, the corner, the arc, the side state, the slew and the load, when a run does not converge, a measure fails or is missing, a line cannot be read, a value is not a finite number, an edge has not settled by the end of its window, or a delay or a slew is not positive.
+The build fails, naming the cell, the corner, the arc, the side state, the slew and the load, when a run does not converge, which includes a failed gmin stepping that no completed source stepping follows, a measure fails or is missing, a line cannot be read, a value is not a finite number, an edge has not settled by the end of its window, or a delay or a slew is not positive.
 
 Figures
 -------

@@ -21,7 +21,11 @@ SETTLE_TOLERANCE = 0.01
 SUBCKT_LINE = re.compile(r"^\s*\.subckt\s+(\S+)\s+(.*)$", re.IGNORECASE | re.MULTILINE)
 VALUE_LINE = re.compile(r"^\s*([A-Za-z_][\w#]*)\s*=\s*(\S+)")
 FAILED_LINE = re.compile(r"^\s*meas\s+tran\s+(\w+)\b.*failed!", re.IGNORECASE)
-TROUBLE = ("timestep too small", "aborted", "singular matrix", "gmin stepping failed", "source stepping failed")
+TROUBLE = ("timestep too small", "aborted", "singular matrix", "source stepping failed")
+# ngspice falls back from gmin stepping to source stepping, so a failed gmin step stands only where no
+# source stepping completes after it
+GMIN_FAILED = "gmin stepping failed"
+SOURCE_STEPPED = "source stepping completed"
 
 
 @dataclass
@@ -211,10 +215,15 @@ def sections(text, marker, count, source):
 def section_values(lines, names, where):
     wanted = set(names)
     values = {}
+    stepping = None
     for line in lines:
         text = line.strip().lower()
         if any(trouble in text for trouble in TROUBLE):
             raise CharacterisationError(f"{where}: did not converge ({line.strip()!r})")
+        if GMIN_FAILED in text:
+            stepping = line.strip()
+        elif SOURCE_STEPPED in text:
+            stepping = None
         failed = FAILED_LINE.match(line)
         if failed and failed.group(1) in wanted:
             raise CharacterisationError(f"{where}: measure {failed.group(1)} failed")
@@ -231,6 +240,8 @@ def section_values(lines, names, where):
         if name in values:
             raise CharacterisationError(f"{where}: {name} reported twice")
         values[name] = value
+    if stepping is not None:
+        raise CharacterisationError(f"{where}: did not converge ({stepping!r})")
     missing = [name for name in names if name not in values]
     if missing:
         raise CharacterisationError(f"{where}: measure {missing[0]} missing from ngspice's output")

@@ -160,6 +160,25 @@ def test_run_that_does_not_converge_fails(conventions, inverter_log):
         sweep_results(sweep, text, "inverter_point.txt")
 
 
+GMIN_FAILED = ["Warning: Dynamic gmin stepping failed", "Note: Starting true gmin stepping",
+               "Warning: True gmin stepping failed"]
+
+
+def test_operating_point_found_by_source_stepping_is_read():
+    lines = [*GMIN_FAILED, "Note: Starting source stepping", "Note: Source stepping completed", "vvdd#branch = -1e-12"]
+    assert section_values(lines, ["vvdd#branch"], "state") == {"vvdd#branch": -1e-12}
+
+
+@pytest.mark.parametrize("lines", [
+    [*GMIN_FAILED, "vvdd#branch = -1e-12"],
+    [*GMIN_FAILED, "Note: Starting source stepping", "Warning: source stepping failed", "vvdd#branch = -1e-12"],
+    ["Note: Source stepping completed", *GMIN_FAILED, "vvdd#branch = -1e-12"],
+], ids=["no_source_stepping", "source_stepping_failed", "gmin_failed_after_source_stepping"])
+def test_gmin_stepping_failure_without_source_stepping_after_it_fails(lines):
+    with pytest.raises(CharacterisationError, match="did not converge"):
+        section_values(lines, ["vvdd#branch"], "state")
+
+
 def test_output_that_stops_early_fails(conventions, inverter_log):
     sweep = inverter_sweep(conventions, [Point(0.0966, 0.0234, {}), Point(0.0966, 0.0648, {})])
     with pytest.raises(CharacterisationError, match="no output for point 1"):
