@@ -59,24 +59,26 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 
 ## Budget
 
-CI must end within 60 minutes on two cores. The table holds the stage times that `.ci/run` printed for a clean clone of commit 6abba92, run as `CI=true taskset -c 0,1 bash .ci/run` with an empty HOME. A whole `signoff run` of the working tree ran on two other cores of the machine during its first 20 minutes.
+CI must end within 60 minutes on two cores. The table holds the stage times that `.ci/run` printed for a clean clone of commit f551c04, run as `CI=true taskset -c 0,1 bash .ci/run` with an empty HOME, while other work ran on the machine's other cores.
 
 | stage | time on two cores |
 |---|---|
-| installs (apt and the Python packages) | 62 s |
-| rule table, absence check, generation, checker, extraction, characterisation of four cells at two corners, kit compositions and datasheet pages | 568 s |
-| tests | 357 s |
-| `signoff run`, whole, with its four fault copies and the select-off bench | 1276 s, 1054 s of it in the fault copies |
-| total | 37 min 29 s |
+| installs (apt and the Python packages) | 56 s |
+| rule table, absence check, generation, checker, extraction, characterisation of four cells at two corners, kit compositions, datasheet pages and the routed slice | 821 s, 296 s of it in OpenROAD-flow-scripts |
+| tests | 507 s |
+| `signoff run`, whole, with its six fault copies and the select-off bench | 345 s, 94 s of it in the fault copies |
+| total | 28 min 49 s |
 
-The generator must build each cell in at most 2 core-minutes. In the same run, `make` generated the cells two at a time and printed each cell's processor time on one core. ib_ao2222_2 comes close to the limit, almost all of it in the placement of its halves.
+Each fault now names the item that it turns from pass to fail, so that its copy runs that item and not the whole check. In the clean-clone run of commit ca8704b, before the items were named, the fault copies took 962 s of a `signoff run` of 1217 s, most of it in the relabelled corner's copy of all 2076 arcs.
+
+The generator must build each cell in at most 2 core-minutes. In the f551c04 run, `make` generated the cells two at a time and printed each cell's processor time on one core.
 
 | cell | sites | generation on one core |
 |---|---|---|
-| ib_nand6_1 | 8 | 2 s |
-| ib_aoi222_1 | 9 | 4 s |
+| ib_nand6_1 | 8 | 3 s |
+| ib_aoi222_1 | 9 | 3 s |
 | ib_oai222_1 | 9 | 4 s |
-| ib_ao2222_2 | 11, double height | 96 s |
+| ib_ao2222_2 | 10, double height | 16 s |
 
 Most of the test time goes to the larger generator test cases. The flip-flop and the latch among them are listed misses that run to routing limits of 60 and 10 deterministic seconds.
 
@@ -92,6 +94,4 @@ We chose the grid from the clean two-core CI run of commit e3f7d8b, which charac
 
 The counts take each input's probe and search, a sweep of the grid for each slowest state and a 4 x 4 sweep for each fastest state. For the four built cells they take the states that the run found. For the cells to come they take the states of their functions, with two slowest and two fastest states for an input that has more than one, and 400 points for ib_cfgbit_1.
 
-The other stages of an eleven-cell CI come to 77 to 87 core-minutes. Installs take 2, generation, check and extraction about 6 (ib_ao2222_2 alone took 2 in the 646f242 run, and ib_cfgbit_1 is allowed its cap of 2), and the tests 13 (measured in the same run). `signoff run` takes 40 to 50 by the plan's estimate, where four cells measured 28 in the e3f7d8b run, and the routed block with its Icarus test 16 by the plan's estimate. That leaves 33 to 43 core-minutes for characterisation, so the unconditional tables use 4 x 4 (`GRID = 4` in the Makefile), which fits only at the lower end. At the upper end CI would take about 130 core-minutes, 10 over the budget.
-
-CI does not fit yet with eleven cells. The 646f242 run took 49 core-minutes in `signoff run` for four cells, most of it in the fault copies, which is already over the plan's estimate for eleven. The levers that are left are the tests on both cores, and sweeping only the edge that is needed where an input's slowest rise and fall states differ.
+The other stages of an eleven-cell CI come to about 50 to 55 core-minutes by the f551c04 run. Installs take 2, generation, check and extraction about 6 (ib_cfgbit_1 is allowed its cap of 2), the tests about 10, and `signoff run` about 16 to 20, where four cells took 11.5. The routed slice took 5 in the flow, and the whole demonstrator, about 15 by the plan's estimate, takes its place. With 43 core-minutes of characterisation at 4 x 4 (`GRID = 4` in the Makefile), CI comes to about 93 to 98 core-minutes, within the 120 that two cores give.
