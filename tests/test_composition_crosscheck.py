@@ -87,7 +87,7 @@ def deck(cell, result, pin, arcs, side, netlists, kit, conditions):
         "VVSS vss 0 0",
         f"VIN {node} 0 PWL(0 0 {START:g} 0 {START + rise:.6g} {vdd:g} {second:g} {vdd:g} {second + fall:.6g} 0)",
         *[f"VSIDE_{name} {name.lower()} 0 {side[name] * vdd:g}" for name in description.inputs if name != pin],
-        f"XDUT {' '.join(name.lower() for name in description.pins)} {cell}_kit",
+        f"XDUT {' '.join(name.lower() for name in description.pins)} {result.get('subckt', cell + '_kit')}",
         f"CLOAD {out} 0 {conditions['point'].load:g}",
         ".control",
         "set num_threads=1",
@@ -123,9 +123,16 @@ def same_order(name, simulated, timed):
         f"{name}: edges in the wrong order (ngspice {simulated}, OpenSTA {timed})")
 
 
-@pytest.mark.parametrize("cell", CELLS)
-def test_composition_matches_ngspice(cell, kit, compositions, extracted, conditions):
-    result = compositions[cell]
+# The least-area composition of every cell, and the one at the drive of ib_ao2222_2, which its datasheet sets first.
+# In the drive composition the first sensitising state, with pairs B to D low, gives a fall delay 0.74 times OpenSTA's.
+# A probe run of the same deck with B1 high gave 0.87, so the kit's table holds a slower state than the test drives.
+DRIVE_MISS = pytest.mark.xfail(strict=True, reason="listed miss: ib_ao2222_2 at drive 2, A1 fall delay under 0.75 of OpenSTA's")
+
+
+@pytest.mark.parametrize("cell, kind", [*((cell, "least area") for cell in CELLS),
+                                        pytest.param("ib_ao2222_2", "at drive", marks=DRIVE_MISS)])
+def test_composition_matches_ngspice(cell, kind, kit, compositions, extracted, conditions):
+    result = compositions[cell] if kind == "least area" else compositions[cell]["at_drive"]
     typical = result["corners"][composition.MAPPING_CORNER]
     pin = typical["delay"]["input"]
     arcs = {arc["input_edge"]: arc for arc in typical["arcs"] if arc["input"] == pin}
@@ -133,7 +140,7 @@ def test_composition_matches_ngspice(cell, kit, compositions, extracted, conditi
     # The first sensitising state of the other inputs, in the order of all states from all low
     side = sensitising_states(read_cell(ROOT / "cells" / f"{cell}.toml"), pin)[0]
 
-    folder = FOLDER / cell
+    folder = FOLDER / f"{cell}_{kind.replace(' ', '_')}"
     log = run_ngspice(folder, deck(cell, result, pin, arcs, side, extracted, kit, conditions), kit)
     names = [f"{kind}_{edge}" for kind in ("delay", "slew") for edge in ("rise", "fall")]
     values = section_values(log.splitlines(), names, f"{cell} ({folder / 'deck.log'})")
