@@ -50,4 +50,4 @@ No greedy placement routed. Our CDL lists the PMOS before the NMOS, so the greed
 Run
 ---
 
-The figures come from ``make greedy``, which runs tools/greedy_study.py on the four cells and writes build/greedy/greedy.txt and build/greedy/results.json. It ran on commit 2b7b810, with ib_ao2222_2's NAND2 as two stacks, in 83 s on two cores, and gave the figures of its run on commit c917dfe for the other three cells.
+The figures come from ``make greedy``, which runs tools/greedy_study.py on the four cells and writes build/greedy/greedy.txt and build/greedy/results.json. It ran on the cells, LEF and generator of commit 382a2a1, with ib_ao2222_2's NAND2 as two stacks, in 83 s on two cores, and gave the figures of its run on commit c917dfe for the other three cells.
