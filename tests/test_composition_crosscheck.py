@@ -67,32 +67,43 @@ def conditions(kit, compositions):
 
 # DECK
 
+def input_ramps(conditions):
+    return tuple(stage_study.ramp_time(conditions["point"].slew, *conditions["thresholds"][edge], conditions["derate"])
+                 for edge in ("rise", "fall"))
+
+
+def circuit(title, includes, temperature, vdd, pin, ramps, sides, pins, subckt, output, load, kit):
+    # The input rises at START and falls HALF_PERIOD later, with the side inputs at the levels given
+    second = START + HALF_PERIOD
+    rise, fall = ramps
+    return [
+        f"* {title}",
+        f'.lib "{kit / MODELS}" {SECTION}',
+        *[f'.include "{path}"' for path in includes],
+        f".temp {temperature:g}",
+        f".options {OPTIONS}",
+        f"VVDD vdd 0 {vdd:g}",
+        "VVSS vss 0 0",
+        f"VIN {pin.lower()} 0 PWL(0 0 {START:g} 0 {START + rise:.6g} {vdd:g} {second:g} {vdd:g} {second + fall:.6g} 0)",
+        *[f"VSIDE_{name} {name.lower()} 0 {level * vdd:g}" for name, level in sides.items()],
+        f"XDUT {' '.join(name.lower() for name in pins)} {subckt}",
+        f"CLOAD {output.lower()} 0 {load:g}",
+        ".control",
+        "set num_threads=1",
+    ]
+
+
 def deck(cell, result, pin, arcs, side, netlists, kit, conditions):
     vdd = conditions["nom_voltage"]
-    slew = conditions["point"].slew
-    rise = stage_study.ramp_time(slew, *conditions["thresholds"]["rise"], conditions["derate"])
-    fall = stage_study.ramp_time(slew, *conditions["thresholds"]["fall"], conditions["derate"])
     second = START + HALF_PERIOD
     node, out = pin.lower(), result["output"].lower()
     description = composition.read_description(ROOT / "cells" / f"{cell}.toml")
 
-    lines = [
-        f"* {cell} {pin} against OpenSTA",
-        f'.lib "{kit / MODELS}" {SECTION}',
-        *[f'.include "{path}"' for path in netlists],
-        f'.include "{ROOT / result["spice"]}"',
-        f".temp {conditions['nom_temperature']:g}",
-        f".options {OPTIONS}",
-        f"VVDD vdd 0 {vdd:g}",
-        "VVSS vss 0 0",
-        f"VIN {node} 0 PWL(0 0 {START:g} 0 {START + rise:.6g} {vdd:g} {second:g} {vdd:g} {second + fall:.6g} 0)",
-        *[f"VSIDE_{name} {name.lower()} 0 {side[name] * vdd:g}" for name in description.inputs if name != pin],
-        f"XDUT {' '.join(name.lower() for name in description.pins)} {result.get('subckt', cell + '_kit')}",
-        f"CLOAD {out} 0 {conditions['point'].load:g}",
-        ".control",
-        "set num_threads=1",
-        f"tran {STEP} {second + HALF_PERIOD:g}",
-    ]
+    sides = {name: side[name] for name in description.inputs if name != pin}
+    lines = circuit(f"{cell} {pin} against OpenSTA", [*netlists, ROOT / result["spice"]],
+                    conditions["nom_temperature"], vdd, pin, input_ramps(conditions), sides, description.pins,
+                    result.get("subckt", cell + "_kit"), result["output"], conditions["point"].load, kit)
+    lines.append(f"tran {STEP} {second + HALF_PERIOD:g}")
     for input_edge, start in (("rise", START), ("fall", second)):
         edge = arcs[input_edge]["output_edge"]
         lower, upper = conditions["thresholds"][edge]
@@ -187,34 +198,17 @@ def main_composition(result):
     return result.get("at_drive", result)
 
 
-def input_ramp(conditions):
-    return stage_study.ramp_time(conditions["point"].slew, *conditions["thresholds"]["rise"], conditions["derate"])
-
-
 def rises_with_input(cell, pin):
     return sense(read_cell(ROOT / "cells" / f"{cell}.toml"), pin) == "positive_unate"
 
 
-def energy_deck(title, includes, subckt, pins, pin, output, states, vdd, temperature, load, ramp, section, kit):
+def energy_deck(title, includes, subckt, pins, pin, output, states, vdd, temperature, load, ramps, kit):
     second = START + HALF_PERIOD
     end = second + HALF_PERIOD
     node, out = pin.lower(), output.lower()
     sides = [name for name in pins if name not in (pin, output, "VDD", "VSS")]
-    lines = [
-        f"* {title}",
-        f'.lib "{kit / MODELS}" {section}',
-        *[f'.include "{path}"' for path in includes],
-        f".temp {temperature:g}",
-        f".options {OPTIONS}",
-        f"VVDD vdd 0 {vdd:g}",
-        "VVSS vss 0 0",
-        f"VIN {node} 0 PWL(0 0 {START:g} 0 {START + ramp:.6g} {vdd:g} {second:g} {vdd:g} {second + ramp:.6g} 0)",
-        *[f"VSIDE_{name} {name.lower()} 0 0" for name in sides],
-        f"XDUT {' '.join(name.lower() for name in pins)} {subckt}",
-        f"CLOAD {out} 0 {load:g}",
-        ".control",
-        "set num_threads=1",
-    ]
+    lines = circuit(title, includes, temperature, vdd, pin, ramps, dict.fromkeys(sides, 0), pins, subckt, output,
+                    load, kit)
     half = vdd / 2
     for k, side in enumerate(states):
         lines += [f"alter vside_{name.lower()} dc={side[name] * vdd:g}" for name in sides]
@@ -269,7 +263,7 @@ def test_composition_energy_matches_ngspice(cell, kit, compositions, extracted, 
     vdd = conditions["nom_voltage"]
     text = energy_deck(f"{cell} composition energy from {pin}", [*extracted, ROOT / result["spice"]],
                        result.get("subckt", f"{cell}_kit"), description.pins, pin, result["output"], [side], vdd,
-                       conditions["nom_temperature"], pages["load"], input_ramp(conditions), SECTION, kit)
+                       conditions["nom_temperature"], pages["load"], input_ramps(conditions), kit)
     edges = simulate_energy(FOLDER / f"{cell}_energy", text, [side], rises_with_input(cell, pin), vdd, pages["load"],
                             kit, cell)[0]
     simulated = (edges["rise"]["energy"] + edges["fall"]["energy"]) / 2
@@ -295,7 +289,7 @@ def test_our_energy_matches_ngspice(cell, kit, conditions, pages):
     ports = composition.kit_ports(netlist.read_text(), [cell], netlist)[cell]
     vdd, temperature = pages["ours"].voltage, pages["ours"].temperature
     text = energy_deck(f"{cell} energy from {pin}", [netlist], cell, ports, pin, output, states, vdd, temperature,
-                       pages["load"], input_ramp(conditions), SECTION, kit)
+                       pages["load"], input_ramps(conditions), kit)
     runs = simulate_energy(FOLDER / f"{cell}_own_energy", text, states, rises_with_input(cell, pin), vdd,
                            pages["load"], kit, cell)
     simulated = {edge: max(runs, key=lambda run: run[edge]["delay"])[edge]["energy"] for edge in ("rise", "fall")}

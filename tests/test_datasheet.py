@@ -169,7 +169,7 @@ def test_page_sets_the_composition_at_drive_beside_the_least_area_one(capsys, tm
 
 # COMPOSITION ENERGY
 
-def two_inverters(voltage=1.2):
+def two_inverters():
     # A buffer of two kit inverters on the inner net n1, every stage at the fixtures' point
     def stage(instance, edge, net):
         return {"instance": instance, "cell": "sg13g2_inv_1", "from": "A", "to": "Y", "input_slew": 1e-10,
