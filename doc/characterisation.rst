@@ -50,7 +50,7 @@ The slew and load indices are subsets of the kit's seven points. The uncondition
 Arcs
 ----
 
-Every input of a cell has its sensitising side states, the states of the other inputs in which the input moves the output. For each input the characteriser simulates every sensitising state at the middle of the kit's grid, 0.3294 ns and 0.0648 pF. The slowest state for each output edge gives the unconditional tables of that edge, so cell_rise and rise_transition may come from one state and cell_fall and fall_transition from another. The fastest state for each output edge gives a conditional timing group whose ``when`` names the whole state, with both edges taken in that state. OpenSTA then times setup through the slowest state and hold through the fastest. An input with one sensitising state has no conditional group.
+Every input of a cell has its sensitising side states, the states of the other inputs in which the input moves the output. For each input the characteriser simulates every sensitising state at the middle of the kit's grid, 0.3294 ns and 0.0648 pF. The slowest state for each output edge gives the unconditional tables of that edge, so cell_rise and rise_transition may come from one state and cell_fall and fall_transition from another. A side state that is not the slowest by delay can give a slower output edge than the transition table holds, and OpenSTA then gives the next stage a shorter input transition than the cell drives. The fastest state for each output edge gives a conditional timing group whose ``when`` names the whole state, with both edges taken in that state. OpenSTA then times setup through the slowest state and hold through the fastest. An input with one sensitising state has no conditional group.
 
 The cells must be unate in every input. A cell that is not is refused before any run.
 

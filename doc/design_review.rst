@@ -172,3 +172,8 @@ Findings
      - high
      - The other outputs take the same codes with the directions turned, and the block's document gives the mapping of every output.
      - tools/basic_cell.py turns the codes for each output, blocks/x2_slice/README.rst gives the West and South mappings, and tests/test_basic_cell.py toggles every source of a multiplexer's own direction and shows that none reaches its output.
+   * - 32
+     - The datasheets' worst output slew was the largest Liberty slew, though another side state of ib_oai222_1 gives an edge 11.5 % slower at the slow corner.
+     - low
+     - The row reads worst Liberty output slew, with the reason.
+     - tests/test_datasheet.py

@@ -146,7 +146,7 @@ def test_page_holds_hand_figures(capsys, tmp_path):
     # The first table of each figure is at the typical corner.
     assert row(text, "Area (um2)")[1:] == ["3.00", "7.26", "14.51"]
     assert row(text, "Worst delay (ps)")[1:] == ["60.0 (B to Y rising)", "90.0 (B to Y rising)", "75.0 (A to Y falling)"]
-    assert row(text, "Worst output slew (ps)")[1:] == ["80.0 (A to Y falling)", "100.0 (B to Y rising)", "55.0 (B to Y rising)"]
+    assert row(text, "Worst Liberty output slew (ps)")[1:] == ["80.0 (A to Y falling)", "100.0 (B to Y rising)", "55.0 (B to Y rising)"]
     assert row(text, "Largest input capacitance (fF)")[1:] == ["2.500 (B)", "3.100 (B)", "3.500 (A)"]
     assert row(text, "Switching energy (fJ)")[1:] == ["3.00 (A to Y)", "3.50 (A to Y)", "10.02 (B to Y)"]
     assert row(text, "Leakage (pW)")[1:] == ["20.0", "30.0", "35.0"]

@@ -614,7 +614,7 @@ def comparison_table(name, nearest, figures, least_area=False):
     rows = [
         ["Area (um2)"] + [fixed(item.area, 2) for item in figures],
         ["Worst delay (ps)"] + [arc_text(item.delay, fixed(item.delay.value * PICOSECONDS_PER_NANOSECOND, 1)) for item in figures],
-        ["Worst output slew (ps)"] + [arc_text(item.slew, fixed(item.slew.value * PICOSECONDS_PER_NANOSECOND, 1)) for item in figures],
+        ["Worst Liberty output slew (ps)"] + [arc_text(item.slew, fixed(item.slew.value * PICOSECONDS_PER_NANOSECOND, 1)) for item in figures],
         ["Largest input capacitance (fF)"]
         + [f"{fixed(item.capacitance[0] * FEMTOFARADS_PER_PICOFARAD, 3)} ({item.capacitance[1]})" for item in figures],
         ["Switching energy (fJ)"] + [arc_text(item.energy, fixed(item.energy.value * FEMTOJOULES_PER_PICOJOULE, 2)) for item in figures],
@@ -664,6 +664,7 @@ def page(description, sources, ours, kit, composition, comparison, point):
         f"Every timing arc of the output is interpolated bilinearly in the Liberty tables of {name} and {nearest}, "
         "and the worst arc is given with its input pin and output edge. "
         "Where an input has an unconditional timing group it is used, since it holds the slowest state. "
+        "Its slew is that of the same state, and another side state can give a slower output edge. "
         "Where an input has only conditional groups, the worst of them is used.",
         "",
         "The switching energy is the energy of one output edge, taken as half of what one rise and one fall of an input "
