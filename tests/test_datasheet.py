@@ -151,6 +151,7 @@ def test_page_holds_hand_figures(capsys, tmp_path):
     assert row(text, "Switching energy (fJ)")[1:] == ["3.00 (A to Y)", "3.50 (A to Y)", "10.02 (B to Y)"]
     assert row(text, "Leakage (pW)")[1:] == ["20.0", "30.0", "35.0"]
     assert row(text, "Leakage of the worst state (pW)")[1:] == ["43.0 (``A&B``)"]
+    assert "Its slew is that of the same state, and another side state can give a slower output edge." in text
 
 
 def test_page_sets_the_composition_at_drive_beside_the_least_area_one(capsys, tmp_path):
